@@ -1,0 +1,357 @@
+"""Whole-circuit bench figures."""
+
+import math
+import os
+import re
+import sys
+import warnings
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+# Two edges closer than this are the same event
+EDGE_TOLERANCE = 5e-9
+
+# The DC emitter voltages are averaged over this window, which ends this long before reset release
+DC_WINDOW = 4e-6
+DC_GUARD = 0.5e-6
+
+SUBCYCLES = 12
+GROUP_SUBCYCLES = 4
+FRAME_EDGES = 4
+
+CS_UNIT = re.compile(r"xcs\d+", re.IGNORECASE)
+CBE_UNIT = re.compile(r"xcbe\d+", re.IGNORECASE)
+
+# ngspice may name a source current by its branch instead
+ALIASES = {"i(vsup)": "vsup#branch"}
+
+
+class FigureError(Exception):
+    """An input that cannot be read fully."""
+
+
+def fail(reason):
+    raise FigureError(reason)
+
+
+def progress(message):
+    print(f"{Path(sys.argv[0]).stem}: {message}", file=sys.stderr, flush=True)
+
+
+def us(seconds):
+    return f"{seconds * 1e6:.4f}"
+
+
+@dataclass
+class Run:
+    directory: Path
+    vdd: float
+    corner: str
+    temp: str
+    seed: str
+
+
+def run_from_environment():
+    directory = os.environ.get("SIGNOFF_DIR", "")
+    if not directory:
+        fail("SIGNOFF_DIR is not set")
+    if not Path(directory).is_dir():
+        fail("SIGNOFF_DIR is not a folder")
+
+    text = os.environ.get("SIGNOFF_VDD", "")
+    try:
+        vdd = float(text)
+    except ValueError:
+        fail(f"SIGNOFF_VDD is not a number: '{text}'")
+    if not math.isfinite(vdd) or vdd <= 0:
+        fail(f"SIGNOFF_VDD is not a positive supply: '{text}'")
+
+    return Run(Path(directory), vdd, os.environ.get("SIGNOFF_CORNER", ""),
+               os.environ.get("SIGNOFF_TEMP", ""), os.environ.get("SIGNOFF_SEED", ""))
+
+
+def read_wave(path, columns):
+    """Columns of a wrdata file by header name, time first."""
+    if not path.is_file():
+        fail(f"missing {path.name}")
+
+    with open(path, encoding="ascii", errors="replace") as handle:
+        header = handle.readline().split()
+        if not header:
+            fail(f"{path.name} has no header line")
+
+        # Read every row at once, and reject any row that is not all numbers
+        try:
+            with warnings.catch_warnings():
+                warnings.simplefilter("ignore")
+                rows = np.loadtxt(handle, dtype=float, comments=None, ndmin=2)
+        except ValueError:
+            garbled(path, len(header))
+
+    names = [name.lower() for name in header]
+    if names[0] != "time":
+        fail(f"{path.name} does not begin with the time column")
+    if len(set(names)) != len(names):
+        fail(f"{path.name} repeats a column name")
+    if rows.shape[0] < 2:
+        fail(f"{path.name} holds {rows.shape[0]} rows of data")
+    if rows.shape[1] != len(names):
+        fail(f"{path.name} has {len(names)} names and {rows.shape[1]} columns")
+    if not np.all(np.isfinite(rows)):
+        row = int(np.flatnonzero(~np.all(np.isfinite(rows), axis=1))[0]) + 2
+        fail(f"{path.name} line {row} holds a value that is not finite")
+
+    # Pick the named columns
+    wave = {}
+    for column in ["time"] + columns:
+        name = column if column in names else ALIASES.get(column)
+        if name not in names:
+            fail(f"{path.name} has no column {column}")
+        wave[column] = rows[:, names.index(name)]
+
+    # Check the time scale, which may repeat a point but never step back
+    backward = np.flatnonzero(np.diff(wave["time"]) < 0)
+    if len(backward):
+        fail(f"time steps back at line {int(backward[0]) + 3} of {path.name}")
+
+    progress(f"read {path.name}: {rows.shape[0]} rows, {rows.shape[1]} columns, "
+             f"{us(wave['time'][0])} to {us(wave['time'][-1])} us")
+    return wave
+
+
+def garbled(path, width):
+    """Report the first line that is not a full row of numbers."""
+    with open(path, encoding="ascii", errors="replace") as handle:
+        for number, line in enumerate(handle, start=1):
+            words = line.split()
+            if number == 1 or not words:
+                continue
+            try:
+                [float(word) for word in words]
+            except ValueError:
+                words = []
+            if len(words) != width:
+                fail(f"garbled line {number} of {path.name}: '{line.strip()[:60]}'")
+    fail(f"garbled line in {path.name}")
+
+
+def count_units(path):
+    """Numbers of C_S and C_BE units in the sampler."""
+    if not path.is_file():
+        fail(f"missing {path.name}")
+
+    cs_units, cbe_units = set(), set()
+    definitions = 0
+    depth = 0
+    inside = False
+    with open(path, encoding="ascii", errors="replace") as handle:
+        for line in handle:
+            words = line.split()
+            if not words:
+                continue
+            keyword = words[0].lower()
+
+            # Track the sampler's own body, skipping any nested definition
+            if keyword == ".subckt":
+                if depth == 0 and len(words) > 1 and words[1].lower() == "tsense_sampler":
+                    inside = True
+                    definitions += 1
+                depth += 1
+                continue
+            if keyword == ".ends":
+                depth = max(depth - 1, 0)
+                if depth == 0:
+                    inside = False
+                continue
+            if not inside or depth != 1:
+                continue
+
+            # Count the unit instances by name
+            name = words[0].lower()
+            units = cs_units if CS_UNIT.fullmatch(name) else cbe_units if CBE_UNIT.fullmatch(name) else None
+            if units is None:
+                continue
+            if name in units:
+                fail(f"{path.name} repeats the instance {words[0]} in tsense_sampler")
+            units.add(name)
+
+    if definitions == 0:
+        fail(f"{path.name} holds no tsense_sampler subcircuit")
+    if definitions > 1:
+        fail(f"{path.name} defines tsense_sampler {definitions} times")
+    if inside:
+        fail(f"tsense_sampler has no .ends in {path.name}")
+    if not cs_units:
+        fail(f"tsense_sampler in {path.name} holds no C_S unit (XCS)")
+    if not cbe_units:
+        fail(f"tsense_sampler in {path.name} holds no C_BE unit (XCBE)")
+
+    progress(f"read {path.name}: {len(cs_units)} C_S units, {len(cbe_units)} C_BE units")
+    return len(cs_units), len(cbe_units)
+
+
+def crossings(time, values, level):
+    """Rising and falling crossings of a level, interpolated between samples."""
+    above = values > level
+    change = np.flatnonzero(above[1:] != above[:-1])
+    before, after = change, change + 1
+    at = time[before] + (level - values[before]) * (time[after] - time[before]) / (values[after] - values[before])
+    rising = above[after]
+    return at[rising], at[~rising]
+
+
+def value_at(time, values, instant):
+    """Linear interpolation that takes the last of any repeated time points."""
+    if instant < time[0] or instant > time[-1]:
+        fail(f"{us(instant)} us lies outside the simulated time")
+    index = int(np.searchsorted(time, instant, side="right")) - 1
+    if index >= len(time) - 1:
+        return float(values[-1])
+    fraction = (instant - time[index]) / (time[index + 1] - time[index])
+    return float(values[index] + fraction * (values[index + 1] - values[index]))
+
+
+def mean_over(time, values, start, stop):
+    """Time average over [start, stop] by the trapezoid rule."""
+    if not stop > start:
+        fail(f"empty averaging window at {us(start)} us")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([value_at(time, values, start)], values[inside], [value_at(time, values, stop)]))
+    area = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(points))
+    return float(area / (stop - start))
+
+
+@dataclass
+class Frame:
+    release: float
+    tout: np.ndarray
+    falls: np.ndarray
+    rises: np.ndarray
+
+    def groups(self):
+        return tuple(np.diff(self.tout))
+
+    def chop_period(self):
+        return float(self.tout[-1] - self.tout[0])
+
+    def subcycles(self):
+        return np.diff(self.falls)
+
+    def t1(self):
+        return self.rises - self.falls[:-1]
+
+    def events(self):
+        """The 24 ph edges that end the frame's halves, with True for a rise."""
+        times = np.empty(2 * SUBCYCLES)
+        times[0::2] = self.rises
+        times[1::2] = self.falls[1:]
+        rising = np.arange(2 * SUBCYCLES) % 2 == 0
+        return times, rising
+
+
+def measured_frame(wave, vdd):
+    time = wave["time"]
+    level = vdd / 2
+
+    # Find reset release
+    reset_rises, reset_falls = crossings(time, wave["v(rst_pin)"], level)
+    if not len(reset_falls):
+        fail("rst_pin never falls, so reset is never released")
+    release = reset_falls[-1]
+
+    # Reject a restart once tout has started
+    tout = np.sort(np.concatenate(crossings(time, wave["v(tout_pin)"], level)))
+    started = tout[tout > reset_falls[0]]
+    if len(started) and np.any(reset_rises > started[0]):
+        restart = reset_rises[reset_rises > started[0]][0]
+        fail(f"rst_pin rises again at {us(restart)} us, after the first tout edge at {us(started[0])} us")
+
+    # Take the first four tout edges after release
+    edges = tout[tout > release]
+    progress(f"reset released at {us(release)} us, {len(edges)} tout edges after it")
+    if len(edges) < FRAME_EDGES:
+        fail(f"too few tout edges after reset: {len(edges)} of {FRAME_EDGES}")
+    edges = edges[:FRAME_EDGES]
+
+    # Check frame against the tout edges of the offset group
+    frame_rises, frame_falls = crossings(time, wave["v(frame_pin)"], level)
+    for name, frame_edges, edge in (("rise", frame_rises, edges[0]), ("fall", frame_falls, edges[1])):
+        if not len(frame_edges) or np.min(np.abs(frame_edges - edge)) > EDGE_TOLERANCE:
+            fail(f"no frame {name} within 5 ns of the tout edge at {us(edge)} us")
+
+    # Take the ph falls from E1 to E4
+    ph_rises, ph_falls = crossings(time, wave["v(ph_pin)"], level)
+    falls = ph_falls[(ph_falls >= edges[0] - EDGE_TOLERANCE) & (ph_falls <= edges[3] + EDGE_TOLERANCE)]
+    if len(falls) != SUBCYCLES + 1:
+        fail(f"{len(falls)} ph falls from E1 to E4, where 13 are expected")
+
+    # Check that every group starts on its tout edge
+    for index, edge in enumerate(edges):
+        fall = falls[index * GROUP_SUBCYCLES]
+        if abs(fall - edge) > EDGE_TOLERANCE:
+            fail(f"ph falls at {us(fall)} us, off the tout edge at {us(edge)} us")
+
+    # Pair each sub-cycle with its one ph rise
+    rises = np.empty(SUBCYCLES)
+    for index in range(SUBCYCLES):
+        found = ph_rises[(ph_rises > falls[index]) & (ph_rises < falls[index + 1])]
+        if len(found) != 1:
+            fail(f"{len(found)} ph rises in sub-cycle {index + 1}, which starts at {us(falls[index])} us")
+        rises[index] = found[0]
+
+    progress(f"measured frame {us(edges[0])} to {us(edges[3])} us: 13 ph falls, 12 ph rises")
+    return Frame(release, edges, falls, rises)
+
+
+def dc_emitters(wave, vdd, release):
+    """Mean e1 and e2 while the circuit sits in reset."""
+    time = wave["time"]
+    stop = release - DC_GUARD
+    start = stop - DC_WINDOW
+
+    # Check that the window lies inside the run and inside reset
+    if start < time[0]:
+        fail(f"the run starts {us(release - time[0])} us before reset release, too late for the DC window")
+    reset_rises, _ = crossings(time, wave["v(rst_pin)"], vdd / 2)
+    late = reset_rises[(reset_rises > start) & (reset_rises < release)]
+    if len(late):
+        fail(f"rst_pin rises at {us(late[-1])} us, inside the DC window before release")
+
+    e1 = mean_over(time, wave["v(xdut.e1)"], start, stop)
+    e2 = mean_over(time, wave["v(xdut.e2)"], start, stop)
+    progress(f"DC emitters over {us(start)} to {us(stop)} us: e1 {e1:.6f} V, e2 {e2:.6f} V")
+    return e1, e2
+
+
+def ratio(numerator, denominator, what):
+    if denominator == 0:
+        fail(f"{what} has a zero denominator")
+    return numerator / denominator
+
+
+def report(figures):
+    """Print the figures, all or none."""
+    for name, value in figures:
+        if not math.isfinite(value):
+            fail(f"{name} is not finite")
+    for name, value in figures:
+        text = str(value) if isinstance(value, int) else f"{value:.12g}"
+        print(f"{name} = {text}")
+
+
+def main(compute):
+    try:
+        run = run_from_environment()
+        progress(f"corner {run.corner or '-'}, {run.temp or '-'} C, seed {run.seed or '-'}, vdd {run.vdd} V")
+        report(compute(run))
+    except FigureError as error:
+        print(f"{Path(sys.argv[0]).stem}: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"{Path(sys.argv[0]).stem}: cannot read {Path(error.filename or '').name}: {error.strerror}",
+              file=sys.stderr)
+        return 1
+    return 0

@@ -1,0 +1,498 @@
+"""Short tests of the whole-circuit bench figures."""
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+US = 1e-6
+NS = 1e-9
+UA = 1e-6
+VDD = 1.8
+EDGE = 2 * NS
+RAMP_END = 5 * US
+RELEASE = 40 * US
+E1 = 52 * US
+
+# tout reaches the pin this long after ph at each group start
+LAGS = np.array([2, 3, 1, 4]) * NS
+
+# ph edges of the warm-up frame, and after the measured frame from its last fall
+WARMUP = np.array([41.0, 44.0, 45.3, 48.0, 49.4]) * US
+AFTER = np.array([1.2, 3.5, 4.6]) * US
+TAIL = 6 * US
+
+# Supply current: before, during and after the frame, and the spike at every ph rise
+IDD_BEFORE = 40 * UA
+IDD_FRAME = 30 * UA
+IDD_AFTER = 45 * UA
+SPIKE = 170 * UA
+SPIKE_HALF_WIDTH = 100 * NS
+
+TOP_COLUMNS = ["v(tout_pin)", "v(frame_pin)", "v(ph_pin)", "v(rst_pin)", "v(xdut.e1)", "v(xdut.e2)",
+               "v(xdut.xsamp.ph_d)", "i(vsup)"]
+OFFSET_COLUMNS = ["v(xdut.e2)", "v(ph_pin)", "v(xdut.xsamp.ph_d)", "v(frame_pin)", "v(rst_pin)",
+                  "v(tout_pin)", "v(xdut.e1)"]
+
+FIGURE_LINE = re.compile(r"([a-z0-9_]+) = (-?\d+(\.\d*)?([eE][-+]?\d+)?)")
+
+
+def small_errors(sign):
+    """Distinct emitter errors of the 24 windows, in uV."""
+    return [sign * (-1) ** half * (1 + 0.5 * half) for half in range(1, 25)]
+
+
+@dataclass
+class Design:
+    """Group times and the first three sub-cycles of each group, in us, with the DC emitters in V."""
+
+    groups: tuple
+    leading: tuple
+    t1: tuple
+    e1: float
+    e2: float
+    cs_units: int = 30
+    cbe_units: int = 2
+    e1_errors: list = field(default_factory=lambda: small_errors(1))
+    e2_errors: list = field(default_factory=lambda: small_errors(-0.5))
+
+
+def x_dc(design):
+    return design.cs_units / design.cbe_units * (design.e2 - design.e1) / design.e2
+
+
+def top_design(t_off, span, error_pct, leading, t1, e1, e2, cs_units, worst):
+    """Groups placed so that the ratio error is exactly error_pct."""
+    design = Design((), leading, t1, e1, e2, cs_units)
+    x_measured = x_dc(design) * (1 + error_pct / 100)
+    design.groups = (t_off, t_off + span, t_off + x_measured * span)
+    for name, half, value in worst:
+        getattr(design, f"{name}_errors")[half - 1] = value
+    return design
+
+
+# Largest sub-cycle last, worst emitter window last, with larger errors in unused windows
+TOP_LAST = top_design(10.0, 20.0, 0.05, ((2.3, 2.6, 2.4), (7.1, 7.7, 7.4), (8.4, 8.9, 8.6)),
+                      tuple(1.00 + 0.03 * k for k in range(12)), 0.64, 0.70, 30,
+                      [("e1", 24, -42.0), ("e1", 12, 60.0), ("e1", 16, 48.0), ("e2", 5, -75.0)])
+
+# Largest sub-cycle first, worst emitter window first
+TOP_FIRST = top_design(40.0, 12.0, -0.08, ((19.9, 6.5, 6.6), (12.1, 13.2, 13.3), (14.1, 14.3, 14.2)),
+                       tuple(1.33 - 0.03 * k for k in range(12)), 0.638, 0.692, 40,
+                       [("e2", 9, 55.0), ("e1", 9, -70.0), ("e1", 8, 90.0), ("e2", 8, -65.0)])
+
+OFFSET_LAST = Design((10.0, 10.003, 34.003), ((2.3, 2.6, 2.4), (2.2, 2.5, 2.45), (5.1, 6.2, 5.9)),
+                     tuple(1.00 + 0.03 * k for k in range(12)), 0.64, 0.70)
+OFFSET_FIRST = Design((20.0, 19.998, 35.998), ((12.5, 2.1, 2.3), (4.7, 4.9, 5.1), (8.6, 8.8, 9.0)),
+                      tuple(1.33 - 0.03 * k for k in range(12)), 0.64, 0.70)
+
+
+class Bench:
+    """Edges of one synthetic run, to be changed by a test before writing."""
+
+    def __init__(self, design):
+        self.design = design
+
+        # Place tout, then the ph falls from each group start
+        self.tout = E1 + np.cumsum([0.0, *design.groups]) * US
+        starts = self.tout - LAGS
+        falls = []
+        for group in range(3):
+            falls += list(starts[group] + np.cumsum([0.0, *design.leading[group]]) * US)
+        falls.append(starts[3])
+        self.falls = np.array(falls)
+        self.rises = self.falls[:-1] + np.array(design.t1) * US
+
+        # Add the warm-up frame and the start of the next one
+        self.ph = np.sort(np.concatenate((WARMUP, self.falls, self.rises, self.falls[-1] + AFTER)))
+        self.frame = [self.tout[0] + 1 * NS, self.tout[1] + 1 * NS, self.tout[3] + 1 * NS]
+        self.reset = [RELEASE]
+
+        # Delay ph_d by a hold that differs at every edge
+        self.hold = self.ph + (0.6 + 0.01 * (np.arange(len(self.ph)) % 25)) * US
+        self.end = self.falls[-1] + TAIL
+
+    def halves(self):
+        """ph_d edges that end the 24 halves of the measured frame."""
+        first = int(np.searchsorted(self.ph, self.falls[0]))
+        return self.hold[first + 1:first + 25]
+
+    def expected_idd(self):
+        span = self.tout[3] - self.tout[0]
+        return (IDD_FRAME * span + len(self.rises) * SPIKE * SPIKE_HALF_WIDTH) / span / UA
+
+
+def digital(edges, start=0.0):
+    """Breakpoints of a 0/vdd signal that toggles at every edge."""
+    level = start
+    points = [(0.0, level)]
+    for edge in edges:
+        points += [(edge - EDGE / 2, level), (edge + EDGE / 2, VDD - level)]
+        level = VDD - level
+    return points
+
+
+def emitter(bench, dc, step, errors):
+    """Emitter breakpoints: a ramp across the DC window, warm-up drift and a plateau at each window."""
+    before = RELEASE - 4.5 * US
+    points = [(0.0, 0.0), (8 * US, dc - step), (before, dc - step), (RELEASE - 0.5 * US, dc + step),
+              (RELEASE, dc + step), (RELEASE + 2 * US, dc + 300e-6), (E1 - 2 * US, dc + 300e-6),
+              (E1 - 1 * US, dc)]
+    for edge, error in zip(bench.halves(), errors):
+        sample = edge - 20 * NS
+        points += [(sample - 150 * NS, dc), (sample - 100 * NS, dc + error * 1e-6),
+                   (sample + 10 * NS, dc + error * 1e-6), (sample + 60 * NS, dc)]
+    return points
+
+
+def supply(bench):
+    first, last = bench.tout[0], bench.tout[3]
+    points = [(0.0, 0.0), (RAMP_END, 50 * UA), (10 * US, IDD_BEFORE), (first - 50 * NS, IDD_BEFORE),
+              (first - 10 * NS, IDD_FRAME)]
+    for rise in bench.rises:
+        points += [(rise - SPIKE_HALF_WIDTH, IDD_FRAME), (rise, IDD_FRAME + SPIKE),
+                   (rise + SPIKE_HALF_WIDTH, IDD_FRAME)]
+    points += [(last + 10 * NS, IDD_FRAME), (last + 50 * NS, IDD_AFTER)]
+    return [(time, -current) for time, current in points]
+
+
+def write_wave(path, bench, columns):
+    design = bench.design
+    reset = [(0.0, 0.0), (RAMP_END, VDD)] + digital(bench.reset, VDD)[1:]
+    signals = {
+        "v(tout_pin)": digital(bench.tout),
+        "v(frame_pin)": digital(bench.frame),
+        "v(ph_pin)": digital(bench.ph),
+        "v(rst_pin)": reset,
+        "v(xdut.e1)": emitter(bench, design.e1, -0.2e-3, design.e1_errors),
+        "v(xdut.e2)": emitter(bench, design.e2, 0.5e-3, design.e2_errors),
+        "v(xdut.xsamp.ph_d)": digital(bench.hold),
+        "i(vsup)": supply(bench),
+    }
+
+    # Sample every breakpoint and a fixed random grid, denser early in the DC window
+    random = np.random.default_rng(1729)
+    times = [random.uniform(0, bench.end, 800), random.uniform(RELEASE - 4.5 * US, RELEASE - 2.5 * US, 400)]
+    for name in columns:
+        times.append(np.array([time for time, _ in signals[name]]))
+    grid = np.unique(np.concatenate(times))
+    grid = np.concatenate(([0.0], grid[grid <= bench.end]))
+
+    table = [grid]
+    for name in columns:
+        points = np.array(signals[name])
+        assert np.all(np.diff(points[:, 0]) > 0), name
+        table.append(np.interp(grid, points[:, 0], points[:, 1]))
+
+    # Write as wrdata does, with a repeated t = 0
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write(" " + "".join(f"{name:<24}" for name in ["time"] + columns).rstrip() + "\n")
+        for row in np.array(table).T:
+            handle.write(" " + "  ".join(f"{value:.16e}" for value in row) + "\n")
+
+
+def write_cells(path, cs_units, cbe_units, sampler=True):
+    lines = ["* The cells of bench top", "* tsense_sampler_inv",
+             ".subckt tsense_sampler_inv out in vdd vss",
+             "XCS1 out in sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03",
+             "XCBE1 out in sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03",
+             ".ends tsense_sampler_inv"]
+    if sampler:
+        lines += [".subckt tsense_sampler vdd vss e1 e2 vcm sum ph chop chop1 grp0 grp1 park rst_int",
+                  "XBph1 ph_b ph vdd vss tsense_sampler_inv"]
+        for unit in range(1, cs_units + 1):
+            name = f"XCS{unit}" if unit % 2 else f"xcs{unit}"
+            lines += [f"{name} cs_top cs_bot sky130_fd_pr__cap_mim_m3_1 w=11.03", "+ l=11.03"]
+        for unit in range(1, cbe_units + 1):
+            lines.append(f"XCBE{unit} be_top be_bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03")
+        lines += ["XCO1_1 o1_top o1_bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03",
+                  "Cw_sum sum vss 15f", ".ends tsense_sampler"]
+    lines += [".subckt tsense_integrator vdd vss sum vint",
+              "XCS1 sum vint sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03",
+              ".ends tsense_integrator"]
+    path.write_text("\n".join(lines) + "\n", encoding="ascii")
+
+
+def run_script(script, folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD), SIGNOFF_CORNER="tt",
+                       SIGNOFF_TEMP="27", SIGNOFF_SEED="")
+    return subprocess.run([sys.executable, f"benches/{script}"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+
+
+def figures_of(result):
+    assert result.returncode == 0, result.stderr
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE_LINE.fullmatch(line)
+        assert match, f"not a figure line: {line!r}"
+        figures[match.group(1)] = float(match.group(2))
+    print(f"  {len(figures)} figures")
+    return figures
+
+
+def top_case(folder, design, change=None):
+    bench = Bench(design)
+    if change:
+        change(bench)
+    write_wave(folder / "top_wave.txt", bench, TOP_COLUMNS)
+    write_cells(folder / "cells.spice", design.cs_units, design.cbe_units)
+    return bench
+
+
+def offset_case(folder, design, change=None):
+    bench = Bench(design)
+    if change:
+        change(bench)
+    write_wave(folder / "offset_wave.txt", bench, OFFSET_COLUMNS)
+    return bench
+
+
+def assert_fails(result, words):
+    reason = result.stderr.strip().splitlines()[-1] if result.stderr.strip() else ""
+    print(f"  refused: {reason}")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert words in reason
+
+
+# Normal frames
+
+@pytest.mark.parametrize("design", [TOP_LAST, TOP_FIRST], ids=["largest_last", "largest_first"])
+def test_top_figures(tmp_path, design):
+    bench = top_case(tmp_path, design)
+    figures = figures_of(run_script("top_figures.py", tmp_path))
+
+    t_off, t_be, t_dbe = np.diff(bench.tout) / US
+    subcycles = np.diff(bench.falls) / US
+    x_measured = (t_dbe - t_off) / (t_be - t_off)
+    errors = {"e1": design.e1_errors, "e2": design.e2_errors}
+    expected = {
+        "ratio_error_pct": abs(100 * (x_measured / x_dc(design) - 1)),
+        "ratio_error_signed_pct": 100 * (x_measured / x_dc(design) - 1),
+        "x_measured": x_measured,
+        "x_dc": x_dc(design),
+        "cs_units": design.cs_units,
+        "cbe_units": design.cbe_units,
+        "vbe_v": design.e2,
+        "dvbe_mv": (design.e2 - design.e1) * 1e3,
+        "t_off_us": t_off,
+        "t_be_us": t_be,
+        "t_dbe_us": t_dbe,
+        "period_max_us": subcycles.max(),
+        "chop_period_us": (bench.tout[3] - bench.tout[0]) / US,
+        "idd_ua": bench.expected_idd(),
+        "emitter_error_max_uv": max(max(abs(value) for value in design.e1_errors[16:]),
+                                    max(abs(value) for value in design.e2_errors[8:])),
+    }
+    for index, t1 in enumerate(design.t1, start=1):
+        expected[f"t1_{index:02d}_us"] = t1
+    for half in range(1, 25):
+        for name in ("e1", "e2"):
+            expected[f"{name}_error_{half:02d}_uv"] = errors[name][half - 1]
+
+    assert set(figures) == set(expected)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=1e-8, abs=1e-6), name
+
+
+def test_top_known_answers(tmp_path):
+    top_case(tmp_path, TOP_LAST)
+    figures = figures_of(run_script("top_figures.py", tmp_path))
+
+    assert figures["ratio_error_signed_pct"] == pytest.approx(0.05, abs=1e-8)
+    assert figures["x_dc"] == pytest.approx(15 * 0.06 / 0.70, rel=1e-10)
+    assert figures["t_off_us"] == pytest.approx(10.0, abs=1e-8)
+    assert figures["t_be_us"] == pytest.approx(30.0, abs=1e-8)
+    assert figures["period_max_us"] == pytest.approx(figures["t_dbe_us"] - 25.9 - 3e-3, abs=1e-8)
+    assert figures["idd_ua"] == pytest.approx(30 + 12 * 17 / figures["chop_period_us"], abs=1e-8)
+    assert figures["emitter_error_max_uv"] == pytest.approx(42.0, abs=1e-6)
+    assert figures["e2_error_05_uv"] == pytest.approx(-75.0, abs=1e-6)
+    assert figures["vbe_v"] == pytest.approx(0.70, abs=1e-12)
+    assert figures["dvbe_mv"] == pytest.approx(60.0, abs=1e-9)
+
+
+def test_top_progress_goes_to_stderr(tmp_path):
+    top_case(tmp_path, TOP_LAST)
+    result = run_script("top_figures.py", tmp_path)
+    assert result.returncode == 0
+    assert "13 ph falls" in result.stderr
+    assert str(tmp_path) not in result.stderr + result.stdout
+
+
+def test_top_restart_before_output(tmp_path):
+    top_case(tmp_path, TOP_LAST)
+    plain = figures_of(run_script("top_figures.py", tmp_path))
+
+    def restart(bench):
+        bench.reset = [20 * US, 25 * US, RELEASE]
+
+    top_case(tmp_path, TOP_LAST, restart)
+    assert figures_of(run_script("top_figures.py", tmp_path)) == plain
+
+
+# Test frames
+
+@pytest.mark.parametrize("design, residual", [(OFFSET_LAST, 7.5), (OFFSET_FIRST, -7.5)],
+                         ids=["largest_last", "largest_first"])
+def test_offset_figures(tmp_path, design, residual):
+    bench = offset_case(tmp_path, design)
+    figures = figures_of(run_script("offset_figures.py", tmp_path))
+
+    expected = {
+        "residual_uv": abs(residual),
+        "residual_signed_uv": residual,
+        "t_off_us": design.groups[0],
+        "t_zero_us": design.groups[1],
+        "t_dbe_us": design.groups[2],
+        "dvbe_mv": 60.0,
+        "period_max_us": np.diff(bench.falls).max() / US,
+        "chop_period_us": sum(design.groups),
+    }
+    assert set(figures) == set(expected)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=1e-8, abs=1e-6), name
+
+
+# Inputs that must be refused
+
+def drop_column(name):
+    def change(folder, file):
+        lines = (folder / file).read_text().splitlines()
+        index = lines[0].split().index(name)
+        kept = [" ".join(word for position, word in enumerate(line.split()) if position != index)
+                for line in lines]
+        (folder / file).write_text("\n".join(kept) + "\n")
+    return change
+
+
+def edit_line(row, edit):
+    def change(folder, file):
+        lines = (folder / file).read_text().splitlines()
+        lines[row] = edit(lines[row])
+        (folder / file).write_text("\n".join(lines) + "\n")
+    return change
+
+
+def cut_after(limit):
+    def change(folder, file):
+        lines = (folder / file).read_text().splitlines()
+        kept = lines[:1] + [line for line in lines[1:] if float(line.split()[0]) <= limit]
+        (folder / file).write_text("\n".join(kept) + "\n")
+    return change
+
+
+def remove(name):
+    def change(folder, file):
+        (folder / name).unlink()
+    return change
+
+
+def cells(cs_units, cbe_units, sampler=True):
+    def change(folder, file):
+        write_cells(folder / "cells.spice", cs_units, cbe_units, sampler)
+    return change
+
+
+def shift_frame(index):
+    def change(bench):
+        bench.frame[index] += 20 * NS
+    return change
+
+
+def shift_tout(index):
+    def change(bench):
+        bench.tout[index] += 20 * NS
+        if index == 1:
+            bench.frame[1] += 20 * NS
+    return change
+
+
+def short_reset(bench):
+    bench.reset = [20 * US, RELEASE - 3 * US, RELEASE]
+
+
+def extra_reset(bench):
+    bench.reset += [bench.tout[1] + 2 * US, bench.tout[1] + 3 * US]
+
+
+def skip_hold(bench):
+    first = int(np.searchsorted(bench.ph, bench.falls[0]))
+    bench.hold = np.delete(bench.hold, [first + 10, first + 11])
+
+
+def ph_glitch(bench):
+    glitch = bench.rises[5] + 0.3 * US
+    bench.ph = np.sort(np.concatenate((bench.ph, [glitch, glitch + 50 * NS])))
+
+
+def time_backwards(line):
+    words = line.split()
+    words[0] = "1.0e-6"
+    return "  ".join(words)
+
+
+TOP_REFUSALS = {
+    "missing_wave": (None, remove("top_wave.txt"), "missing top_wave.txt"),
+    "missing_cells": (None, remove("cells.spice"), "missing cells.spice"),
+    "missing_column": (None, drop_column("i(vsup)"), "no column i(vsup)"),
+    "missing_hold_column": (None, drop_column("v(xdut.xsamp.ph_d)"), "no column v(xdut.xsamp.ph_d)"),
+    "garbled_number": (None, edit_line(300, lambda line: line.replace("e", "x", 3)), "garbled line"),
+    "short_row": (None, edit_line(301, lambda line: line.rsplit(maxsplit=1)[0]), "garbled line"),
+    "time_backwards": (None, edit_line(900, time_backwards), "time steps back"),
+    "too_few_edges": (None, cut_after(E1 + 41 * US), "too few tout edges"),
+    "frame_rise_off_tout": (shift_frame(0), None, "no frame rise"),
+    "frame_fall_off_tout": (shift_frame(1), None, "no frame fall"),
+    "group_start_off_ph": (shift_tout(1), None, "off the tout edge"),
+    "frame_end_off_ph": (shift_tout(3), None, "off the tout edge"),
+    "extra_reset": (extra_reset, None, "rst_pin rises again"),
+    "reset_inside_dc_window": (short_reset, None, "inside the DC window"),
+    "missing_hold_edge": (skip_hold, None, "no ph_d edge"),
+    "ph_glitch": (ph_glitch, None, "ph falls from E1 to E4"),
+    "missing_cs_count": (None, cells(0, 2), "no C_S unit"),
+    "missing_cbe_count": (None, cells(30, 0), "no C_BE unit"),
+    "no_sampler": (None, cells(30, 2, sampler=False), "no tsense_sampler"),
+}
+
+
+@pytest.mark.parametrize("name", list(TOP_REFUSALS))
+def test_top_refuses(tmp_path, name):
+    before, after, words = TOP_REFUSALS[name]
+    top_case(tmp_path, TOP_LAST, before)
+    if after:
+        after(tmp_path, "top_wave.txt")
+    assert_fails(run_script("top_figures.py", tmp_path), words)
+
+
+OFFSET_REFUSALS = {
+    "missing_wave": (None, remove("offset_wave.txt"), "missing offset_wave.txt"),
+    "missing_column": (None, drop_column("v(xdut.e2)"), "no column v(xdut.e2)"),
+    "garbled_number": (None, edit_line(500, lambda line: line + " volts"), "garbled line"),
+    "too_few_edges": (None, cut_after(E1 + 30 * US), "too few tout edges"),
+    "frame_fall_off_tout": (shift_frame(1), None, "no frame fall"),
+    "extra_reset": (extra_reset, None, "rst_pin rises again"),
+}
+
+
+@pytest.mark.parametrize("name", list(OFFSET_REFUSALS))
+def test_offset_refuses(tmp_path, name):
+    before, after, words = OFFSET_REFUSALS[name]
+    offset_case(tmp_path, OFFSET_LAST, before)
+    if after:
+        after(tmp_path, "offset_wave.txt")
+    assert_fails(run_script("offset_figures.py", tmp_path), words)
+
+
+def test_refuses_without_environment(tmp_path):
+    top_case(tmp_path, TOP_LAST)
+    result = subprocess.run([sys.executable, "benches/top_figures.py"], cwd=ROOT, capture_output=True,
+                            text=True, timeout=60,
+                            env={key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")})
+    assert_fails(result, "SIGNOFF_DIR")
