@@ -19,7 +19,7 @@ DC_GUARD = 0.5e-6
 
 SUBCYCLES = 12
 GROUP_SUBCYCLES = 4
-FRAME_EDGES = 4
+CYCLE_EDGES = 4
 
 CS_UNIT = re.compile(r"xcs\d+", re.IGNORECASE)
 CBE_UNIT = re.compile(r"xcbe\d+", re.IGNORECASE)
@@ -225,13 +225,14 @@ def mean_over(time, values, start, stop):
 
 
 @dataclass
-class Frame:
+class Cycle:
     release: float
     tout: np.ndarray
     falls: np.ndarray
     rises: np.ndarray
 
     def groups(self):
+        """Group times in the order measured, from E1 to E4."""
         return tuple(np.diff(self.tout))
 
     def chop_period(self):
@@ -244,7 +245,7 @@ class Frame:
         return self.rises - self.falls[:-1]
 
     def events(self):
-        """The 24 ph edges that end the frame's halves, with True for a rise."""
+        """The 24 ph edges that end the halves of the cycle, with True for a rise."""
         times = np.empty(2 * SUBCYCLES)
         times[0::2] = self.rises
         times[1::2] = self.falls[1:]
@@ -252,7 +253,38 @@ class Frame:
         return times, rising
 
 
-def measured_frame(wave, vdd):
+def check_frame(wave, level, release, edges):
+    """Check that frame is low from release to E3 and high from E3 to E4."""
+    time = wave["time"]
+    values = wave["v(frame_pin)"]
+    if value_at(time, values, release) > level:
+        fail(f"frame is high at reset release, {us(release)} us")
+
+    # Reject any frame edge other than the rise at E3 and the fall at E4
+    rises, falls = crossings(time, values, level)
+    moves = np.concatenate((rises, falls))
+    rising = np.concatenate((np.ones(len(rises), bool), np.zeros(len(falls), bool)))
+    order = np.argsort(moves)
+    moves, rising = moves[order], rising[order]
+    expected = ((rising & (np.abs(moves - edges[2]) <= EDGE_TOLERANCE))
+                | (~rising & (np.abs(moves - edges[3]) <= EDGE_TOLERANCE)))
+    stray = (moves > release) & (moves <= edges[3] + EDGE_TOLERANCE) & ~expected
+    if np.any(stray):
+        index = int(np.flatnonzero(stray)[0])
+        verb = "rises" if rising[index] else "falls"
+        if moves[index] < edges[2] - EDGE_TOLERANCE:
+            fail(f"frame {verb} at {us(moves[index])} us, before the tout edge E3 at {us(edges[2])} us")
+        fail(f"frame {verb} at {us(moves[index])} us, between the tout edges E3 and E4 at "
+             f"{us(edges[2])} and {us(edges[3])} us")
+
+    # Find the rise at E3 and the fall at E4
+    for name, found, edge in (("rise", rises, edges[2]), ("fall", falls, edges[3])):
+        if not np.any(np.abs(found - edge) <= EDGE_TOLERANCE):
+            fail(f"no frame {name} within 5 ns of the tout edge at {us(edge)} us")
+
+
+def measured_cycle(wave, vdd):
+    """The chop cycle from E1, the tout edge that starts group 2 of the first frame, to E4."""
     time = wave["time"]
     level = vdd / 2
 
@@ -272,15 +304,12 @@ def measured_frame(wave, vdd):
     # Take the first four tout edges after release
     edges = tout[tout > release]
     progress(f"reset released at {us(release)} us, {len(edges)} tout edges after it")
-    if len(edges) < FRAME_EDGES:
-        fail(f"too few tout edges after reset: {len(edges)} of {FRAME_EDGES}")
-    edges = edges[:FRAME_EDGES]
+    if len(edges) < CYCLE_EDGES:
+        fail(f"too few tout edges after reset: {len(edges)} of {CYCLE_EDGES}")
+    edges = edges[:CYCLE_EDGES]
 
-    # Check frame against the tout edges of the offset group
-    frame_rises, frame_falls = crossings(time, wave["v(frame_pin)"], level)
-    for name, frame_edges, edge in (("rise", frame_rises, edges[0]), ("fall", frame_falls, edges[1])):
-        if not len(frame_edges) or np.min(np.abs(frame_edges - edge)) > EDGE_TOLERANCE:
-            fail(f"no frame {name} within 5 ns of the tout edge at {us(edge)} us")
+    # Check frame, which stays low through the first frame after release
+    check_frame(wave, level, release, edges)
 
     # Take the ph falls from E1 to E4
     ph_rises, ph_falls = crossings(time, wave["v(ph_pin)"], level)
@@ -302,8 +331,9 @@ def measured_frame(wave, vdd):
             fail(f"{len(found)} ph rises in sub-cycle {index + 1}, which starts at {us(falls[index])} us")
         rises[index] = found[0]
 
-    progress(f"measured frame {us(edges[0])} to {us(edges[3])} us: 13 ph falls, 12 ph rises")
-    return Frame(release, edges, falls, rises)
+    progress(f"measured chop cycle {us(edges[0])} to {us(edges[3])} us: 13 ph falls, 12 ph rises, "
+             f"frame high from E3 to E4")
+    return Cycle(release, edges, falls, rises)
 
 
 def dc_emitters(wave, vdd, release):

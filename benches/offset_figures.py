@@ -12,11 +12,11 @@ COLUMNS = ["v(tout_pin)", "v(frame_pin)", "v(ph_pin)", "v(rst_pin)", "v(xdut.e1)
 
 def compute(run):
     wave = figures.read_wave(run.directory / "offset_wave.txt", COLUMNS)
-    frame = figures.measured_frame(wave, run.vdd)
-    e1, e2 = figures.dc_emitters(wave, run.vdd, frame.release)
+    cycle = figures.measured_cycle(wave, run.vdd)
+    e1, e2 = figures.dc_emitters(wave, run.vdd, cycle.release)
 
     # Refer the zero group's excess to the input through delta-V_BE
-    t_off, t_zero, t_dbe = frame.groups()
+    t_zero, t_dbe, t_off = cycle.groups()
     dvbe = e2 - e1
     residual = dvbe * figures.ratio(t_zero - t_off, t_dbe - t_zero, "the residual offset")
 
@@ -27,8 +27,8 @@ def compute(run):
         ("t_zero_us", t_zero * 1e6),
         ("t_dbe_us", t_dbe * 1e6),
         ("dvbe_mv", dvbe * 1e3),
-        ("period_max_us", float(np.max(frame.subcycles())) * 1e6),
-        ("chop_period_us", frame.chop_period() * 1e6),
+        ("period_max_us", float(np.max(cycle.subcycles())) * 1e6),
+        ("chop_period_us", cycle.chop_period() * 1e6),
     ]
 
 

@@ -14,11 +14,13 @@ COLUMNS = ["v(tout_pin)", "v(frame_pin)", "v(ph_pin)", "v(rst_pin)", "v(xdut.e1)
 # The emitters are read this long before the plates move
 SETTLE = 20e-9
 
-# Halves (1 to 24) in which a capacitor is connected to each emitter
-CONNECTED = {"e1": range(17, 25), "e2": range(9, 25)}
+# Halves (1 to 24) in which a capacitor is connected to each emitter. The measured cycle holds
+# V_BE (halves 1 to 8), delta-V_BE (9 to 16) and the next frame's offset group (17 to 24), which
+# uses neither emitter.
+CONNECTED = {"e1": range(9, 17), "e2": range(1, 17)}
 
 
-def emitter_errors(wave, frame, vdd, dc):
+def emitter_errors(wave, cycle, vdd, dc):
     """Error of e1 and e2 at the end of every sampling window, in volts."""
     time = wave["time"]
     hold_rises, hold_falls = figures.crossings(time, wave["v(xdut.xsamp.ph_d)"], vdd / 2)
@@ -27,7 +29,7 @@ def emitter_errors(wave, frame, vdd, dc):
     order = np.argsort(hold_edges)
     hold_edges, hold_rising = hold_edges[order], hold_rising[order]
 
-    events, rising = frame.events()
+    events, rising = cycle.events()
     ph_rises, ph_falls = figures.crossings(time, wave["v(ph_pin)"], vdd / 2)
     ph_edges = np.sort(np.concatenate((ph_rises, ph_falls)))
 
@@ -54,19 +56,19 @@ def emitter_errors(wave, frame, vdd, dc):
 def compute(run):
     wave = figures.read_wave(run.directory / "top_wave.txt", COLUMNS)
     cs_units, cbe_units = figures.count_units(run.directory / "cells.spice")
-    frame = figures.measured_frame(wave, run.vdd)
-    e1, e2 = figures.dc_emitters(wave, run.vdd, frame.release)
+    cycle = figures.measured_cycle(wave, run.vdd)
+    e1, e2 = figures.dc_emitters(wave, run.vdd, cycle.release)
 
     # Ratio from the groups and from the DC voltages
-    t_off, t_be, t_dbe = frame.groups()
+    t_be, t_dbe, t_off = cycle.groups()
     x_measured = figures.ratio(t_dbe - t_off, t_be - t_off, "the measured ratio")
     x_dc = figures.ratio(cs_units * (e2 - e1), cbe_units * e2, "the DC ratio")
     error_pct = 100 * (figures.ratio(x_measured, x_dc, "the ratio error") - 1)
 
     # Supply current over the chop cycle
-    idd = -figures.mean_over(wave["time"], wave["i(vsup)"], frame.tout[0], frame.tout[-1])
+    idd = -figures.mean_over(wave["time"], wave["i(vsup)"], cycle.tout[0], cycle.tout[-1])
 
-    errors = emitter_errors(wave, frame, run.vdd, (e1, e2))
+    errors = emitter_errors(wave, cycle, run.vdd, (e1, e2))
     worst = max(abs(errors[name][half - 1]) for name, halves in CONNECTED.items() for half in halves)
 
     results = [
@@ -81,10 +83,10 @@ def compute(run):
         ("t_off_us", t_off * 1e6),
         ("t_be_us", t_be * 1e6),
         ("t_dbe_us", t_dbe * 1e6),
-        ("period_max_us", float(np.max(frame.subcycles())) * 1e6),
-        ("chop_period_us", frame.chop_period() * 1e6),
+        ("period_max_us", float(np.max(cycle.subcycles())) * 1e6),
+        ("chop_period_us", cycle.chop_period() * 1e6),
     ]
-    results += [(f"t1_{index:02d}_us", float(t1) * 1e6) for index, t1 in enumerate(frame.t1(), start=1)]
+    results += [(f"t1_{index:02d}_us", float(t1) * 1e6) for index, t1 in enumerate(cycle.t1(), start=1)]
     results.append(("idd_ua", idd * 1e6))
     for half in range(1, len(errors["e1"]) + 1):
         results.append((f"e1_error_{half:02d}_uv", errors["e1"][half - 1] * 1e6))

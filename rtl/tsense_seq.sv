@@ -3,14 +3,14 @@
 
 // Clock crossings
 // en, oe and zero_test pass two-flop synchronisers in the clk domain. The
-// event domain reads the synchronised oe and zero_test only at a frame start
-// (the event entering half-period 0). Both are quasi-static, so a change is
-// taken at the first frame start after it has settled, and a change that meets
-// a frame start may be taken one frame late. ph returns to the clk domain
-// through its own synchroniser for the watchdog. The event register is reset
-// by clk-domain flops with asynchronous assertion, and leaves reset one clock
-// after rst_int falls. By then the Coff1 dump has pulled cmp low, so no cmp
-// edge is near the release.
+// event domain reads the synchronised oe and zero_test only during a hold and
+// at a frame start (the event entering half-period 0). Both are quasi-static,
+// so a change is taken at the first frame start after it has settled, and a
+// change that meets a frame start may be taken one frame late. ph returns to
+// the clk domain through its own synchroniser for the watchdog. The event
+// register is reset by clk-domain flops with asynchronous assertion, and leaves
+// reset one clock after rst_int falls. By then the Coff1 dump has pulled cmp
+// low, so no cmp edge is near the release.
 
 module tsense_seq (
     input  logic       clk,
@@ -54,7 +54,7 @@ module tsense_seq (
     logic       test_meta, test_sync;
     logic       ph_meta, ph_sync, ph_last;
     logic [4:0] timer;
-    logic       hold, type_held;
+    logic       hold, type_held, oe_held;
     logic       rst_int_next;
 
     // Synchronise the reset release
@@ -115,15 +115,19 @@ module tsense_seq (
         end
 
     // Hold the event register one clock longer than rst_int. During a hold the
-    // frame type follows test_sync, whose value after this edge is test_meta.
+    // frame type and the output enable follow test_sync and oe_sync, whose
+    // values after this edge are test_meta and oe_meta.
     always_ff @(posedge clk or negedge reset_sync)
         if (!reset_sync) begin
             hold      <= 1'b1;
             type_held <= 1'b0;
+            oe_held   <= 1'b0;
         end else begin
             hold <= rst_int_next || rst_int;
-            if (rst_int_next || rst_int)
+            if (rst_int_next || rst_int) begin
                 type_held <= test_meta;
+                oe_held   <= oe_meta;
+            end
         end
 
     // Event domain, clocked by cmp
@@ -132,7 +136,7 @@ module tsense_seq (
     logic [3:0] sub_next;
     logic       test_frame, test_next, test_set, test_cleared;
     logic       park_next, park_set, park_cleared;
-    logic       output_on, output_next;
+    logic       output_on, output_next, output_set, output_cleared;
     logic       group_start;
 
     assign half_next   = (half == LAST_HALF) ? 5'd0 : half + 5'd1;
@@ -189,15 +193,32 @@ module tsense_seq (
     assign test_frame = type_held ? test_set : test_cleared;
     assign park       = type_held ? park_set : park_cleared;
 
-    // Take the output enable at the frame start
+    // Load the enable from oe at every frame start and at the hold release,
+    // which starts the first frame. Like the frame type, it is kept in a
+    // cleared and a set copy, and oe_held picks one.
     always_ff @(posedge cmp or posedge hold)
-        if (hold) begin
-            output_on <= 1'b0;
-            frame     <= 1'b0;
-        end else begin
-            output_on <= output_next;
-            frame     <= output_next && half_next[4:3] == 2'd0;
-        end
+        if (hold)
+            output_cleared <= 1'b0;
+        else
+            output_cleared <= output_next;
+
+    always_ff @(posedge cmp or posedge hold)
+        if (hold)
+            output_set <= 1'b1;
+        else
+            output_set <= output_next;
+
+    assign output_on = oe_held ? output_set : output_cleared;
+
+    // Keep frame low through the first frame after a hold. Its offset group
+    // starts at the release and not on a cmp edge, so it cannot be timed.
+    always_ff @(posedge cmp or posedge hold)
+        if (hold)
+            frame <= 1'b0;
+        else if (half_next == 5'd0)
+            frame <= output_next;
+        else
+            frame <= frame && half_next[4:3] == 2'd0;
 
     // Period output. It keeps its level through a hold, and toggles once more
     // at the frame start that disables it, to close the last delta-V_BE period.

@@ -17,12 +17,31 @@ XBpark2 park_t park_b vdd vss tsense_sampler_inv
 XBrst1 rst_b rst_int vdd vss tsense_sampler_inv
 XBrst2 rst_t rst_b vdd vss tsense_sampler_inv
 
+* Local bias for the timing cells
+* The starved cells and the plate current limits switch at every event, and their gate
+* coupling would kick vbp and vbn, which also set the PNP currents and vcm. They run from
+* local copies instead, so that only two static devices load the shared lines.
+XLB1 vbp_l vbp_l vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit diode, local PMOS gate
+XLB2 vbp_l vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit sink, 1 uA
+XLB3 vbn_l vbn_l vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit diode, local NMOS gate
+XLB4 vbn_l vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source, about 1 uA
+XLC1 vdd vbp_l vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate capacitor, about 0.8 pF
+XLC2 vss vbn_l vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate capacitor, about 0.8 pF
+* The hold delay adds to every half-period, so its ramp current has a pair of its own that no
+* switching cell shares. A 1 % step of that current moves the half-period by 10 ns.
+XLB5 vbp_h vbp_h vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit diode, hold PMOS gate
+XLB6 vbp_h vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit sink, 1 uA
+XLB7 vbn_h vbn_h vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit diode, hold NMOS gate
+XLB8 vbn_h vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source, about 1 uA
+XLC3 vdd vbp_h vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate capacitor, about 0.8 pF
+XLC4 vss vbn_h vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate capacitor, about 0.8 pF
+
 * Hold delay
 * Every event first stops I_int, and the capacitors move only after ph_d follows ph. The wait
 * lets the virtual ground settle from the ramp, because a lag left at the moment a plate leaves
 * the summing node acts as an offset that chopping cannot remove.
 * The slower edge of the cell serves the T2 to T1 event, where C_S leaves the summing node.
-XDH ph_d_b ph_b vdd vss vbp vbn tsense_sampler_hold
+XDH ph_d_b ph_b vdd vss vbp_h vbn_h tsense_sampler_hold
 XDI ph_d ph_d_b vdd vss tsense_sampler_inv
 
 * Control latches
@@ -33,7 +52,7 @@ XDI ph_d ph_d_b vdd vss tsense_sampler_inv
 * below is already asserted when the latched values change.
 XFU1 ph_e_b ph_d vdd vss tsense_sampler_inv
 XFU2 ph_e ph_e_b vdd vss tsense_sampler_inv
-XFU3 ph_f ph_e vdd vss vbp vbn tsense_sampler_step
+XFU3 ph_f ph_e vdd vss vbp_l vbn_l tsense_sampler_step
 XXU upd ph_e ph_f vdd vss tsense_sampler_xor
 XNE open_b upd rst_t vdd vss tsense_sampler_nor
 XIE open open_b vdd vss tsense_sampler_inv
@@ -47,12 +66,12 @@ XLpark park_l park_lb park_t open open_b vdd vss tsense_sampler_latch
 * Break-before-make timing
 * Plates are opened as ph_d moves, top plates close 20 ns after the latches and bottom plates
 * 20 ns later, and I_int resumes after another 20 ns. Reset edges use the same steps.
-XD1 ph_l1 ph_l vdd vss vbp vbn tsense_sampler_step
-XD2 ph_l2 ph_l1 vdd vss vbp vbn tsense_sampler_step
-XD3 ph_l3 ph_l2 vdd vss vbp vbn tsense_sampler_step
-XR1 rst_1 rst_t vdd vss vbp vbn tsense_sampler_step
-XR2 rst_2 rst_1 vdd vss vbp vbn tsense_sampler_step
-XR3 rst_3 rst_2 vdd vss vbp vbn tsense_sampler_step
+XD1 ph_l1 ph_l vdd vss vbp_l vbn_l tsense_sampler_step
+XD2 ph_l2 ph_l1 vdd vss vbp_l vbn_l tsense_sampler_step
+XD3 ph_l3 ph_l2 vdd vss vbp_l vbn_l tsense_sampler_step
+XR1 rst_1 rst_t vdd vss vbp_l vbn_l tsense_sampler_step
+XR2 rst_2 rst_1 vdd vss vbp_l vbn_l tsense_sampler_step
+XR3 rst_3 rst_2 vdd vss vbp_l vbn_l tsense_sampler_step
 XXT1 brk_tp ph_d ph_l1 vdd vss tsense_sampler_xor
 XXT2 brk_tr rst_t rst_2 vdd vss tsense_sampler_xor
 XNT brk_top_b brk_tp brk_tr vdd vss tsense_sampler_nor
@@ -75,7 +94,7 @@ XNS isrc run_b chop_l vdd vss tsense_sampler_nor
 * event side before the OTA turns it round. The comparator output is therefore blanked from
 * the event until the Coff plates have finished their slewed steps, about 0.25 us after I_int
 * resumes.
-XDB run_s run_b vdd vss vbp vbn tsense_sampler_settle
+XDB run_s run_b vdd vss vbp_l vbn_l tsense_sampler_settle
 XNB1 blank run run_s vdd vss tsense_sampler_nand
 XNK isnk run_b chop_lb vdd vss tsense_sampler_nor
 
@@ -134,8 +153,11 @@ XSC cs_bot g_cs_b1 e1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29
 XSD cs_bot g_cs_b2 e2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSF be_top g_be_ts sum vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, small charge injection
 XSG be_top g_be_tv vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSH be_bot g_be_b2 e2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ equal pair, so injection from e2 and vss nearly match
-XSI be_bot g_be_b0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* C_BE's bottom plate steps by V_BE with its top on sum, so 100 kohm (tau 50 ns) spreads the
+* step. It settles to 1 uV within 0.8 us, well inside the shortest half-period.
+XRBE be_bot be_sw vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, tau 50 ns with C_BE
+XSH be_sw g_be_b2 e2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ equal pair, so injection from e2 and vss nearly match
+XSI be_sw g_be_b0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSJ o1_top g_o1_ts sum vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XSK o1_top g_o1_tv vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * The Coff bottom plates swing the full supply, so they are driven through current limits
@@ -143,22 +165,22 @@ XSK o1_top g_o1_tv vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as
 * follow, and sum and vcm see no kick of hundreds of mV. The plates still end on the rails.
 XSL o1_bot g_o1_bv o1_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ rail switch
 XSM o1_bot g_o1_b0 o1_dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XLP1_1 o1_up vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source, four for 4 uA
-XLN1_1 o1_dn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit sink, four for 4 uA
-XLP1_2 o1_up vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLN1_2 o1_dn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLP1_3 o1_up vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLN1_3 o1_dn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLP1_4 o1_up vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLN1_4 o1_dn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLP1_1 o1_up vbp_l vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source, four for 4 uA
+XLN1_1 o1_dn vbn_l vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit sink, four for 4 uA
+XLP1_2 o1_up vbp_l vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLN1_2 o1_dn vbn_l vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLP1_3 o1_up vbp_l vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLN1_3 o1_dn vbn_l vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLP1_4 o1_up vbp_l vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLN1_4 o1_dn vbn_l vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSN o2_top g_o2_ts sum vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XSO o2_top g_o2_tv vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSP o2_bot g_o2_bv o2_up vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ rail switch
 XSQ o2_bot g_o2_b0 o2_dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XLP2_1 o2_up vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source, two for 2 uA
-XLN2_1 o2_dn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit sink, two for 2 uA
-XLP2_2 o2_up vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLN2_2 o2_dn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLP2_1 o2_up vbp_l vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source, two for 2 uA
+XLN2_1 o2_dn vbn_l vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit sink, two for 2 uA
+XLP2_2 o2_up vbp_l vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLN2_2 o2_dn vbn_l vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Capacitors
 * Unit 0.25 pF, top plate (c0) on the summing side. Each unit is its own instance, so each
@@ -231,9 +253,13 @@ Cw_park_t park_t vss 2f
 Cw_rst_b rst_b vss 2f
 Cw_rst_int rst_int vss 2f
 Cw_rst_t rst_t vss 2f
-Cw_ph_d_b ph_d_b vss 2f
-Cw_vbp vbp vss 2f
+Cw_vbp_l vbp_l vss 2f
 Cw_vbn vbn vss 2f
+Cw_vbn_l vbn_l vss 2f
+Cw_vbp vbp vss 2f
+Cw_vbp_h vbp_h vss 2f
+Cw_vbn_h vbn_h vss 2f
+Cw_ph_d_b ph_d_b vss 2f
 Cw_ph_d ph_d vss 2f
 Cw_ph_e_b ph_e_b vss 2f
 Cw_ph_e ph_e vss 2f
@@ -318,6 +344,7 @@ Cw_e1 e1 vss 30f
 Cw_e2 e2 vss 30f
 Cw_be_top be_top vss 2f
 Cw_be_bot be_bot vss 2f
+Cw_be_sw be_sw vss 2f
 Cw_o1_top o1_top vss 2f
 Cw_o1_bot o1_bot vss 2f
 Cw_o1_up o1_up vss 2f
@@ -439,14 +466,26 @@ Cw_sharp_b sharp_b vss 1f
 Cw_sharp sharp vss 1f
 .ends tsense_sampler_step
 
+* Inverting Schmitt trigger
+.subckt tsense_sampler_schmitt out in vdd vss
+XMP1 pm in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stack, 0.5 um limits the crowbar current
+XMP2 out in pm vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMP3 pm out vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ feedback, sets the upper threshold
+XMN1 nm in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ stack
+XMN2 out in nm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMN3 nm out vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ feedback, sets the lower threshold
+Cw_pm pm vss 0.5f
+Cw_nm nm vss 0.5f
+Cw_out out vss 1f
+.ends tsense_sampler_schmitt
+
 * Blanking delay, about 0.25 us on the rising edge
 .subckt tsense_sampler_settle out in vdd vss vbp vbn
 XMPS ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source, 1 uA
 XMPW ramp in ps vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMNW ramp in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fast reset of the ramp
 XC1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ one unit, 0.25 pF
-XMP1 sharp ramp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ long, limits the crowbar current
-XMN1 sharp ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XST sharp ramp vdd vss tsense_sampler_schmitt
 XI2 out sharp vdd vss tsense_sampler_inv
 Cw_ps ps vss 1f
 Cw_ramp ramp vss 2f
@@ -462,8 +501,10 @@ XMNS ns vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 XC1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ three units, 0.75 pF
 XC2 ramp vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XC3 ramp vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XMP1 sharp ramp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ long, limits the crowbar current, trips near vdd/2
-XMN1 sharp ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The ramp is sensed by a Schmitt trigger. Its regenerative edge fixes the switching point,
+* where a plain inverter on a slow ramp leaves a soft transition whose timing depends on
+* the simulator's integration method by some 20 ns.
+XST sharp ramp vdd vss tsense_sampler_schmitt
 XI2 sharp_b sharp vdd vss tsense_sampler_inv
 XI3 out sharp_b vdd vss tsense_sampler_inv
 Cw_ps ps vss 1f

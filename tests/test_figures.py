@@ -4,7 +4,7 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -24,12 +24,12 @@ E1 = 52 * US
 # tout reaches the pin this long after ph at each group start
 LAGS = np.array([2, 3, 1, 4]) * NS
 
-# ph edges of the warm-up frame, and after the measured frame from its last fall
-WARMUP = np.array([41.0, 44.0, 45.3, 48.0, 49.4]) * US
+# ph edges of the first frame's offset group, and after the measured cycle from its last fall
+WARMUP = np.array([40.8, 42.2, 43.4, 44.9, 46.3, 47.9, 49.6]) * US
 AFTER = np.array([1.2, 3.5, 4.6]) * US
 TAIL = 6 * US
 
-# Supply current: before, during and after the frame, and the spike at every ph rise
+# Supply current: before, during and after the measured cycle, and the spike at every ph rise
 IDD_BEFORE = 40 * UA
 IDD_FRAME = 30 * UA
 IDD_AFTER = 45 * UA
@@ -51,7 +51,8 @@ def small_errors(sign):
 
 @dataclass
 class Design:
-    """Group times and the first three sub-cycles of each group, in us, with the DC emitters in V."""
+    """Group times in the order measured (V_BE or zero, delta-V_BE, offset) and the first three
+    sub-cycles of each group, in us, with the DC emitters in V."""
 
     groups: tuple
     leading: tuple
@@ -72,25 +73,36 @@ def top_design(t_off, span, error_pct, leading, t1, e1, e2, cs_units, worst):
     """Groups placed so that the ratio error is exactly error_pct."""
     design = Design((), leading, t1, e1, e2, cs_units)
     x_measured = x_dc(design) * (1 + error_pct / 100)
-    design.groups = (t_off, t_off + span, t_off + x_measured * span)
+    design.groups = (t_off + span, t_off + x_measured * span, t_off)
     for name, half, value in worst:
         getattr(design, f"{name}_errors")[half - 1] = value
     return design
 
 
-# Largest sub-cycle last, worst emitter window last, with larger errors in unused windows
-TOP_LAST = top_design(10.0, 20.0, 0.05, ((2.3, 2.6, 2.4), (7.1, 7.7, 7.4), (8.4, 8.9, 8.6)),
+# Largest sub-cycle last, worst emitter window last, with larger errors in the unused windows
+# on either side of the used ones
+TOP_LAST = top_design(20.0, 12.0, 0.05, ((7.9, 8.1, 8.0), (8.8, 8.9, 8.7), (2.4, 2.5, 2.6)),
                       tuple(1.00 + 0.03 * k for k in range(12)), 0.64, 0.70, 30,
-                      [("e1", 24, -42.0), ("e1", 12, 60.0), ("e1", 16, 48.0), ("e2", 5, -75.0)])
+                      [("e1", 8, 60.0), ("e2", 17, -75.0), ("e1", 17, 48.0), ("e2", 16, 39.0),
+                       ("e1", 16, -42.0)])
 
 # Largest sub-cycle first, worst emitter window first
-TOP_FIRST = top_design(40.0, 12.0, -0.08, ((19.9, 6.5, 6.6), (12.1, 13.2, 13.3), (14.1, 14.3, 14.2)),
+TOP_FIRST = top_design(40.0, 12.0, -0.08, ((19.9, 6.5, 6.6), (14.1, 14.3, 14.2), (9.5, 10.2, 10.4)),
                        tuple(1.33 - 0.03 * k for k in range(12)), 0.638, 0.692, 40,
-                       [("e2", 9, 55.0), ("e1", 9, -70.0), ("e1", 8, 90.0), ("e2", 8, -65.0)])
+                       [("e2", 1, 55.0), ("e1", 9, -50.0), ("e1", 8, 90.0), ("e1", 1, -70.0),
+                        ("e2", 17, -65.0), ("e2", 24, 80.0)])
 
-OFFSET_LAST = Design((10.0, 10.003, 34.003), ((2.3, 2.6, 2.4), (2.2, 2.5, 2.45), (5.1, 6.2, 5.9)),
+
+def with_error(design, name, half, value):
+    """A copy of the design with one emitter error changed, in uV."""
+    errors = {"e1_errors": list(design.e1_errors), "e2_errors": list(design.e2_errors)}
+    errors[f"{name}_errors"][half - 1] = value
+    return replace(design, **errors)
+
+
+OFFSET_LAST = Design((30.006, 78.006, 30.0), ((7.3, 7.7, 7.5), (19.1, 19.6, 19.4), (2.3, 2.6, 2.4)),
                      tuple(1.00 + 0.03 * k for k in range(12)), 0.64, 0.70)
-OFFSET_FIRST = Design((20.0, 19.998, 35.998), ((12.5, 2.1, 2.3), (4.7, 4.9, 5.1), (8.6, 8.8, 9.0)),
+OFFSET_FIRST = Design((19.998, 35.998, 20.0), ((12.5, 2.1, 2.3), (8.6, 8.8, 9.0), (4.7, 4.9, 5.1)),
                       tuple(1.33 - 0.03 * k for k in range(12)), 0.64, 0.70)
 
 
@@ -110,9 +122,9 @@ class Bench:
         self.falls = np.array(falls)
         self.rises = self.falls[:-1] + np.array(design.t1) * US
 
-        # Add the warm-up frame and the start of the next one
+        # Add the first frame's offset group and the rest of the next group
         self.ph = np.sort(np.concatenate((WARMUP, self.falls, self.rises, self.falls[-1] + AFTER)))
-        self.frame = [self.tout[0] + 1 * NS, self.tout[1] + 1 * NS, self.tout[3] + 1 * NS]
+        self.frame = [self.tout[2] + 1 * NS, self.tout[3] + 1 * NS]
         self.reset = [RELEASE]
 
         # Delay ph_d by a hold that differs at every edge
@@ -120,7 +132,7 @@ class Bench:
         self.end = self.falls[-1] + TAIL
 
     def halves(self):
-        """ph_d edges that end the 24 halves of the measured frame."""
+        """ph_d edges that end the 24 halves of the measured cycle."""
         first = int(np.searchsorted(self.ph, self.falls[0]))
         return self.hold[first + 1:first + 25]
 
@@ -270,7 +282,7 @@ def test_top_figures(tmp_path, design):
     bench = top_case(tmp_path, design)
     figures = figures_of(run_script("top_figures.py", tmp_path))
 
-    t_off, t_be, t_dbe = np.diff(bench.tout) / US
+    t_be, t_dbe, t_off = np.diff(bench.tout) / US
     subcycles = np.diff(bench.falls) / US
     x_measured = (t_dbe - t_off) / (t_be - t_off)
     errors = {"e1": design.e1_errors, "e2": design.e2_errors}
@@ -289,8 +301,8 @@ def test_top_figures(tmp_path, design):
         "period_max_us": subcycles.max(),
         "chop_period_us": (bench.tout[3] - bench.tout[0]) / US,
         "idd_ua": bench.expected_idd(),
-        "emitter_error_max_uv": max(max(abs(value) for value in design.e1_errors[16:]),
-                                    max(abs(value) for value in design.e2_errors[8:])),
+        "emitter_error_max_uv": max(max(abs(value) for value in design.e1_errors[8:16]),
+                                    max(abs(value) for value in design.e2_errors[:16])),
     }
     for index, t1 in enumerate(design.t1, start=1):
         expected[f"t1_{index:02d}_us"] = t1
@@ -303,20 +315,47 @@ def test_top_figures(tmp_path, design):
         assert figures[name] == pytest.approx(value, rel=1e-8, abs=1e-6), name
 
 
-def test_top_known_answers(tmp_path):
-    top_case(tmp_path, TOP_LAST)
+X_LAST = 15 * 0.06 / 0.70
+X_FIRST = 20 * 0.054 / 0.692
+
+# Groups V_BE, delta-V_BE, offset. The longest sub-cycle of TOP_LAST ends at E4 and is 3 ns
+# short of the offset group's remainder, because tout lags ph by 1 ns at E3 and 4 ns at E4.
+LAST_ANSWERS = {
+    "ratio_error_signed_pct": 0.05, "ratio_error_pct": 0.05, "x_dc": X_LAST, "x_measured": X_LAST * 1.0005,
+    "t_be_us": 32.0, "t_dbe_us": 20 + 12 * X_LAST * 1.0005, "t_off_us": 20.0,
+    "chop_period_us": 72 + 12 * X_LAST * 1.0005, "period_max_us": 20 - 7.5 - 3e-3,
+    "idd_ua": 30 + 12 * 17 / (72 + 12 * X_LAST * 1.0005),
+    "t1_01_us": 1.00, "t1_12_us": 1.33, "emitter_error_max_uv": 42.0,
+    "e1_error_08_uv": 60.0, "e1_error_16_uv": -42.0, "e2_error_16_uv": 39.0, "e2_error_17_uv": -75.0,
+    "vbe_v": 0.70, "dvbe_mv": 60.0,
+}
+
+TOP_ANSWERS = {
+    "largest_last": (TOP_LAST, LAST_ANSWERS),
+    "worst_e1_first": (with_error(TOP_LAST, "e1", 9, -47.0),
+                       {**LAST_ANSWERS, "e1_error_09_uv": -47.0, "emitter_error_max_uv": 47.0}),
+    "worst_e2_last": (with_error(TOP_LAST, "e2", 16, 44.0),
+                      {**LAST_ANSWERS, "e2_error_16_uv": 44.0, "emitter_error_max_uv": 44.0}),
+    "largest_first": (TOP_FIRST, {
+        "ratio_error_signed_pct": -0.08, "ratio_error_pct": 0.08, "x_dc": X_FIRST, "x_measured": X_FIRST * 0.9992,
+        "t_be_us": 52.0, "t_dbe_us": 40 + 12 * X_FIRST * 0.9992, "t_off_us": 40.0,
+        "chop_period_us": 132 + 12 * X_FIRST * 0.9992, "period_max_us": 19.9,
+        "idd_ua": 30 + 12 * 17 / (132 + 12 * X_FIRST * 0.9992),
+        "t1_01_us": 1.33, "t1_12_us": 1.00, "emitter_error_max_uv": 55.0,
+        "e2_error_01_uv": 55.0, "e1_error_01_uv": -70.0, "e1_error_09_uv": -50.0, "e2_error_24_uv": 80.0,
+        "vbe_v": 0.692, "dvbe_mv": 54.0,
+    }),
+}
+
+
+@pytest.mark.parametrize("case", list(TOP_ANSWERS))
+def test_top_known_answers(tmp_path, case):
+    design, answers = TOP_ANSWERS[case]
+    top_case(tmp_path, design)
     figures = figures_of(run_script("top_figures.py", tmp_path))
 
-    assert figures["ratio_error_signed_pct"] == pytest.approx(0.05, abs=1e-8)
-    assert figures["x_dc"] == pytest.approx(15 * 0.06 / 0.70, rel=1e-10)
-    assert figures["t_off_us"] == pytest.approx(10.0, abs=1e-8)
-    assert figures["t_be_us"] == pytest.approx(30.0, abs=1e-8)
-    assert figures["period_max_us"] == pytest.approx(figures["t_dbe_us"] - 25.9 - 3e-3, abs=1e-8)
-    assert figures["idd_ua"] == pytest.approx(30 + 12 * 17 / figures["chop_period_us"], abs=1e-8)
-    assert figures["emitter_error_max_uv"] == pytest.approx(42.0, abs=1e-6)
-    assert figures["e2_error_05_uv"] == pytest.approx(-75.0, abs=1e-6)
-    assert figures["vbe_v"] == pytest.approx(0.70, abs=1e-12)
-    assert figures["dvbe_mv"] == pytest.approx(60.0, abs=1e-9)
+    for name, value in answers.items():
+        assert figures[name] == pytest.approx(value, rel=1e-9, abs=1e-7), name
 
 
 def test_top_progress_goes_to_stderr(tmp_path):
@@ -340,20 +379,23 @@ def test_top_restart_before_output(tmp_path):
 
 # Test frames
 
-@pytest.mark.parametrize("design, residual", [(OFFSET_LAST, 7.5), (OFFSET_FIRST, -7.5)],
+# Groups zero, delta-V_BE, offset
+@pytest.mark.parametrize("design, residual, period_max",
+                         [(OFFSET_LAST, 7.5, 30 - 7.3 - 3e-3), (OFFSET_FIRST, -7.5, 12.5)],
                          ids=["largest_last", "largest_first"])
-def test_offset_figures(tmp_path, design, residual):
+def test_offset_figures(tmp_path, design, residual, period_max):
     bench = offset_case(tmp_path, design)
     figures = figures_of(run_script("offset_figures.py", tmp_path))
+    assert np.diff(bench.falls).max() / US == pytest.approx(period_max, abs=1e-9)
 
     expected = {
         "residual_uv": abs(residual),
         "residual_signed_uv": residual,
-        "t_off_us": design.groups[0],
-        "t_zero_us": design.groups[1],
-        "t_dbe_us": design.groups[2],
+        "t_zero_us": design.groups[0],
+        "t_dbe_us": design.groups[1],
+        "t_off_us": design.groups[2],
         "dvbe_mv": 60.0,
-        "period_max_us": np.diff(bench.falls).max() / US,
+        "period_max_us": period_max,
         "chop_period_us": sum(design.groups),
     }
     assert set(figures) == set(expected)
@@ -410,9 +452,23 @@ def shift_frame(index):
 def shift_tout(index):
     def change(bench):
         bench.tout[index] += 20 * NS
-        if index == 1:
-            bench.frame[1] += 20 * NS
+        if index >= 2:
+            bench.frame[index - 2] += 20 * NS
     return change
+
+
+def frame_at(*edges):
+    def change(bench):
+        bench.frame = [bench.tout[edge] + 1 * NS for edge in edges]
+    return change
+
+
+def frame_high_at_release(bench):
+    bench.frame = [RELEASE - 5 * US, bench.tout[3] + 1 * NS]
+
+
+def frame_glitch(bench):
+    bench.frame = [bench.tout[2] + 1 * NS, bench.tout[2] + 3 * US, bench.tout[2] + 3.2 * US, bench.tout[3] + 1 * NS]
 
 
 def short_reset(bench):
@@ -447,11 +503,18 @@ TOP_REFUSALS = {
     "garbled_number": (None, edit_line(300, lambda line: line.replace("e", "x", 3)), "garbled line"),
     "short_row": (None, edit_line(301, lambda line: line.rsplit(maxsplit=1)[0]), "garbled line"),
     "time_backwards": (None, edit_line(900, time_backwards), "time steps back"),
-    "too_few_edges": (None, cut_after(E1 + 41 * US), "too few tout edges"),
-    "frame_rise_off_tout": (shift_frame(0), None, "no frame rise"),
+    "too_few_edges": (None, cut_after(E1 + 75 * US), "too few tout edges after reset: 3 of 4"),
+    "frame_rises_at_e1": (frame_at(0, 1), None, "frame rises at 52.0010 us, before the tout edge E3"),
+    "frame_high_before_e3": (frame_at(1, 3), None, "frame rises at 84.0010 us, before the tout edge E3"),
+    "frame_high_at_release": (frame_high_at_release, None, "frame is high at reset release"),
+    "frame_glitch": (frame_glitch, None, "frame falls at 122.4363 us, between the tout edges E3 and E4"),
+    "frame_never_rises": (frame_at(), None, "no frame rise"),
+    "frame_rise_off_tout": (shift_frame(0), None, "frame rises at 119.4573 us, between the tout edges E3 and E4"),
     "frame_fall_off_tout": (shift_frame(1), None, "no frame fall"),
-    "group_start_off_ph": (shift_tout(1), None, "off the tout edge"),
-    "frame_end_off_ph": (shift_tout(3), None, "off the tout edge"),
+    "cycle_start_off_ph": (shift_tout(0), None, "12 ph falls from E1 to E4"),
+    "group_start_off_ph": (shift_tout(1), None, "ph falls at 83.9970 us, off the tout edge at 84.0200 us"),
+    "frame_start_off_ph": (shift_tout(2), None, "off the tout edge"),
+    "cycle_end_off_ph": (shift_tout(3), None, "off the tout edge"),
     "extra_reset": (extra_reset, None, "rst_pin rises again"),
     "reset_inside_dc_window": (short_reset, None, "inside the DC window"),
     "missing_hold_edge": (skip_hold, None, "no ph_d edge"),
@@ -475,8 +538,11 @@ OFFSET_REFUSALS = {
     "missing_wave": (None, remove("offset_wave.txt"), "missing offset_wave.txt"),
     "missing_column": (None, drop_column("v(xdut.e2)"), "no column v(xdut.e2)"),
     "garbled_number": (None, edit_line(500, lambda line: line + " volts"), "garbled line"),
-    "too_few_edges": (None, cut_after(E1 + 30 * US), "too few tout edges"),
+    "too_few_edges": (None, cut_after(E1 + 120 * US), "too few tout edges after reset: 3 of 4"),
+    "frame_rises_at_e1": (frame_at(0, 1), None, "frame rises at 52.0010 us, before the tout edge E3"),
+    "frame_high_before_e3": (frame_at(1, 3), None, "frame rises at 82.0070 us, before the tout edge E3"),
     "frame_fall_off_tout": (shift_frame(1), None, "no frame fall"),
+    "frame_start_off_ph": (shift_tout(2), None, "off the tout edge"),
     "extra_reset": (extra_reset, None, "rst_pin rises again"),
 }
 

@@ -18,6 +18,7 @@ CASES = (
     "clock_phase_sweep",
     "startup_and_watchdog",
     "output_enable",
+    "first_frame_output",
 )
 
 SEED = 1729
@@ -550,4 +551,103 @@ async def output_enable(dut):
     await bench.wait_events(10)
     checks = await conversion(bench, 1)
     checks += await conversion(bench, 32)
+    bench.finish(checks)
+
+
+async def first_frame(bench, oe, label):
+    """Check tout and frame from the last hold release to the first frame start.
+
+    With oe high at the release, tout must toggle at the events entering
+    halves 8 and 16 and nowhere else. With oe low it must stay still, and oe
+    is raised during the first frame so that the frame start shows.
+    """
+    if not await bench.wait_running():
+        return 1
+    release_ps = bench.releases[-1]
+    if not oe:
+        await bench.drive("oe", 1)
+
+    # Run to the first frame start, and one event beyond it
+    for _ in range(2 * HALVES):
+        if any(half == 0 for t, half in bench.events if t > release_ps):
+            break
+        if not await bench.wait_events(1):
+            return 1
+    if not await bench.wait_events(1):
+        return 1
+
+    events = [(t, half) for t, half in bench.events if t > release_ps and half is not None]
+    starts = [t for t, half in events if half == 0]
+    if not bench.check(bool(starts), f"{label}: no frame start after the release"):
+        return 1
+    frame_start = starts[0]
+    expected = [t for t, half in events if t < frame_start and half in (8, 16)] if oe else []
+    toggles = [t for t, _ in bench.tout_edges if release_ps < t < frame_start]
+    rises = [t for t in bench.frame_rises if t > release_ps]
+    print(f"  {label}: {len(toggles)} tout edges before the first frame rise, "
+          f"expected {2 if oe else 0}", flush=True)
+
+    bench.check(len(toggles) == (2 if oe else 0),
+                f"{label}: {len(toggles)} tout edges before the first frame rise")
+    bench.check(toggles == expected,
+                f"{label}: tout edges off the events that start the second and third groups")
+    bench.check(bool(rises) and rises[0] == frame_start,
+                f"{label}: frame does not rise first at the first frame start")
+    bench.check(any(t == frame_start for t, _ in bench.tout_edges),
+                f"{label}: tout does not toggle at the first frame start")
+    return 4
+
+
+async def stall_until_restart(bench):
+    """Stop the comparator and wait for the watchdog to restart the loop."""
+    bench.stuck_level = 0
+    bench.stop_after = 3
+    await bench.wait_events(3)
+    last_event = bench.events[-1][0]
+    for _ in range(60):
+        if any(t > last_event for t in bench.rst_int_rises):
+            return True
+        await Timer(1, unit="us")
+    return bench.check(False, "no watchdog restart after the comparator stopped")
+
+
+@cocotb.test(timeout_time=20, timeout_unit="ms")
+async def first_frame_output(dut):
+    """tout and frame in the first frame after a start and after a watchdog restart."""
+    bench = Bench(dut, "first_frame_output", 5)
+    await bench.start()
+    checks = 0
+
+    # Start with oe high, in both frame types
+    for zero_test in (0, 1):
+        await bench.drive("en", 0)
+        await bench.drive("oe", 1)
+        await bench.drive("zero_test", zero_test)
+        await bench.settle(3)
+        await bench.drive("en", 1)
+        checks += await first_frame(bench, 1, f"start with oe high, zero_test {zero_test}")
+
+    # Start with oe low
+    await bench.drive("en", 0)
+    await bench.drive("oe", 0)
+    await bench.drive("zero_test", 0)
+    await bench.settle(3)
+    await bench.drive("en", 1)
+    checks += await first_frame(bench, 0, "start with oe low")
+
+    # Restart by the watchdog in the middle of an enabled frame, with oe high
+    await bench.wait_events(10)
+    checks += 2
+    if bench.check(await stall_until_restart(bench), "the watchdog did not restart with oe high"):
+        restart_ps = bench.rst_int_rises[-1]
+        checks += await first_frame(bench, 1, "watchdog restart with oe high")
+        bench.check(not any(restart_ps < t < bench.releases[-1] for t, _ in bench.tout_edges),
+                    "tout changed during the watchdog hold")
+
+    # Restart by the watchdog with oe low
+    await bench.drive("oe", 0)
+    await bench.wait_events(HALVES + 4)
+    checks += 1
+    if bench.check(await stall_until_restart(bench), "the watchdog did not restart with oe low"):
+        checks += await first_frame(bench, 0, "watchdog restart with oe low")
     bench.finish(checks)

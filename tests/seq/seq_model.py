@@ -55,7 +55,8 @@ class SequencerModel:
 
     def _hold_events(self):
         self.half = 0
-        self.output_on = 0
+        self.output_on = self.oe_sync[1]
+        self.frame_timed = 0
         self.test_frame = self.type_held
 
     # Supervisor
@@ -92,7 +93,8 @@ class SequencerModel:
                 self.rst_int = 1
                 self.clocks = 0
 
-        # Hold the event domain one clock longer than rst_int
+        # Hold the event domain one clock longer than rst_int, and take oe and
+        # the frame type from its last clock, as the hold release starts a frame
         self.hold = self.rst_int or was_reset
         if self.hold:
             self.type_held = self.test_sync[1]
@@ -108,6 +110,7 @@ class SequencerModel:
             was_on = self.output_on
             self.test_frame = self.test_sync[1]
             self.output_on = self.oe_sync[1]
+            self.frame_timed = self.output_on
             if was_on or self.output_on:
                 self.tout ^= 1
         elif self.half % HALVES_PER_GROUP == 0 and self.output_on:
@@ -147,5 +150,5 @@ class SequencerModel:
             "sel": SEL_CODE,
             "rst_int": str(self.rst_int),
             "tout": str(self.tout),
-            "frame": str(int(bool(self.output_on) and offset_group)),
+            "frame": str(int(bool(self.frame_timed) and offset_group)),
         }

@@ -89,6 +89,47 @@ def test_conversion_of_32_frames_toggles_97_times():
     assert toggles == 97
 
 
+def first_frame_toggles(model, oe):
+    """Halves whose entering event toggled tout, up to the first frame rise."""
+    halves = []
+    level = model.tout
+    for _ in range(2 * HALVES):
+        outputs = step(model, oe=oe)
+        if model.tout != level:
+            halves.append(model.half)
+            level = model.tout
+        if outputs["frame"] == "1":
+            return halves
+    raise AssertionError("frame never rose")
+
+
+def test_first_frame_with_oe_toggles_at_its_later_groups():
+    for zero_test in (0, 1):
+        model = running_model(zero_test=zero_test, oe=1)
+        assert model.output_on == 1 and model.outputs()["frame"] == "0"
+        assert first_frame_toggles(model, oe=1) == [8, 16, 0]
+
+
+def test_first_frame_without_oe_stays_silent():
+    model = running_model(oe=0)
+    assert first_frame_toggles(model, oe=1) == [0]
+
+
+def test_watchdog_restart_loads_oe_again():
+    for oe in (0, 1):
+        model = running_model(oe=1)
+        while model.half != 10:
+            step(model, oe=1)
+
+        # Stall the loop until the watchdog has restarted it
+        level = model.tout
+        for _ in range(80):
+            model.clock(1, 1, oe, 0)
+        assert model.hold == 0 and model.half == 0
+        assert model.tout == level
+        assert first_frame_toggles(model, oe=1) == ([8, 16, 0] if oe else [0])
+
+
 def test_unfinished_case_counts_as_failure():
     records = [{"case": "first", "misses": 2}]
     failures, unfinished = count_failures(records, ("first", "second"))

@@ -1,0 +1,144 @@
+Design notes
+============
+
+These notes keep every design failure met while the first transistor-level cut was built, with
+its cause and its fix, and the places where the circuit departs from the plan. Each failure
+was seen in a simulation of the circuit as it then stood.
+
+Changes to the plan
+-------------------
+
+Hold before the plates move
+   Every comparator event first stops I_int (isrc and isnk low), and the capacitor plates move
+   only after a hold of about 0.57 us (after a T1-to-T2 event) or 0.81 us (after a T2-to-T1
+   event). The OTA needs an input error of ramp/(2 pi GBW) to follow the 43 mV/us ramp, 0.81 mV
+   with the OTA's 8.7 MHz, and a capacitor that leaves the summing node during the ramp keeps
+   that error as charge. The error has the sign of the ramp, so chopping cannot remove it, and
+   the test frame would read it as 0.8 mV of residual offset. The hold is the same in every
+   group, so it adds a constant to each half-period and cancels in T_x - T_off. The sampler
+   therefore drives the integrator's current steering (isrc, isnk) instead of chop reaching the
+   integrator directly.
+
+Sampler timing
+   The sequencer's outputs change at the event. The sampler delays ph by the hold (a starved
+   ramp sensed by a Schmitt trigger), and an edge of the delayed ph opens a bank of latches for
+   20 to 40 ns, which take ph, chop, chop1, grp and park. The break of all plate switches starts
+   on the same edge, top plates close 20 to 40 ns after the latches and bottom plates as long
+   again after that, and I_int resumes one step later. Bottom plates are sampled while the top
+   plate is open, so the bottom switches' charge injection stays on the bottom node.
+
+Comparator blanking
+   The comparator output is forced low from the event until about 0.25 us after I_int resumes
+   (the sampler's blank output into a NOR at the comparator output). Without it, a plate step
+   drives sum, and vint with it through C_int, toward the event side for some 10 ns before the
+   OTA turns it round, and the comparator fires a second event.
+
+Slewed plate steps
+   The Coff bottom plates swing the full supply, so they are driven through current limits
+   (4 uA for Coff1, 2 uA for Coff2), and C_BE's bottom plate through 100 kohm. Each step then
+   takes about 0.2 us and the OTA follows it, where a hard step kicked sum by up to 1 V.
+
+Idle capacitors rest on e2
+   C_S rests on e2 (both sources e2) in the offset and V_BE groups and while parked, and C_BE
+   rests on e2 outside the V_BE group. Both carry no charge there, as with vss, but the 7 pC
+   step of C_S at every group change into vcm and e2 is gone.
+
+Output from the first frame
+   The sequencer takes oe at the release of its hold too, so tout already marks the second and
+   third groups of the first frame. frame stays low in that frame, because its offset group
+   starts at the release and not on a cmp edge. The benches use this to measure one chop cycle
+   (V_BE and delta-V_BE of the first frame, offset of the second), which shortens each
+   whole-circuit run by a third.
+
+Design failures
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Block
+     - Failure and cause
+     - Fix
+   * - sampler
+     - A false event followed every chop change. The bottom-plate step kicks sum, vint follows
+       through C_int toward the event side, and the swapped comparator fired on it.
+     - Blanking of the comparator output, and slewed bottom plates.
+   * - sampler
+     - The latches that take the sequencer's outputs opened by themselves. Their opening pulse
+       ended on the latched ph, which makes a loop with two stable states whenever ph and its
+       delayed copy differ, and the simulator settled in the open one.
+     - The pulse is taken from the delayed ph alone, through an edge detector.
+   * - sampler
+     - Some latches missed the update. The edge-detector pulse was a few hundred ps wide.
+     - The pulse is stretched to 20 to 40 ns by a starved step cell.
+   * - sampler
+     - vcm was kicked by 50 to 130 mV at every event and by far more at group changes. Every
+       capacitor that returns to its sampling state takes its bottom-plate step through vcm,
+       up to 1.3 pC an event, and 7 pC when C_S moved between vss and e2.
+     - Idle capacitors rest on e2, plate steps are slewed, and the vcm driver in the bias was
+       redesigned (push-pull buffer, 30 pF).
+   * - sampler
+     - e1, e2 and vcm moved by 0.2 to 2.5 mV at every event before any plate had moved. The
+       starved timing cells and current limits hung on vbp and vbn, and their switching kicked
+       the lines that also set the PNP currents and the vcm reference.
+     - The timing cells run from local copies of the bias lines, mirrored by two static
+       devices.
+   * - sampler
+     - Half-periods differed by 15 to 20 ns between integration methods of the simulator. The
+       hold delay sensed its slow ramp with a plain inverter, whose soft transition has no
+       well-defined switching time.
+     - Schmitt triggers sense the hold and blanking ramps.
+   * - sampler
+     - The hold delay inverted ph, and C_S never reached e2 in the delta-V_BE group: a missing
+       inversion in the delay cell, and x2_b where x2 belongs in the C_S decode.
+     - Both corrected; the block bench with ideal sources checks the charge of every transfer.
+   * - top bench
+     - d_cosim stopped with time reversal in the Icarus shim. After an output of the logic,
+       d_cosim cuts the analog step to 1/3 of its delay past the logic's time, and a rejected
+       step then fell behind it.
+     - The d_cosim delay is 3 ns (1 ns of margin).
+   * - bias
+     - Start-up at ss_cold took 2.8 us after the ramp, because long-channel kick devices loaded
+       the kick node.
+     - Smaller kick devices with one weak pull-up.
+   * - bias
+     - The block drew 11 uA while disabled. The floating follower node turned on the vcm assist
+       device against the park switch.
+     - That node is parked at vdd.
+   * - bias
+     - A purely PTAT vcm reference spread by 40 to 55 mV (sigma) and from 0.64 to 0.77 V over
+       corners.
+     - The replica current hangs on a divider from a V_EB: sigma 17 mV, 0.68 to 0.72 V.
+   * - bias
+     - The vcm follower oscillated by 15 mV at ff_hot once its devices were enlarged.
+     - Smaller level-shift device and more decoupling; later replaced by the push-pull buffer.
+   * - bias
+     - Mirror ratios of w=4 to w=48 were off by about 30 %, because the devices fall in
+       different width bins of the models. Short lvt mirrors carried 1.6 times their ratio.
+     - Mirrors are kept within one bin (W of 7 um or more) and at l=1.25 um.
+   * - integrator
+     - Single wide PMOS sources gave 22 % less current than the same width as unit devices.
+     - Repeated unit devices.
+   * - integrator
+     - Regular-Vt steering switches stayed off at 1.62 V with vcm at 0.8 V.
+     - lvt switches.
+   * - integrator
+     - The I_int source and sink differed by 6 %.
+     - Widened stack devices: 171 nA each at tt, within 2.6 % at every corner.
+   * - integrator
+     - DC gain at the low swing end was 67.9 dB at ff_hot.
+     - Longer driver and mirror.
+   * - integrator
+     - With a GBW near 5 MHz the hold settling error was 5.3 uV at 0.6 us.
+     - Three compensation units instead of five, GBW 8.7 MHz: 0.014 uV.
+   * - integrator
+     - The first loop-gain method injected at vcm and read the common-mode gain too.
+     - Tian's probe on the relocated C_int.
+   * - sequencer
+     - read_slang refused a flop with both asynchronous set and clear for the frame type.
+     - Two copies, one cleared and one set by the hold, selected by a clk-domain flop.
+   * - sequencer bench
+     - The first bench could not see whether the event register stays in reset for one
+       clock after rst_int falls.
+     - A case with a cmp bounce inside that clock.

@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan of tsense was read by reviewers who had no part in it and were given only the
+specification and the plan. They worked concrete cases through it and reported the faults that
+they could show. A second review of the same kind followed. The table keeps each failing case,
+its severity, the fix and the test or run that covers it. Cases found later in simulation are
+in the design notes.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - tout and frame were toggled by the 1 MHz domain after a synchroniser, so every group edge
+       fell on the 1 us grid. With T_dBE - T_off near 8.6 us one frame carried up to 12 % error
+       in X and a 6 mV step in V_res.
+     - high
+     - tout and frame are registers of the event domain, clocked by cmp.
+     - top and offset benches time tout and frame at the pins; seq_bench case
+       clock_phase_sweep checks every edge against a cmp edge over all clk phases.
+   * - 2
+     - Coff1 is precharged in T2 and dumped in the next T1. With one sign bit its plate did not
+       move at the + to - and - to + changes, so six of the twelve T1 halves collapsed and the
+       frame was 30 % short.
+     - high
+     - Coff1 takes its own sign bit chop1, set at each T1-to-T2 event to the next sub-cycle's
+       chop.
+     - seq_bench case frame_sequences checks the dump sign of every capacitor in all 24
+       half-periods; the top bench prints every T1 of the frame.
+   * - 3
+     - After a reset the integrator sits at vcm + V_os and the comparator threshold at
+       vcm + V_os,cmp. With one sign of the difference no event ever came and the watchdog
+       restarted into the same state.
+     - high
+     - While rst_int is high the event register is held at sub-cycle 0, T1 and the sampler in
+       its sampling state. Releasing rst_int dumps Coff1 (0.225 V on vint), and the event
+       register leaves its hold one clock later.
+     - seq_bench case startup_and_watchdog (cmp high and low during reset, forced restart).
+   * - 4
+     - The residual-offset figure could not see the chopper, because every group switched the
+       same capacitors.
+     - high
+     - In the test frame C_S is parked during the offset group and switched, input plate fixed
+       on e2, in the zero group. C_S times V_os then survives the subtraction and only the
+       + - - + order removes it.
+     - offset bench (residual_offset row, 8 samples at every corner).
+   * - 5
+     - The zero group sampled e1 after the parked C_S sat on vss, and 1 uA could not slew 10 pF
+       by 0.68 V within T1.
+     - high
+     - The zero group runs on e2. C_S now also rests on e2 when it is idle or parked, so there
+       is no 0.7 V step of C_S at any group change.
+     - top bench prints the emitter error at the end of every sampling window.
+   * - 6
+     - T1 is shortest at low supply, about 2.7 us at ff, 1.62 V, 70 C.
+     - medium
+     - I_int 0.17 uA; R_on of the emitter switches below 5 kohm there.
+     - crossing runs before the corners close (not yet run, listed in signoff/pending).
+   * - 7
+     - The group table and the budget disagreed on the capacitor units, a factor of 2 in X.
+     - medium
+     - One table in 0.25 pF units: C_S 40, C_BE 2, Coff1 2, Coff2 1, C_int 16.
+     - the top bench reads the unit counts from the simulated netlist.
+   * - 8
+     - One frame cannot reach 0.1 C rms.
+     - medium (stretch)
+     - A conversion is 32 frames counted at 32 MHz.
+     - the model's resolution row (model not built yet, listed in signoff/pending).
+   * - 9
+     - The CPU budget left out the planted faults and the whole-circuit runs in seeded model
+       runs.
+     - medium
+     - Faults aim at short rows; seeded model runs carry no whole-circuit transient.
+     - .ci/run prints its elapsed time.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The integrator ramps at about 43 mV/us, and the OTA needs an input error of ramp/(2 pi
+       GBW) to follow it. The error reverses with the ramp, as the dumps do, so chopping keeps
+       it. C_S leaves the summing node with that error at the end of T2, so in the test frame
+       T_zero - T_off carries it and V_res reads it. Measured in the whole circuit at tt
+       (GBW 8.7 MHz) the summing node sits 0.81 mV from its static value during the ramps,
+       eight times the 100 uV limit.
+     - high
+     - Every event first stops I_int (a hold of 0.57 us after a T1-to-T2 event and 0.81 us
+       after a T2-to-T1 event), and only then are the plates switched. The lag decays to
+       0.014 uV within 0.6 us in the T2 load. The hold is the same for every group, so it
+       adds a constant to each half-period and cancels in T_x - T_off.
+     - offset bench (residual_offset row); integrator_ramp deck prints the settling error at
+       the end of the hold.
+   * - 2
+     - Constants A, B and a refitted for every corner and sample would absorb slope errors that
+       one trim cannot remove, so the accuracy row would pass while shipped parts fail.
+     - high
+     - The model, when it is built, fits A, B and a once on the typical run without mismatch and
+       commits them as product constants. Every corner and sample uses them unchanged and
+       adjusts only the single trim value at 35 C.
+     - the temperature_error row of the model (model not built yet, listed in
+       signoff/pending).
+   * - 3
+     - Dropping oe during frame 32 removed the edge that ends the last delta-V_BE period,
+       because the frame start that ends it also samples oe low.
+     - high
+     - tout makes its closing toggle at the frame start where oe is first sampled low, then
+       holds.
+     - seq_bench case output_enable (one-frame and 32-frame conversions).
