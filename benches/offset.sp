@@ -60,7 +60,7 @@ Cl_cmp cmp 0 3f
 Xdut vdd 0 en ph_pin chop_pin chop1_pin grp0_pin grp1_pin park_pin rst_pin
 + sel0_pin sel1_pin sel2_pin sel3_pin sel4_pin sel5_pin sel6_pin sel7_pin sel8_pin cmp tsense
 
-.tran 20n 250u
+.tran 20n 290u
 .control
 save v(tout_pin) v(frame_pin) v(ph_pin) v(rst_pin) v(xdut.e1) v(xdut.e2) v(xdut.xsamp.ph_d)
 run

@@ -21,11 +21,13 @@ Hold before the plates move
 
 Sampler timing
    The sequencer's outputs change at the event. The sampler delays ph by the hold (a starved
-   ramp sensed by a Schmitt trigger), and an edge of the delayed ph opens a bank of latches for
-   20 to 40 ns, which take ph, chop, chop1, grp and park. The break of all plate switches starts
-   on the same edge, top plates close 20 to 40 ns after the latches and bottom plates as long
-   again after that, and I_int resumes one step later. Bottom plates are sampled while the top
-   plate is open, so the bottom switches' charge injection stays on the bottom node.
+   ramp on a bias pair of its own, sensed by a Schmitt trigger), and an edge of the delayed ph
+   opens a bank of latches for 20 to 40 ns, which take ph, chop, chop1, grp and park. The top
+   plates break on that edge and the bottom plates two gates later, top plates close 20 to
+   40 ns after the latches and bottom plates as long again after that. I_int resumes as soon as
+   the latches have taken the new state, because only the moment a plate leaves sum fixes its
+   charge. The hold therefore ends on logic edges and repeats to about 1 ns. Bottom plates are
+   sampled while the top plate is open, so the bottom switches' charge stays off sum.
 
 Comparator blanking
    The comparator output is forced low from the event until about 0.25 us after I_int resumes
@@ -37,6 +39,21 @@ Slewed plate steps
    The Coff bottom plates swing the full supply, so they are driven through current limits
    (4 uA for Coff1, 2 uA for Coff2), and C_BE's bottom plate through 100 kohm. Each step then
    takes about 0.2 us and the OTA follows it, where a hard step kicked sum by up to 1 V.
+
+Local bias
+   The sampler's starved timing cells and plate current limits run from local copies of vbp
+   and vbn, and the hold ramp from a further pair of its own. Kicks from the switching at
+   every event otherwise reached the PNP currents and the vcm reference.
+
+Simulator settings
+   The half-periods must repeat to about 1 ns, one part in 10^4 of a group. With ngspice's
+   default tolerances single half-periods jumped by 20 to 350 ns: a solver step skipped the
+   regenerative edge of a Schmitt trigger, or flipped a closed latch, and the step control
+   accepted it because the charge involved was below its tolerance. The sign-off runs use
+   reltol 1e-4 and trtol 1 (with KLU), the Schmitt outputs carry 70 fF and the latches' stored
+   nodes 70 fF, so that every such edge is a charge step that the step control resolves. With
+   this the hold delays agree within 2 ns between trapezoidal and Gear integration, and repeat
+   within 0.3 ns from event to event.
 
 Idle capacitors rest on e2
    C_S rests on e2 (both sources e2) in the offset and V_BE groups and while parked, and C_BE
@@ -76,7 +93,22 @@ Design failures
      - vcm was kicked by 50 to 130 mV at every event and by far more at group changes. Every
        capacitor that returns to its sampling state takes its bottom-plate step through vcm,
        up to 1.3 pC an event, and 7 pC when C_S moved between vss and e2.
-     - Idle capacitors rest on e2, plate steps are slewed, and the vcm driver in the bias was
+     - Local bias
+   The sampler's starved timing cells and plate current limits run from local copies of vbp
+   and vbn, and the hold ramp from a further pair of its own. Kicks from the switching at
+   every event otherwise reached the PNP currents and the vcm reference.
+
+Simulator settings
+   The half-periods must repeat to about 1 ns, one part in 10^4 of a group. With ngspice's
+   default tolerances single half-periods jumped by 20 to 350 ns: a solver step skipped the
+   regenerative edge of a Schmitt trigger, or flipped a closed latch, and the step control
+   accepted it because the charge involved was below its tolerance. The sign-off runs use
+   reltol 1e-4 and trtol 1 (with KLU), the Schmitt outputs carry 70 fF and the latches' stored
+   nodes 70 fF, so that every such edge is a charge step that the step control resolves. With
+   this the hold delays agree within 2 ns between trapezoidal and Gear integration, and repeat
+   within 0.3 ns from event to event.
+
+Idle capacitors rest on e2, plate steps are slewed, and the vcm driver in the bias was
        redesigned (push-pull buffer, 30 pF).
    * - sampler
      - e1, e2 and vcm moved by 0.2 to 2.5 mV at every event before any plate had moved. The
@@ -89,6 +121,26 @@ Design failures
        hold delay sensed its slow ramp with a plain inverter, whose soft transition has no
        well-defined switching time.
      - Schmitt triggers sense the hold and blanking ramps.
+   * - sampler
+     - The hold delay scattered by 15 ns from event to event. Its ramp current shared a bias
+       line with the switching cells, and its own switching kicked that line by 7 mV.
+     - A bias pair of its own, and 70 fF on the Schmitt output.
+   * - sampler
+     - I_int restarted up to 36 ns early in single events. A closed latch flipped inside one
+       solver step, because the charge of its few-fF nodes was below the step control's
+       tolerance.
+     - 70 fF on the latch's stored nodes, and trtol 1 in the sign-off runs.
+   * - sampler
+     - The I_int restart waited for three 20 ns step cells, whose slow edges scattered too.
+     - I_int restarts on the latched ph.
+   * - sampler
+     - Top and bottom plates broke on the same edge, so a bottom switch could open while its
+       top plate was still on sum.
+     - The bottom break starts two gates later.
+   * - pnp
+     - e1 drifts by 77 uV during the holds after the "-" T1-to-T2 events of the delta-V_BE
+       group, about 0.06 % of the ratio.
+     - Open. 3.4 pF on vbp and vbpc in the PNP block did not help and was taken out.
    * - sampler
      - The hold delay inverted ph, and C_S never reached e2 in the delta-V_BE group: a missing
        inversion in the delay cell, and x2_b where x2 belongs in the C_S decode.
@@ -142,3 +194,58 @@ Design failures
      - The first bench could not see whether the event register stays in reset for one
        clock after rst_int falls.
      - A case with a cmp bounce inside that clock.
+
+Ratio at the typical corner
+---------------------------
+
+The row ratio_typical (0.1 %) is not met yet. Each attempt below is a whole-circuit run of the
+top bench at tt on the schematic (`signoff sim signoff/tsense.toml top --corner tt`).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 15 15
+
+   * - Attempt
+     - Circuit
+     - Ratio error
+     - CPU
+   * - 1
+     - First cut with hold, blanking and slewed Coff plates; default simulator tolerances.
+     - +0.84 %
+     - 10.6 min
+   * - 2
+     - Local bias for the sampler's timing, hold ramp on its own bias pair sensed by a
+       Schmitt trigger, I_int restart on the latched ph, 70 fF on the latches, C_BE plate
+       through 100 kohm; reltol 1e-4, trtol 1.
+     - -0.115 %
+     - 5.4 min
+   * - 3
+     - As 2, with the bottom-plate break two gates after the top-plate break.
+     - -0.119 %
+     - 4.9 min
+   * - 4
+     - As 3, with 3.4 pF on vbp and vbpc in the PNP block (reverted).
+     - -0.132 %
+     - 5.3 min
+
+From attempt 2 on, the holds of the three groups agree within 1 ns, and the half-periods
+repeat exactly from group to group, so the remaining error is charge and not timing: the
+V_BE group's signal charge reads 0.13 % high against the delta-V_BE group's. vcm agrees within
+14 uV between the groups at C_S's sampling and disconnection instants (about 0.01 %). e1 sits
+up to 77 uV above its DC value at the end of the holds that follow the "-" T1-to-T2 events of
+the delta-V_BE group, which accounts for about 0.06 % of the error. The rest is not yet
+explained. The 0.3 % row (ratio) is met at tt.
+
+Residual offset
+---------------
+
+The row residual_offset (100 uV) is not met. The offset bench at tt
+(`signoff sim signoff/tsense.toml offset --corner tt`, 8 mismatch samples) reads 1.05 to
+1.35 mV in every sample. The holds of the three groups of the test frame agree within 1 ns, so
+the error is charge. In the zero group the T2 halves of the "-" sub-cycles are about 113 ns
+longer, and those of the "+" sub-cycles about 14 ns shorter, than in the parked offset group:
+the chopped part (about 11 fC, the sample's OTA offset times C_S) cancels as intended, but about
+8 fC a sub-cycle keeps its sign through the chop, the equivalent of 0.84 mV on C_S. This is the
+size of the ramp lag (0.81 mV), yet the summing node sits within 15 uV of its static value when
+the plates leave it in the normal frame, so the lag at the disconnection alone does not explain
+it. The cause is not found yet.

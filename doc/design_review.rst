@@ -106,8 +106,9 @@ Second review
        after a T2-to-T1 event), and only then are the plates switched. The lag decays to
        0.014 uV within 0.6 us in the T2 load. The hold is the same for every group, so it
        adds a constant to each half-period and cancels in T_x - T_off.
-     - offset bench (residual_offset row); integrator_ramp deck prints the settling error at
-       the end of the hold.
+     - offset bench (residual_offset row, not met yet: 1.05 to 1.35 mV at tt from a charge
+       that chopping keeps in the zero group, see the design notes); integrator_ramp deck
+       prints the settling error at the end of the hold.
    * - 2
      - Constants A, B and a refitted for every corner and sample would absorb slope errors that
        one trim cannot remove, so the accuracy row would pass while shipped parts fail.

@@ -64,11 +64,10 @@ XLgrp1 grp1_l grp1_lb grp1_t open open_b vdd vss tsense_sampler_latch
 XLpark park_l park_lb park_t open open_b vdd vss tsense_sampler_latch
 
 * Break-before-make timing
-* Plates are opened as ph_d moves, top plates close 20 ns after the latches and bottom plates
-* 20 ns later, and I_int resumes after another 20 ns. Reset edges use the same steps.
+* Plates are opened as ph_d moves, top plates close 20 to 40 ns after the latches and bottom
+* plates as long again after that. Reset edges use the same steps.
 XD1 ph_l1 ph_l vdd vss vbp_l vbn_l tsense_sampler_step
 XD2 ph_l2 ph_l1 vdd vss vbp_l vbn_l tsense_sampler_step
-XD3 ph_l3 ph_l2 vdd vss vbp_l vbn_l tsense_sampler_step
 XR1 rst_1 rst_t vdd vss vbp_l vbn_l tsense_sampler_step
 XR2 rst_2 rst_1 vdd vss vbp_l vbn_l tsense_sampler_step
 XR3 rst_3 rst_2 vdd vss vbp_l vbn_l tsense_sampler_step
@@ -76,13 +75,19 @@ XXT1 brk_tp ph_d ph_l1 vdd vss tsense_sampler_xor
 XXT2 brk_tr rst_t rst_2 vdd vss tsense_sampler_xor
 XNT brk_top_b brk_tp brk_tr vdd vss tsense_sampler_nor
 XIT brk_top brk_top_b vdd vss tsense_sampler_inv
-XXB1 brk_bp ph_d ph_l2 vdd vss tsense_sampler_xor
+* The bottom break starts two gates after the top break, so every top plate has left sum
+* before a bottom switch opens, and the bottom switches' charge stays off the summing node.
+XXB1 brk_bp ph_e ph_l2 vdd vss tsense_sampler_xor
 XXB2 brk_br rst_t rst_3 vdd vss tsense_sampler_xor
 XNB brk_bot_b brk_bp brk_br vdd vss tsense_sampler_nor
 XIB brk_bot brk_bot_b vdd vss tsense_sampler_inv
 
 * Integration current enables
-XXH hold_p ph_t ph_l3 vdd vss tsense_sampler_xor
+* I_int stops at the event and resumes as soon as the latches have taken the new state, when
+* every plate that was on sum has left it. A plate may join sum during the ramp, since only
+* the moment it leaves fixes its charge. Logic edges end the hold, so its length repeats
+* to about 1 ns, which the half-periods need.
+XXH hold_p ph_t ph_l vdd vss tsense_sampler_xor
 XNH1 hold_a hold_p rst_t vdd vss tsense_sampler_nor
 XIH1 hold_r rst_3 vdd vss tsense_sampler_inv
 XNH2 run hold_a hold_r vdd vss tsense_sampler_and
@@ -92,7 +97,7 @@ XNS isrc run_b chop_l vdd vss tsense_sampler_nor
 * Comparator blanking
 * A bottom-plate step kicks sum, and vint follows it through C_int for some 10 ns toward the
 * event side before the OTA turns it round. The comparator output is therefore blanked from
-* the event until the Coff plates have finished their slewed steps, about 0.25 us after I_int
+* the event until the Coff plates have finished their slewed steps, about 0.5 us after I_int
 * resumes.
 XDB run_s run_b vdd vss vbp_l vbn_l tsense_sampler_settle
 XNB1 blank run run_s vdd vss tsense_sampler_nand
@@ -281,7 +286,6 @@ Cw_park_l park_l vss 2f
 Cw_park_lb park_lb vss 2f
 Cw_ph_l1 ph_l1 vss 2f
 Cw_ph_l2 ph_l2 vss 2f
-Cw_ph_l3 ph_l3 vss 2f
 Cw_rst_1 rst_1 vss 2f
 Cw_rst_2 rst_2 vss 2f
 Cw_rst_3 rst_3 vss 2f
@@ -436,11 +440,16 @@ Cw_out out vss 1f
 .ends tsense_sampler_aoi22
 
 * Transparent while open is high
+* Both stored nodes carry about 70 fF, so that a change of state is a charge step that the
+* simulator's step control cannot miss. With a few fF a solver step could flip the closed
+* latch, and the flip passed unnoticed.
 .subckt tsense_sampler_latch q qb d open open_b vdd vss
 XMN1 d open n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XMP1 d open_b n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XI1 qb n vdd vss tsense_sampler_inv
 XI2 q qb vdd vss tsense_sampler_inv
+XMCN vss n vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate capacitor, about 70 fF, see below
+XMCQ vss qb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate capacitor, about 70 fF
 XMN2 q open_b n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, keeper
 XMP2 q open n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 Cw_n n vss 0.5f
@@ -479,12 +488,13 @@ Cw_nm nm vss 0.5f
 Cw_out out vss 1f
 .ends tsense_sampler_schmitt
 
-* Blanking delay, about 0.25 us on the rising edge
+* Blanking delay, about 0.5 us on the rising edge
 .subckt tsense_sampler_settle out in vdd vss vbp vbn
 XMPS ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source, 1 uA
 XMPW ramp in ps vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMNW ramp in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ fast reset of the ramp
-XC1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ one unit, 0.25 pF
+XC1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ two units, 0.5 pF
+XC2 ramp vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XST sharp ramp vdd vss tsense_sampler_schmitt
 XI2 out sharp vdd vss tsense_sampler_inv
 Cw_ps ps vss 1f
@@ -505,6 +515,7 @@ XC3 ramp vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 * where a plain inverter on a slow ramp leaves a soft transition whose timing depends on
 * the simulator's integration method by some 20 ns.
 XST sharp ramp vdd vss tsense_sampler_schmitt
+XMCS vss sharp vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate capacitor, about 70 fF, gives the trip a few ns
 XI2 sharp_b sharp vdd vss tsense_sampler_inv
 XI3 out sharp_b vdd vss tsense_sampler_inv
 Cw_ps ps vss 1f
