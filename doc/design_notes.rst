@@ -10,7 +10,7 @@ Changes to the plan
 
 Hold before the plates move
    Every comparator event first stops I_int (isrc and isnk low), and the capacitor plates move
-   only after a hold of about 0.57 us (after a T1-to-T2 event) or 0.81 us (after a T2-to-T1
+   only after a hold of about 1.0 us (after a T1-to-T2 event) or 1.15 us (after a T2-to-T1
    event). The OTA needs an input error of ramp/(2 pi GBW) to follow the 43 mV/us ramp, 0.81 mV
    with the OTA's 8.7 MHz, and a capacitor that leaves the summing node during the ramp keeps
    that error as charge. The error has the sign of the ramp, so chopping cannot remove it, and

@@ -102,7 +102,7 @@ Second review
        (GBW 8.7 MHz) the summing node sits 0.81 mV from its static value during the ramps,
        eight times the 100 uV limit.
      - high
-     - Every event first stops I_int (a hold of 0.57 us after a T1-to-T2 event and 0.81 us
+     - Every event first stops I_int (a hold of about 1.0 us after a T1-to-T2 event and 1.15 us
        after a T2-to-T1 event), and only then are the plates switched. The lag decays to
        0.014 uV within 0.6 us in the T2 load. The hold is the same for every group, so it
        adds a constant to each half-period and cancels in T_x - T_off.

@@ -45,9 +45,9 @@ XDH ph_d_b ph_b vdd vss vbp_h vbn_h tsense_sampler_hold
 XDI ph_d ph_d_b vdd vss tsense_sampler_inv
 
 * Control latches
-* An edge of ph_d opens the latches for a few ns, and they follow the inputs throughout reset.
-* The inputs have been stable since the event, so the pulse cannot race them. The pulse is
-* taken from ph_d alone, 20 to 40 ns wide, because a pulse that ends on the latched ph makes a loop with two
+* An edge of ph_d opens the latches for 20 to 40 ns, and they follow the inputs throughout
+* reset. The inputs have been stable since the event, so the pulse cannot race them. The pulse
+* is taken from ph_d alone, because a pulse that ends on the latched ph makes a loop with two
 * stable states whenever ph and ph_d differ. It starts two gates after ph_d, so the break
 * below is already asserted when the latched values change.
 XFU1 ph_e_b ph_d vdd vss tsense_sampler_inv
@@ -502,7 +502,7 @@ Cw_ramp ramp vss 2f
 Cw_sharp sharp vss 1f
 .ends tsense_sampler_settle
 
-* Hold delay, about 0.65 us per edge
+* Hold delay, about 1 us per edge
 .subckt tsense_sampler_hold out in vdd vss vbp vbn
 XMPS ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source, 1 uA
 XMPW ramp in ps vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
