@@ -37,22 +37,26 @@ that covers each finding, in doc/design_review.rst.
 
 ## Results
 
-Every figure below comes from a simulation of the schematic (not of an extracted layout) with
-`signoff sim`, in the run named in the table. The locked limits are the specification's.
+Every figure below comes from a simulation of the schematic (not of an extracted layout). The
+limits are the specification's.
 
-| Row | Limit | Figure | Corners run | Run |
-|---|---|---|---|---|
-| ratio_typical | at most 0.1 % | 0.119 % (not met) | tt | top bench |
-| ratio | at most 0.3 % | 0.119 % at tt, 0.246 % at ff_hot | tt, ff_hot | top bench |
-| phase_period | at most 20 us | 13.56 us at tt, 10.63 us at ff_hot | tt, ff_hot | top bench |
-| supply_current | at most 90 uA | 46.2 uA | tt | top bench |
-| residual_offset | under 100 uV | 1.05 to 1.35 mV (not met) | tt, 8 samples | offset bench |
-| ota_gain | at least 60 dB | 78.8 dB at tt, 79.0 dB at ss_cold, 76.8 dB at ff_hot | all | ota bench |
-| ota_phase_margin | at least 55 deg | 79.6 deg at tt, 85.0 deg at ss_cold, 71.6 deg at ff_hot | all | ota bench |
-| startup | at most 20 us | 0.2 us at tt, 1.1 us at ss_cold, 0.1 us at ff_hot | all | startup bench |
-| sequencer_bench | 0 failures | 0 | one run | seq_bench (cocotb) |
-| temperature_error, model_agreement | 1.5 C, 0.5 % | not built (model) | | |
-| sequencer_reset, setup, hold, routing | | not built (reset test, flow) | | |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| ratio_typical | at most 0.1 % (tt) | 0.119 % (not met) | | | top |
+| ratio | at most 0.3 % | 0.119 % | 0.078 % | 0.246 % | top |
+| phase_period | at most 20 us | 13.56 us | 16.35 us | 10.64 us | top |
+| supply_current | at most 90 uA (tt) | 46.2 uA | | | top |
+| residual_offset | under 100 uV, 8 samples | 1.05 to 1.35 mV (not met) | 1.01 to 1.33 mV (not met) | 1.17 to 1.39 mV (not met) | offset |
+| ota_gain | at least 60 dB | 78.8 dB | 79.0 dB | 76.8 dB | ota |
+| ota_phase_margin | at least 55 deg | 79.6 deg | 85.0 deg | 71.6 deg | ota |
+| startup | at most 20 us | 0.2 us | 1.1 us | 0.1 us | startup |
+| sequencer_bench | 0 failures | 0 | | | seq_bench (cocotb) |
+| temperature_error, model_agreement | 1.5 C, 0.5 % | not built (model) | | | |
+| sequencer_reset, setup, hold, routing | | not built (reset test, flow) | | | |
+
+All figures come from the schematic, in the sign-off run of `.ci/run` on a clean clone
+(`signoff run signoff/tsense.toml`, 27 minutes on 8 cores). The chop cycle (one frame of
+twelve sub-cycles) lasts 141.5 us at tt, 173.4 us at ss_cold and 108.2 us at ff_hot.
 
 The top and offset benches run the whole circuit with the sequencer in the loop (Icarus
 through d_cosim) and time tout and frame at the pins. The ota bench loads the integrator with
