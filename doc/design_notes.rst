@@ -3,7 +3,11 @@ Design notes
 
 These notes keep every design failure met while the first transistor-level cut was built, with
 its cause and its fix, and the places where the circuit departs from the plan. Each failure
-was seen in a simulation of the circuit as it then stood.
+was seen in a simulation of the schematic as it then stood. Whole-circuit figures come from
+the top bench at tt (benches/top.sp, through `signoff sim`, or the same deck in plain ngspice
+with more nodes saved); block figures come from the block's own bench (startup, ota,
+integrator_ramp, vcm_kick) at the corner named, and the hold-delay figures from the sampler
+alone with bench bias and ideal sources. No figure here comes from the model or a layout.
 
 Changes to the plan
 -------------------
@@ -146,6 +150,15 @@ Idle capacitors rest on e2, plate steps are slewed, and the vcm driver in the bi
        inversion in the delay cell, and x2_b where x2 belongs in the C_S decode.
      - Both corrected; the block bench with ideal sources checks the charge of every transfer.
    * - top bench
+     - The first whole-circuit run took 10.6 CPU minutes against 7. It ran two full frames
+       after reset, and 40 % of its time points sat at the 20 ns step limit.
+     - The sequencer enables tout from the first frame, so one chop cycle is measured a frame
+       earlier (a third shorter run), and the KLU solver is used.
+   * - top bench
+     - At ss_cold only three of the four tout edges fell inside 250 us, so the figure script
+       refused the run.
+     - The top and offset runs last 290 us.
+   * - top bench
      - d_cosim stopped with time reversal in the Icarus shim. After an output of the logic,
        d_cosim cuts the analog step to 1/3 of its delay past the logic's time, and a rejected
        step then fell behind it.
@@ -239,7 +252,7 @@ explained. The 0.3 % row (ratio) is met at tt.
 Residual offset
 ---------------
 
-The row residual_offset (100 uV) is not met. The offset bench at tt
+The row residual_offset (100 uV) is not met. On the schematic, the offset bench at tt
 (`signoff sim signoff/tsense.toml offset --corner tt`, 8 mismatch samples) reads 1.05 to
 1.35 mV in every sample. The holds of the three groups of the test frame agree within 1 ns, so
 the error is charge. In the zero group the T2 halves of the "-" sub-cycles are about 113 ns

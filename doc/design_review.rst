@@ -98,13 +98,13 @@ Second review
      - The integrator ramps at about 43 mV/us, and the OTA needs an input error of ramp/(2 pi
        GBW) to follow it. The error reverses with the ramp, as the dumps do, so chopping keeps
        it. C_S leaves the summing node with that error at the end of T2, so in the test frame
-       T_zero - T_off carries it and V_res reads it. Measured in the whole circuit at tt
-       (GBW 8.7 MHz) the summing node sits 0.81 mV from its static value during the ramps,
-       eight times the 100 uV limit.
+       T_zero - T_off carries it and V_res reads it. In the top bench at tt on the
+       schematic (GBW 8.7 MHz) the summing node sits 0.81 mV from its static value during the
+       ramps, eight times the 100 uV limit.
      - high
      - Every event first stops I_int (a hold of about 1.0 us after a T1-to-T2 event and 1.15 us
        after a T2-to-T1 event), and only then are the plates switched. The lag decays to
-       0.014 uV within 0.6 us in the T2 load. The hold is the same for every group, so it
+       0.014 uV within 0.6 us in the T2 load (integrator_ramp deck at tt, schematic). The hold is the same for every group, so it
        adds a constant to each half-period and cancels in T_x - T_off.
      - offset bench (residual_offset row, not met yet: 1.05 to 1.35 mV at tt from a charge
        that chopping keeps in the zero group, see the design notes); integrator_ramp deck
