@@ -3,9 +3,9 @@
 PYTHON ?= python3
 CONFIG := signoff/tsense.toml
 
-.PHONY: all seq_bench rtl top test unit signoff clean
+.PHONY: all seq_bench rtl top test unit docs signoff clean
 
-all: rtl
+all: rtl layout
 
 # Compile the sequencer for d_cosim
 rtl: build/seq.vvp
@@ -19,18 +19,29 @@ seq_bench:
 	$(PYTHON) tests/seq/run_seq_bench.py
 
 # Run the whole circuit at the typical corner
-top: rtl
+top: rtl layout
 	signoff sim $(CONFIG) top --corner tt
 
-# Run the short tests: figure scripts, sequencer model and testbench
-test: rtl unit seq_bench
+# Draw the PNP core, and render its figure for the documents
+.PHONY: layout layout_png
+layout:
+	$${PYTHON_EXE:-$(PYTHON)} layout/tsense_pnp.py
+
+layout_png: layout
+	$${PYTHON_EXE:-$(PYTHON)} layout/tsense_pnp_png.py
+
+# Run the short tests: figure scripts, sequencer model, documents and testbench
+test: rtl unit docs seq_bench
 
 unit:
 	$(PYTHON) -m pytest -q tests/test_figures.py tests/seq/test_seq_model.py
 
-# Sign off the whole project
-signoff: rtl
-	signoff run $(CONFIG)
+docs:
+	$(PYTHON) tests/parse_docs.py
+
+# Sign off every configuration, side by side
+signoff: rtl layout
+	signoff run $(CONFIG) & pid=$$!; signoff run signoff/tsense_pnp.toml; status=$$?; wait $$pid && exit $$status
 
 clean:
 	rm -rf build

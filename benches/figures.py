@@ -137,13 +137,41 @@ def garbled(path, width):
     fail(f"garbled line in {path.name}")
 
 
-def count_units(path):
-    """Numbers of C_S and C_BE units in the sampler."""
-    if not path.is_file():
-        fail(f"missing {path.name}")
+# The simulated netlist: the deck as run, and the cells that signoff wrote for it
+NETLIST_FILES = ("run.sp", "cells.spice")
 
-    cs_units, cbe_units = set(), set()
-    definitions = 0
+
+def count_units(directory):
+    """Numbers of C_S and C_BE units in the one tsense_sampler of the simulated netlist.
+
+    A drawn block's configuration writes only that block into cells.spice, and the deck then
+    carries the sampler's schematic itself, so both files are read.
+    """
+    bodies = []
+    for name in NETLIST_FILES:
+        path = directory / name
+        if not path.is_file():
+            fail(f"missing {name}")
+        bodies += [(name, units) for units in sampler_bodies(path)]
+
+    if not bodies:
+        fail(f"{' and '.join(NETLIST_FILES)} hold no tsense_sampler subcircuit")
+    if len(bodies) > 1:
+        holders = ", ".join(name for name, _ in bodies)
+        fail(f"the simulated netlist defines tsense_sampler {len(bodies)} times ({holders})")
+    holder, (cs_units, cbe_units) = bodies[0]
+    if not cs_units:
+        fail(f"tsense_sampler in {holder} holds no C_S unit (XCS)")
+    if not cbe_units:
+        fail(f"tsense_sampler in {holder} holds no C_BE unit (XCBE)")
+
+    progress(f"read {holder}: {len(cs_units)} C_S units, {len(cbe_units)} C_BE units")
+    return len(cs_units), len(cbe_units)
+
+
+def sampler_bodies(path):
+    """The C_S and C_BE instance names of each tsense_sampler body in a file."""
+    bodies = []
     depth = 0
     inside = False
     with open(path, encoding="ascii", errors="replace") as handle:
@@ -157,7 +185,7 @@ def count_units(path):
             if keyword == ".subckt":
                 if depth == 0 and len(words) > 1 and words[1].lower() == "tsense_sampler":
                     inside = True
-                    definitions += 1
+                    bodies.append((set(), set()))
                 depth += 1
                 continue
             if keyword == ".ends":
@@ -170,6 +198,7 @@ def count_units(path):
 
             # Count the unit instances by name
             name = words[0].lower()
+            cs_units, cbe_units = bodies[-1]
             units = cs_units if CS_UNIT.fullmatch(name) else cbe_units if CBE_UNIT.fullmatch(name) else None
             if units is None:
                 continue
@@ -177,19 +206,9 @@ def count_units(path):
                 fail(f"{path.name} repeats the instance {words[0]} in tsense_sampler")
             units.add(name)
 
-    if definitions == 0:
-        fail(f"{path.name} holds no tsense_sampler subcircuit")
-    if definitions > 1:
-        fail(f"{path.name} defines tsense_sampler {definitions} times")
     if inside:
         fail(f"tsense_sampler has no .ends in {path.name}")
-    if not cs_units:
-        fail(f"tsense_sampler in {path.name} holds no C_S unit (XCS)")
-    if not cbe_units:
-        fail(f"tsense_sampler in {path.name} holds no C_BE unit (XCBE)")
-
-    progress(f"read {path.name}: {len(cs_units)} C_S units, {len(cbe_units)} C_BE units")
-    return len(cs_units), len(cbe_units)
+    return bodies
 
 
 def crossings(time, values, level):

@@ -11,7 +11,7 @@ COLUMNS = ["v(tout_pin)", "v(frame_pin)", "v(ph_pin)", "v(rst_pin)", "v(xdut.e1)
 
 
 def compute(run):
-    wave = figures.read_wave(run.directory / "offset_wave.txt", COLUMNS)
+    wave = figures.read_wave(run.directory / "wave.txt", COLUMNS)
     cycle = figures.measured_cycle(wave, run.vdd)
     e1, e2 = figures.dc_emitters(wave, run.vdd, cycle.release)
 

@@ -1,70 +1,7 @@
-tsense whole circuit, one measured frame
+tsense whole circuit, one measured chop cycle
 .include ../spice/tsense.spice
 
-* Supply and host inputs
-* Every source enters through a series resistance with 2 ns edges. The supply ramps in 5 us,
-* en and the power-on reset follow it, and the output is enabled from the start.
-Vsup vsup 0 pwl 0 0 5u {vdd}
-Rsup vsup vdd 2
-Vrstn rstn_src 0 pwl 0 0 6u 0 6.002u {vdd}
-Rrstn rstn_src rst_n 200
-Ven en_src 0 pwl 0 0 7u 0 7.002u {vdd}
-Ren en_src en 200
-Voe oe_src 0 pwl 0 0 5u {vdd}
-Roe oe_src oe 200
-Vzero zero_src 0 0
-Rzero zero_src zero_test 200
-Vclk clk_src 0 pulse 0 {vdd} 0.25u 2n 2n 498n 1u
-Rclk clk_src clk 200
-Cl_rst_n rst_n 0 5f
-Cl_en en 0 5f
-Cl_oe oe 0 5f
-Cl_zero zero_test 0 5f
-Cl_clk clk 0 5f
-
-* Sequencer in Icarus
-* The input bridge stands for the logic's input buffer (0.5 ns), the output bridge for its
-* output drivers (1 ns edges). Outputs reach the analog pins through 200 ohm of wiring.
-aseq_in [clk rst_n en oe zero_test cmp] [d_clk d_rst_n d_en d_oe d_zero d_cmp] seq_in
-.model seq_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=0.5n fall_delay=0.5n
-aseq [d_clk d_rst_n d_en d_oe d_zero d_cmp]
-+ [d_ph d_chop d_chop1 d_grp1 d_grp0 d_park d_sel8 d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_rst d_tout d_frame] seq
-.model seq d_cosim simulation="ivlng" delay=3n sim_args=["$ROOT/build/seq.vvp"]
-aseq_out [d_ph d_chop d_chop1 d_grp1 d_grp0 d_park d_sel8 d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_rst d_tout d_frame]
-+ [q_ph q_chop q_chop1 q_grp1 q_grp0 q_park q_sel8 q_sel7 q_sel6 q_sel5 q_sel4 q_sel3 q_sel2 q_sel1 q_sel0 q_rst q_tout q_frame] seq_out
-.model seq_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-Rph q_ph ph_pin 200
-Rchop q_chop chop_pin 200
-Rchop1 q_chop1 chop1_pin 200
-Rgrp1 q_grp1 grp1_pin 200
-Rgrp0 q_grp0 grp0_pin 200
-Rpark q_park park_pin 200
-Rsel8 q_sel8 sel8_pin 200
-Rsel7 q_sel7 sel7_pin 200
-Rsel6 q_sel6 sel6_pin 200
-Rsel5 q_sel5 sel5_pin 200
-Rsel4 q_sel4 sel4_pin 200
-Rsel3 q_sel3 sel3_pin 200
-Rsel2 q_sel2 sel2_pin 200
-Rsel1 q_sel1 sel1_pin 200
-Rsel0 q_sel0 sel0_pin 200
-Rrst q_rst rst_pin 200
-Rtout q_tout tout_pin 200
-Rframe q_frame frame_pin 200
-Cl_tout tout_pin 0 50f
-Cl_frame frame_pin 0 50f
-Cl_cmp cmp 0 3f
-
-* Circuit
-Xdut vdd 0 en ph_pin chop_pin chop1_pin grp0_pin grp1_pin park_pin rst_pin
-+ sel0_pin sel1_pin sel2_pin sel3_pin sel4_pin sel5_pin sel6_pin sel7_pin sel8_pin cmp tsense
-
-.tran 20n 290u
-.control
-save v(tout_pin) v(frame_pin) v(ph_pin) v(rst_pin) v(xdut.e1) v(xdut.e2) v(xdut.xsamp.ph_d) i(vsup)
-run
-set wr_singlescale
-set wr_vecnames
-wrdata top_wave.txt v(tout_pin) v(frame_pin) v(ph_pin) v(rst_pin) v(xdut.e1) v(xdut.e2) v(xdut.xsamp.ph_d) i(vsup)
-.endc
+* Normal frames
+.param test_frames=0
+.include whole_circuit.inc
 .end

@@ -54,8 +54,8 @@ def emitter_errors(wave, cycle, vdd, dc):
 
 
 def compute(run):
-    wave = figures.read_wave(run.directory / "top_wave.txt", COLUMNS)
-    cs_units, cbe_units = figures.count_units(run.directory / "cells.spice")
+    wave = figures.read_wave(run.directory / "wave.txt", COLUMNS)
+    cs_units, cbe_units = figures.count_units(run.directory)
     cycle = figures.measured_cycle(wave, run.vdd)
     e1, e2 = figures.dc_emitters(wave, run.vdd, cycle.release)
 

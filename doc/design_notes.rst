@@ -97,22 +97,7 @@ Design failures
      - vcm was kicked by 50 to 130 mV at every event and by far more at group changes. Every
        capacitor that returns to its sampling state takes its bottom-plate step through vcm,
        up to 1.3 pC an event, and 7 pC when C_S moved between vss and e2.
-     - Local bias
-   The sampler's starved timing cells and plate current limits run from local copies of vbp
-   and vbn, and the hold ramp from a further pair of its own. Kicks from the switching at
-   every event otherwise reached the PNP currents and the vcm reference.
-
-Simulator settings
-   The half-periods must repeat to about 1 ns, one part in 10^4 of a group. With ngspice's
-   default tolerances single half-periods jumped by 20 to 350 ns: a solver step skipped the
-   regenerative edge of a Schmitt trigger, or flipped a closed latch, and the step control
-   accepted it because the charge involved was below its tolerance. The sign-off runs use
-   reltol 1e-4 and trtol 1 (with KLU), the Schmitt outputs carry 70 fF and the latches' stored
-   nodes 70 fF, so that every such edge is a charge step that the step control resolves. With
-   this the hold delays agree within 2 ns between trapezoidal and Gear integration, and repeat
-   within 0.3 ns from event to event.
-
-Idle capacitors rest on e2, plate steps are slewed, and the vcm driver in the bias was
+     - Idle capacitors rest on e2, plate steps are slewed, and the vcm driver in the bias was
        redesigned (push-pull buffer, 30 pF).
    * - sampler
      - e1, e2 and vcm moved by 0.2 to 2.5 mV at every event before any plate had moved. The

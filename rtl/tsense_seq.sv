@@ -135,7 +135,7 @@ module tsense_seq (
     logic [4:0] half, half_next;
     logic [3:0] sub_next;
     logic       test_frame, test_next, test_set, test_cleared;
-    logic       park_next, park_set, park_cleared;
+    logic       park_next;
     logic       output_on, output_next, output_set, output_cleared;
     logic       group_start;
 
@@ -144,7 +144,8 @@ module tsense_seq (
     assign test_next   = (half_next == 5'd0) ? test_sync : test_frame;
     assign output_next = (half_next == 5'd0) ? oe_sync : output_on;
     assign group_start = half_next[2:0] == 3'd0;
-    assign park_next   = test_next && half_next[4:3] == 2'd0;
+    // Park C_S in the last two sub-cycles of a test frame's offset group
+    assign park_next   = test_next && half_next[4:2] == 3'b001;
 
     // Count half-periods and decode the sampler controls
     always_ff @(posedge cmp or posedge hold)
@@ -166,32 +167,34 @@ module tsense_seq (
             endcase
         end
 
-    // Frame type and park, in a copy cleared and a copy set by the hold.
+    // Frame type, in a copy cleared and a copy set by the hold.
     // The copies differ only from a hold until the first event after it, and
     // type_held picks the one that matches the frame type taken during the
     // hold. type_held changes only at the start of a hold or during it, when
     // the copies are forced, and the data change only at cmp edges with the
-    // choice fixed, so park makes no decoding glitch in operation.
+    // choice fixed, so the frame type makes no decoding glitch in operation.
     always_ff @(posedge cmp or posedge hold)
-        if (hold) begin
+        if (hold)
             test_cleared <= 1'b0;
-            park_cleared <= 1'b0;
-        end else begin
+        else
             test_cleared <= test_next;
-            park_cleared <= park_next;
-        end
 
     always_ff @(posedge cmp or posedge hold)
-        if (hold) begin
+        if (hold)
             test_set <= 1'b1;
-            park_set <= 1'b1;
-        end else begin
+        else
             test_set <= test_next;
-            park_set <= park_next;
-        end
 
     assign test_frame = type_held ? test_set : test_cleared;
-    assign park       = type_held ? park_set : park_cleared;
+
+    // Park holds C_S on sum from the event that ends the offset group's second
+    // sub-cycle to the end of the group. A hold starts a frame at half 0, so
+    // park is clear during a hold whatever the frame type.
+    always_ff @(posedge cmp or posedge hold)
+        if (hold)
+            park <= 1'b0;
+        else
+            park <= park_next;
 
     // Load the enable from oe at every frame start and at the hold release,
     // which starts the first frame. Like the frame type, it is kept in a

@@ -1,4 +1,14 @@
 * tsense top
+
+* Leaf cells
+* A sign-off configuration replaces the cells that it lists with its own netlists, so a
+* configuration of one drawn block takes the other blocks from these schematics.
+.include tsense_bias.spice
+.include tsense_pnp.spice
+.include tsense_sampler.spice
+.include tsense_integrator.spice
+.include tsense_cmp.spice
+
 .subckt tsense vdd vss en ph chop chop1 grp0 grp1 park rst_int sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 cmp
 
 * Blocks

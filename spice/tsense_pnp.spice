@@ -12,6 +12,7 @@ XQ2_1 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ 2 uA each, r_e about 3 kohm
 XQ2_2 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_3 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2_4 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
+* The sixteen dummy PNPs that ring the array have every terminal on vss and are not listed.
 
 * Unit sources
 * Each unit is the shared PMOS unit (1 uA at vbp) with its cascode, steered to e1 or e2 by an
@@ -24,11 +25,6 @@ XMA0 e1 selb0 cas0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMB0 e2 selt0 cas0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIA0 selb0 sel0 vdd vss tsense_pnp_inv
 XIB0 selt0 selb0 vdd vss tsense_pnp_inv
-Cw_sel0 sel0 vss 10f
-Cw_selb0 selb0 vss 2f
-Cw_selt0 selt0 vss 2f
-Cw_src0 src0 vss 2f
-Cw_cas0 cas0 vss 3f
 
 XMS1 src1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC1 cas1 vbpc src1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -36,11 +32,6 @@ XMA1 e1 selb1 cas1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMB1 e2 selt1 cas1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIA1 selb1 sel1 vdd vss tsense_pnp_inv
 XIB1 selt1 selb1 vdd vss tsense_pnp_inv
-Cw_sel1 sel1 vss 10f
-Cw_selb1 selb1 vss 2f
-Cw_selt1 selt1 vss 2f
-Cw_src1 src1 vss 2f
-Cw_cas1 cas1 vss 3f
 
 XMS2 src2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC2 cas2 vbpc src2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -48,11 +39,6 @@ XMA2 e1 selb2 cas2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMB2 e2 selt2 cas2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIA2 selb2 sel2 vdd vss tsense_pnp_inv
 XIB2 selt2 selb2 vdd vss tsense_pnp_inv
-Cw_sel2 sel2 vss 10f
-Cw_selb2 selb2 vss 2f
-Cw_selt2 selt2 vss 2f
-Cw_src2 src2 vss 2f
-Cw_cas2 cas2 vss 3f
 
 XMS3 src3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC3 cas3 vbpc src3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -60,11 +46,6 @@ XMA3 e1 selb3 cas3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMB3 e2 selt3 cas3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIA3 selb3 sel3 vdd vss tsense_pnp_inv
 XIB3 selt3 selb3 vdd vss tsense_pnp_inv
-Cw_sel3 sel3 vss 10f
-Cw_selb3 selb3 vss 2f
-Cw_selt3 selt3 vss 2f
-Cw_src3 src3 vss 2f
-Cw_cas3 cas3 vss 3f
 
 XMS4 src4 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC4 cas4 vbpc src4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -72,11 +53,6 @@ XMA4 e1 selb4 cas4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMB4 e2 selt4 cas4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIA4 selb4 sel4 vdd vss tsense_pnp_inv
 XIB4 selt4 selb4 vdd vss tsense_pnp_inv
-Cw_sel4 sel4 vss 10f
-Cw_selb4 selb4 vss 2f
-Cw_selt4 selt4 vss 2f
-Cw_src4 src4 vss 2f
-Cw_cas4 cas4 vss 3f
 
 XMS5 src5 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC5 cas5 vbpc src5 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -84,11 +60,6 @@ XMA5 e1 selb5 cas5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMB5 e2 selt5 cas5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIA5 selb5 sel5 vdd vss tsense_pnp_inv
 XIB5 selt5 selb5 vdd vss tsense_pnp_inv
-Cw_sel5 sel5 vss 10f
-Cw_selb5 selb5 vss 2f
-Cw_selt5 selt5 vss 2f
-Cw_src5 src5 vss 2f
-Cw_cas5 cas5 vss 3f
 
 XMS6 src6 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC6 cas6 vbpc src6 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -96,11 +67,6 @@ XMA6 e1 selb6 cas6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMB6 e2 selt6 cas6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIA6 selb6 sel6 vdd vss tsense_pnp_inv
 XIB6 selt6 selb6 vdd vss tsense_pnp_inv
-Cw_sel6 sel6 vss 10f
-Cw_selb6 selb6 vss 2f
-Cw_selt6 selt6 vss 2f
-Cw_src6 src6 vss 2f
-Cw_cas6 cas6 vss 3f
 
 XMS7 src7 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC7 cas7 vbpc src7 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -108,11 +74,6 @@ XMA7 e1 selb7 cas7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMB7 e2 selt7 cas7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIA7 selb7 sel7 vdd vss tsense_pnp_inv
 XIB7 selt7 selb7 vdd vss tsense_pnp_inv
-Cw_sel7 sel7 vss 10f
-Cw_selb7 selb7 vss 2f
-Cw_selt7 selt7 vss 2f
-Cw_src7 src7 vss 2f
-Cw_cas7 cas7 vss 3f
 
 XMS8 src8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC8 cas8 vbpc src8 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -120,17 +81,14 @@ XMA8 e1 selb8 cas8 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMB8 e2 selt8 cas8 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIA8 selb8 sel8 vdd vss tsense_pnp_inv
 XIB8 selt8 selb8 vdd vss tsense_pnp_inv
-Cw_sel8 sel8 vss 10f
-Cw_selb8 selb8 vss 2f
-Cw_selt8 selt8 vss 2f
-Cw_src8 src8 vss 2f
-Cw_cas8 cas8 vss 3f
 
-* Wiring
-Cw_e1 e1 vss 30f
-Cw_e2 e2 vss 30f
-Cw_vbp vbp vss 20f
-Cw_vbpc vbpc vss 20f
+* Dummy units at both ends of the source row
+* Their gates are the vbp and vbpc strips, so they load the bias lines and LVS keeps them. Both
+* ends of each stack are on vdd, and the node between the gates has no contact.
+XMSD0 dummy0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCD0 vdd vbpc dummy0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSD1 dummy1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMCD1 vdd vbpc dummy1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends tsense_pnp
 
 * Select buffer

@@ -105,13 +105,16 @@ XNK isnk run_b chop_lb vdd vss tsense_sampler_nor
 
 * Top plate decode
 * Coff1 transfers in T1 (ph low), the others in T2. Reset holds every capacitor in its
-* sampling state, and park holds C_S on vcm.
+* sampling state. Park keeps C_S on sum through T1 as well, with its bottom plate on e2, so
+* that the parked offset group hangs the same capacitance on sum at every event as the zero
+* group does.
 XTA t1_on ph_l rst_1 vdd vss tsense_sampler_nor
 XTB t1_off t1_on vdd vss tsense_sampler_inv
 XTC t2_on ph_lb rst_1 vdd vss tsense_sampler_nor
 XTD t2_off t2_on vdd vss tsense_sampler_inv
-XTE cs_on ph_lb rst_1 park_l vdd vss tsense_sampler_nor3
-XTF cs_off cs_on vdd vss tsense_sampler_inv
+XTE cs_idle ph_l park_l vdd vss tsense_sampler_nor
+XTF cs_on cs_idle rst_1 vdd vss tsense_sampler_nor
+XTG cs_off cs_on vdd vss tsense_sampler_inv
 XGA g_o1_ts t1_off brk_top vdd vss tsense_sampler_nor
 XGB g_o1_tv t1_on brk_top vdd vss tsense_sampler_nor
 XGC g_o2_ts t2_off brk_top vdd vss tsense_sampler_nor
@@ -310,6 +313,7 @@ Cw_t1_on t1_on vss 2f
 Cw_t1_off t1_off vss 2f
 Cw_t2_on t2_on vss 2f
 Cw_t2_off t2_off vss 2f
+Cw_cs_idle cs_idle vss 2f
 Cw_cs_on cs_on vss 2f
 Cw_cs_off cs_off vss 2f
 Cw_g_o1_ts g_o1_ts vss 2f

@@ -210,26 +210,42 @@ def write_wave(path, bench, columns):
             handle.write(" " + "  ".join(f"{value:.16e}" for value in row) + "\n")
 
 
-def write_cells(path, cs_units, cbe_units, sampler=True):
-    lines = ["* The cells of bench top", "* tsense_sampler_inv",
+def sampler_lines(cs_units, cbe_units):
+    lines = [".subckt tsense_sampler vdd vss e1 e2 vcm sum ph chop chop1 grp0 grp1 park rst_int",
+             "XBph1 ph_b ph vdd vss tsense_sampler_inv"]
+    for unit in range(1, cs_units + 1):
+        name = f"XCS{unit}" if unit % 2 else f"xcs{unit}"
+        lines += [f"{name} cs_top cs_bot sky130_fd_pr__cap_mim_m3_1 w=11.03", "+ l=11.03"]
+    for unit in range(1, cbe_units + 1):
+        lines.append(f"XCBE{unit} be_top be_bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03")
+    lines += ["XCO1_1 o1_top o1_bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03",
+              "Cw_sum sum vss 15f", ".ends tsense_sampler"]
+    return lines
+
+
+def write_netlist(folder, cs_units, cbe_units, sampler_in=("cells.spice",)):
+    """The deck as run and the cells that signoff wrote, with the sampler in the files named.
+
+    The sign-off configuration of the whole circuit lists every leaf cell, so the sampler sits in
+    cells.spice; the drawn PNP core's configuration lists that core alone, so the deck carries
+    the sampler.
+    """
+    cells = ["* The cells of bench top", "* tsense_sampler_inv",
              ".subckt tsense_sampler_inv out in vdd vss",
              "XCS1 out in sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03",
              "XCBE1 out in sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03",
              ".ends tsense_sampler_inv"]
-    if sampler:
-        lines += [".subckt tsense_sampler vdd vss e1 e2 vcm sum ph chop chop1 grp0 grp1 park rst_int",
-                  "XBph1 ph_b ph vdd vss tsense_sampler_inv"]
-        for unit in range(1, cs_units + 1):
-            name = f"XCS{unit}" if unit % 2 else f"xcs{unit}"
-            lines += [f"{name} cs_top cs_bot sky130_fd_pr__cap_mim_m3_1 w=11.03", "+ l=11.03"]
-        for unit in range(1, cbe_units + 1):
-            lines.append(f"XCBE{unit} be_top be_bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03")
-        lines += ["XCO1_1 o1_top o1_bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03",
-                  "Cw_sum sum vss 15f", ".ends tsense_sampler"]
-    lines += [".subckt tsense_integrator vdd vss sum vint",
-              "XCS1 sum vint sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03",
-              ".ends tsense_integrator"]
-    path.write_text("\n".join(lines) + "\n", encoding="ascii")
+    deck = ["tsense whole circuit, one measured chop cycle", ".include cells.spice",
+            ".subckt tsense_integrator vdd vss sum vint",
+            "XCS1 sum vint sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03",
+            ".ends tsense_integrator",
+            "Xdut vdd 0 tsense", ".end"]
+    if "cells.spice" in sampler_in:
+        cells += sampler_lines(cs_units, cbe_units)
+    if "run.sp" in sampler_in:
+        deck[2:2] = sampler_lines(cs_units, cbe_units)
+    (folder / "cells.spice").write_text("\n".join(cells) + "\n", encoding="ascii")
+    (folder / "run.sp").write_text("\n".join(deck) + "\n", encoding="ascii")
 
 
 def run_script(script, folder):
@@ -254,8 +270,8 @@ def top_case(folder, design, change=None):
     bench = Bench(design)
     if change:
         change(bench)
-    write_wave(folder / "top_wave.txt", bench, TOP_COLUMNS)
-    write_cells(folder / "cells.spice", design.cs_units, design.cbe_units)
+    write_wave(folder / "wave.txt", bench, TOP_COLUMNS)
+    write_netlist(folder, design.cs_units, design.cbe_units)
     return bench
 
 
@@ -263,7 +279,7 @@ def offset_case(folder, design, change=None):
     bench = Bench(design)
     if change:
         change(bench)
-    write_wave(folder / "offset_wave.txt", bench, OFFSET_COLUMNS)
+    write_wave(folder / "wave.txt", bench, OFFSET_COLUMNS)
     return bench
 
 
@@ -358,6 +374,17 @@ def test_top_known_answers(tmp_path, case):
         assert figures[name] == pytest.approx(value, rel=1e-9, abs=1e-7), name
 
 
+def test_top_reads_the_sampler_from_the_deck(tmp_path):
+    top_case(tmp_path, TOP_LAST)
+    in_cells = figures_of(run_script("top_figures.py", tmp_path))
+
+    # Put the sampler into the deck, as the drawn core's configuration runs it
+    cells(TOP_LAST.cs_units, TOP_LAST.cbe_units, sampler_in=("run.sp",))(tmp_path, "wave.txt")
+    in_deck = figures_of(run_script("top_figures.py", tmp_path))
+    assert in_deck == in_cells
+    assert in_deck["cs_units"] == TOP_LAST.cs_units and in_deck["cbe_units"] == TOP_LAST.cbe_units
+
+
 def test_top_progress_goes_to_stderr(tmp_path):
     top_case(tmp_path, TOP_LAST)
     result = run_script("top_figures.py", tmp_path)
@@ -437,9 +464,9 @@ def remove(name):
     return change
 
 
-def cells(cs_units, cbe_units, sampler=True):
+def cells(cs_units, cbe_units, sampler_in=("cells.spice",)):
     def change(folder, file):
-        write_cells(folder / "cells.spice", cs_units, cbe_units, sampler)
+        write_netlist(folder, cs_units, cbe_units, sampler_in)
     return change
 
 
@@ -496,8 +523,9 @@ def time_backwards(line):
 
 
 TOP_REFUSALS = {
-    "missing_wave": (None, remove("top_wave.txt"), "missing top_wave.txt"),
+    "missing_wave": (None, remove("wave.txt"), "missing wave.txt"),
     "missing_cells": (None, remove("cells.spice"), "missing cells.spice"),
+    "missing_deck": (None, remove("run.sp"), "missing run.sp"),
     "missing_column": (None, drop_column("i(vsup)"), "no column i(vsup)"),
     "missing_hold_column": (None, drop_column("v(xdut.xsamp.ph_d)"), "no column v(xdut.xsamp.ph_d)"),
     "garbled_number": (None, edit_line(300, lambda line: line.replace("e", "x", 3)), "garbled line"),
@@ -521,7 +549,9 @@ TOP_REFUSALS = {
     "ph_glitch": (ph_glitch, None, "ph falls from E1 to E4"),
     "missing_cs_count": (None, cells(0, 2), "no C_S unit"),
     "missing_cbe_count": (None, cells(30, 0), "no C_BE unit"),
-    "no_sampler": (None, cells(30, 2, sampler=False), "no tsense_sampler"),
+    "no_sampler": (None, cells(30, 2, sampler_in=()), "hold no tsense_sampler"),
+    "sampler_in_both": (None, cells(30, 2, sampler_in=("run.sp", "cells.spice")),
+                        "defines tsense_sampler 2 times"),
 }
 
 
@@ -530,12 +560,12 @@ def test_top_refuses(tmp_path, name):
     before, after, words = TOP_REFUSALS[name]
     top_case(tmp_path, TOP_LAST, before)
     if after:
-        after(tmp_path, "top_wave.txt")
+        after(tmp_path, "wave.txt")
     assert_fails(run_script("top_figures.py", tmp_path), words)
 
 
 OFFSET_REFUSALS = {
-    "missing_wave": (None, remove("offset_wave.txt"), "missing offset_wave.txt"),
+    "missing_wave": (None, remove("wave.txt"), "missing wave.txt"),
     "missing_column": (None, drop_column("v(xdut.e2)"), "no column v(xdut.e2)"),
     "garbled_number": (None, edit_line(500, lambda line: line + " volts"), "garbled line"),
     "too_few_edges": (None, cut_after(E1 + 120 * US), "too few tout edges after reset: 3 of 4"),
@@ -552,7 +582,7 @@ def test_offset_refuses(tmp_path, name):
     before, after, words = OFFSET_REFUSALS[name]
     offset_case(tmp_path, OFFSET_LAST, before)
     if after:
-        after(tmp_path, "offset_wave.txt")
+        after(tmp_path, "wave.txt")
     assert_fails(run_script("offset_figures.py", tmp_path), words)
 
 

@@ -384,7 +384,7 @@ async def reset_values(dut):
     await bench.drive("rst_n", 1)
     await bench.settle(8)
     checks += 1
-    bench.check(str(dut.park.value) == "1", "park is not set during the hold of a test frame")
+    bench.check(str(dut.park.value) == "0", "park is set during the hold of a test frame")
     await bench.wait_running()
     await bench.wait_events(HALVES)
     bench.finish(checks)

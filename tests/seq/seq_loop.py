@@ -69,16 +69,12 @@ class Sampler:
         if outputs["ph"] == "0":
             dumps["coff1"] = self._transfer("coff1", group, chop1)
             for name in ("coff2", "c_be", "c_s"):
-                if name == "c_s" and park:
-                    self.plate[name] = "vss"
-                else:
+                if not (name == "c_s" and park):
                     self.plate[name] = sample_source(name, group, chop)
         else:
             self.plate["coff1"] = sample_source("coff1", group, chop1)
             for name in ("coff2", "c_be", "c_s"):
-                if name == "c_s" and park:
-                    self.plate[name] = "vss"
-                else:
+                if not (name == "c_s" and park):
                     dumps[name] = self._transfer(name, group, chop)
         return dumps
 

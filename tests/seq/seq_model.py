@@ -9,6 +9,7 @@ SEL_CODE = "111111110"
 HALVES = 24
 SUBCYCLES = HALVES // 2
 HALVES_PER_GROUP = 8
+PARK_FIRST_SUBCYCLE = 2
 START_CLOCKS = 32
 WATCHDOG_CLOCKS = 32
 
@@ -141,12 +142,13 @@ class SequencerModel:
         else:
             chop1 = sign((self.subcycle + 1) % SUBCYCLES) == "-"
         offset_group = self.group == "offset"
+        parked = bool(self.test_frame) and offset_group and self.subcycle >= PARK_FIRST_SUBCYCLE
         return {
             "ph": str(self.ph),
             "chop": str(int(chop)),
             "chop1": str(int(chop1)),
             "grp": GROUP_CODES[self.group],
-            "park": str(int(bool(self.test_frame) and offset_group)),
+            "park": str(int(parked)),
             "sel": SEL_CODE,
             "rst_int": str(self.rst_int),
             "tout": str(self.tout),

@@ -49,6 +49,19 @@ def test_group_codes_of_both_frame_types():
     assert codes[15:23] == ["10"] * 8
 
 
+def test_park_covers_the_last_two_offset_subcycles_of_a_test_frame():
+    for zero_test, expected in ((1, list(range(4, 8))), (0, [])):
+        model = running_model(zero_test=zero_test)
+        assert model.outputs()["park"] == "0"
+        parked = []
+        for _ in range(2 * HALVES):
+            if step(model, zero_test=zero_test)["park"] == "1":
+                parked.append(model.half)
+        # Two frames, so each parked half appears twice
+        assert sorted(set(parked)) == expected
+        assert len(parked) == 2 * len(expected)
+
+
 def test_sampler_signs_follow_the_subcycles():
     for zero_test in (0, 1):
         model = running_model(zero_test=zero_test)
