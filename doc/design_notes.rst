@@ -237,13 +237,27 @@ explained. The 0.3 % row (ratio) is met at tt.
 Residual offset
 ---------------
 
-The row residual_offset (100 uV) is not met. On the schematic, the offset bench at tt
-(`signoff sim signoff/tsense.toml offset --corner tt`, 8 mismatch samples) reads 1.05 to
-1.35 mV in every sample. The holds of the three groups of the test frame agree within 1 ns, so
-the error is charge. In the zero group the T2 halves of the "-" sub-cycles are about 113 ns
-longer, and those of the "+" sub-cycles about 14 ns shorter, than in the parked offset group:
-the chopped part (about 11 fC, the sample's OTA offset times C_S) cancels as intended, but about
-8 fC a sub-cycle keeps its sign through the chop, the equivalent of 0.84 mV on C_S. This is the
-size of the ramp lag (0.81 mV), yet the summing node sits within 15 uV of its static value when
-the plates leave it in the normal frame, so the lag at the disconnection alone does not explain
-it. The cause is not found yet.
+The first cut parked C_S on vcm through the whole offset group of the test frame, and the
+offset bench read 1.05 to 1.35 mV at tt over 8 mismatch samples (schematic), against 100 uV.
+The cause is the ramp lag at the comparator events. The OTA lags the ramp by
+l = (I_int/C_int)/(2 pi GBW), about 0.8 mV at tt, with the sign of the ramp, and during the hold
+every capacitor on sum gives up C l to C_int. Because + - - + reverses the ramp between
+sub-cycles, a group's time carries (2 C1 + 2 C3 + C4 - C0) l / I_int, where Ck is the
+capacitance on sum at the event that ends sub-cycle k and C0 at the event that ends the group
+before. A normal frame hangs the same capacitors on sum at every event, so the term cancels in
+T_x - T_off. The parked C_S was missing from C1 to C4 of the offset group and from C0 of the
+zero group, and V_res read about 1.5 l whatever the chopping did. The hold cannot remove it,
+because the charge is fixed at the event and not when the plate leaves.
+
+C_S now switches normally in the first two sub-cycles of the test frame's offset group (one
+transfer in "+" and one in "-", so their C_S V_os charges cancel), and is parked from the
+event that ends the second sub-cycle to the end of the group, top plate on sum and bottom plate
+on e2. Both groups then hang the same capacitors on sum at every event that ends a
+sub-cycle, and only the chopping can remove C_S V_os of the zero group. The offset group rests
+C_S on e2 anyway, so entering and leaving the park moves only the top plate. A park on sum from
+the group's first event would move the bottom plate from e1 to e2 under a connected top plate
+and put C_S delta-V_BE into the integrator (13.4 mV in a review run on a scratch copy).
+
+With the park on sum the offset bench reads -51.5 uV at tt without mismatch (schematic,
+`signoff sim signoff/tsense.toml offset --corner tt --samples 0`). The remaining figures are in
+the README.

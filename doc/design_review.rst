@@ -125,3 +125,75 @@ Second review
      - tout makes its closing toggle at the frame start where oe is first sampled low, then
        holds.
      - seq_bench case output_enable (one-frame and 32-frame conversions).
+
+Review of the first transistor cut
+----------------------------------
+
+The first transistor cut was read as netlists, decks and figures, and its offset and top
+benches were run at tt on the schematic. The revised plan and the next work were then read by
+one reviewer who had no part in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The test frame parked C_S on vcm, so C_S was off sum at the offset group's events. The
+       OTA lags the ramp by l (about 0.8 mV at tt) with the ramp's sign, and + - - + reverses
+       the ramp, so a group's time carries (2 C1 + 2 C3 + C4 - C0) l / I_int. V_res read about
+       1.5 l whatever the chopping did, 1147 uV at tt without mismatch.
+     - high
+     - C_S switches normally in the offset group's first two sub-cycles and is then parked,
+       top plate on sum and bottom plate on e2, to the end of the group. Entering and leaving
+       the park moves no bottom plate.
+     - offset bench, residual_offset row at every corner with 8 samples; seq_bench compares
+       park with the reference model at every clk and cmp edge, and the model's own test
+       checks the parked halves of both frame types.
+   * - 11
+     - The ratio at tt missed 0.1 % by 0.019 %. T_BE - T_off is 7.6 us of a 47 us group, so
+       0.1 % is 8 ns over eight halves, about 0.4 fC a sub-cycle on C_BE.
+     - medium
+     - RATIO_FIX
+     - top bench, ratio_typical row in both configurations; the attempts are in the design
+       notes.
+   * - 12
+     - With only tsense_pnp listed, signoff writes only the extracted core into cells.spice, so
+       a figure script that counts C_S and C_BE in cells.spice alone finds no sampler.
+     - high
+     - The top bench counts the units over the whole simulated netlist (the deck as run and
+       cells.spice) and requires exactly one tsense_sampler.
+     - ratio_typical row of the drawn core's configuration; figure-script tests with the
+       sampler in either file, in both and in neither.
+   * - 13
+     - CI signed off the configurations one after the other, and every whole-circuit run lasted
+       290 us, so CI would take 45 to 60 minutes with the drawn core and the model.
+     - high
+     - The configurations run side by side. Each whole-circuit run stops 3 us after the frame
+       fall that ends its measured chop cycle, and the bench clock is a sine, whose edges
+       cost no breakpoints.
+     - .ci/run prints its elapsed time and the CPU time of its steps.
+   * - 14
+     - The model's parameters had no OTA bandwidth, yet the event term moves every half-period
+       by 0.4 to 0.6 % of the chop cycle at tt.
+     - medium
+     - GBW and the feedback factor from .ac in the model's deck, and the event term in the
+       period equations.
+     - model_agreement row (model not built yet, listed in signoff/pending).
+   * - 15
+     - A model fault of one unit source at 1.5 or 2 uA would not be caught, because near
+       mu = 0.5 a delta-V_BE error is almost a pure offset that the trim at 35 C removes.
+     - medium
+     - A gross slip, such as one e2 unit steered to e1, checked with the model at every corner.
+     - the model fault (not built yet, listed in signoff/pending).
+   * - 16
+     - The longest phase period falls at ss, 1.98 V, 0 C, where the offset charge from the
+       supply is largest, and no corner ran it. A review run read 18.82 us there.
+     - medium
+     - The configuration adds the corner ss_cold_high_vdd (ss, 1.98 V, 0 C, R and C high) and
+       the row phase_period_high_vdd. The other crossings run outside CI (make crossings).
+     - phase_period_high_vdd row; crossing results in the design notes.

@@ -16,7 +16,7 @@ Xbias vdd vss en vbp vbpc vbn vcm tsense_bias
 Xpnp vdd vss vbp vbpc sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 e1 e2 tsense_pnp
 Xsamp vdd vss vbp vbn e1 e2 vcm sum ph chop chop1 grp0 grp1 park rst_int isrc isnk blank tsense_sampler
 Xint vdd vss vbp vbpc vbn vcm sum vint isrc isnk rst_int tsense_integrator
-Xcmp vdd vss vbn vint vcm chop blank cmp tsense_cmp
+Xcmp vdd vss vbp vint vcm chop blank cmp tsense_cmp
 
 * Wiring between blocks
 * Bias lines run across the whole macro. The summing node is kept short between the sampler
