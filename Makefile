@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/tsense.toml
 
-.PHONY: all seq_bench rtl top test unit docs signoff clean
+.PHONY: all seq_bench rtl top test unit docs crossings signoff clean
 
 all: rtl layout
 
@@ -38,6 +38,14 @@ unit:
 
 docs:
 	$(PYTHON) tests/parse_docs.py
+
+# Run each block's shortest bench at the crossings of the ranges, outside sign-off
+CROSSINGS := ss_cold,ss_cold_high_vdd,ff_hot_low_vdd,ss_cold_rc_low,ff_hot_rc_high
+JOBS ?= 5
+
+crossings: rtl layout
+	signoff sim benches/crossings/tsense_crossings.toml startup ota top --corner $(CROSSINGS) \
+		-j $(JOBS) --out build/crossings
 
 # Sign off every configuration, side by side
 signoff: rtl layout

@@ -59,8 +59,7 @@ Cl_frame frame_pin 0 50f
 Cl_cmp cmp 0 3f
 
 * Circuit
-Xdut vdd 0 en ph_pin chop_pin chop1_pin grp0_pin grp1_pin park_pin rst_pin
-+ sel0_pin sel1_pin sel2_pin sel3_pin sel4_pin sel5_pin sel6_pin sel7_pin sel8_pin cmp tsense
+* The deck that includes this harness instantiates the circuit as Xdut on these pins.
 
 * Run to the end of the measured chop cycle
 * frame is high during the offset group of the second frame, so its fall is the last tout

@@ -1,13 +1,14 @@
 Design notes
 ============
 
-These notes keep every design failure met while the first transistor-level cut was built, with
-its cause and its fix, and the places where the circuit departs from the plan. Each failure
-was seen in a simulation of the schematic as it then stood. Whole-circuit figures come from
-the top bench at tt (benches/top.sp, through `signoff sim`, or the same deck in plain ngspice
-with more nodes saved); block figures come from the block's own bench (startup, ota,
-integrator_ramp, vcm_kick) at the corner named, and the hold-delay figures from the sampler
-alone with bench bias and ideal sources. No figure here comes from the model or a layout.
+These notes keep every design failure met while tsense was built, with its cause and its fix,
+and the places where the circuit departs from the plan. Each figure names its bench and says
+whether the PNP core was simulated as its schematic or extracted from its layout. Whole-circuit
+figures come from the top and offset benches (benches/top.sp and benches/offset.sp, through
+`signoff sim`, or the same deck in plain ngspice with more nodes saved); block figures come from
+the block's own bench (startup, ota, integrator_ramp, vcm_kick) at the corner named, and the
+hold-delay figures from the sampler alone with bench bias and ideal sources. Until the PNP core
+was drawn every figure came from the schematic. No figure here comes from the model.
 
 Changes to the plan
 -------------------
@@ -49,6 +50,14 @@ Local bias
    and vbn, and the hold ramp from a further pair of its own. Kicks from the switching at
    every event otherwise reached the PNP currents and the vcm reference.
 
+Comparator bias
+   The comparator runs from an NMOS gate of its own, a unit diode fed by one unit PMOS source
+   from vbp, and no longer takes vbn. Its second stage swings rail to rail at every event, and
+   on the shared vbn that swing upset the vcm buffer for about 1 us, which reached the
+   sampling instants through C_S and e1 (see the ratio below). With the extracted PNP core the
+   top bench at tt read -0.134 % before and reads -0.013 % after the change, and the offset
+   bench at tt, without mismatch, -51.5 uV before and -13.1 uV after.
+
 Simulator settings
    The half-periods must repeat to about 1 ns, one part in 10^4 of a group. With ngspice's
    default tolerances single half-periods jumped by 20 to 350 ns: a solver step skipped the
@@ -70,6 +79,48 @@ Output from the first frame
    starts at the release and not on a cmp edge. The benches use this to measure one chop cycle
    (V_BE and delta-V_BE of the first frame, offset of the second), which shortens each
    whole-circuit run by a third.
+
+Park on sum in the test frame
+   C_S is parked from the event that ends the second sub-cycle of the test frame's offset group
+   to the end of the group, with its top plate on sum and its bottom plate on e2. The first
+   plan parked it on vcm through the whole group. The section on the residual offset below
+   gives the cause and the figures.
+
+Drawn PNP core
+   tsense_pnp is drawn by layout/tsense_pnp.py (`make layout`, 57.0 x 37.2 um). Q1 and Q2 are
+   four units each of the kit's PNP cell in a 4 x 2 checkerboard with a common centroid,
+   inside a ring of 16 dummies whose emitters sit on vss. The cells overlap by 0.26 um (pitch
+   6.44 um), so that their collector taps touch, because at the cell's own 6.7 um the taps
+   stand 0.26 um apart against the 0.27 um that the rules ask. The nine unit sources stand in
+   one row in the order 7 5 3 1 0 2 4 6 8 with a dummy stack at each end, under continuous vbp
+   and vbpc gate strips, so unit 0, the one on e1, sits at the centre. The dummy stacks are in
+   the schematic, because they load the bias lines. The core passes KLayout's and Magic's DRC
+   with no error and matches its schematic in netgen, and both configurations simulate it
+   extracted (capacitance only).
+
+Extracted wiring against the estimates
+   The PNP core's schematic lost its estimated wire loads when it was drawn. Magic extracts
+   134 fF of wiring in all, against 271 fF of estimates, and the split shows where the
+   estimates of the other blocks stand. The long emitter lines agree (e1 31 fF and e2 33 fF
+   against 30 fF each), and the bias lines carry about half the estimate (vbp 11 fF against 20,
+   vbpc 4 fF against 20). Short local nets carry far less: the select lines 0.8 to 1.9 fF
+   against 2 to 10 fF, and the nodes between source and cascode under 1 fF against 2 to 3 fF.
+   The other blocks carry the same kind of estimates (2 fF on every logic net, 30 fF on sum and
+   on C_S's top plate), so they stand on the safe side, and the long lines, where the charge
+   matters, are close.
+
+Whole-circuit harness
+   The top and offset decks share benches/whole_circuit.inc (supply, host inputs, the
+   sequencer through d_cosim, the circuit and the run control), and differ only in the
+   parameter test_frames. A run stops 3 us after frame falls, the last tout edge that the
+   figures use, instead of running 290 us: about 217 us in the test frame and 225 us in the
+   normal frame at tt. The bench clock is a 1 MHz sine through 200 ohm, which the logic's
+   input bridge squares. The corners of a 2 ns pulse cost a fifth of the run's time points,
+   although the clock reaches nothing but the logic. On the machine of these notes the offset
+   bench at tt took 11.7 CPU minutes with 290 us, 9.2 with the early stop and 7.2 with the
+   sine clock as well. A 50 ns step limit saved a further 12 % and moved the ratio by 0.0006 %
+   and the residual offset by 6 uV, and reltol 3e-4 saved 35 % but moved the ratio from
+   -0.013 % to -0.070 %, so both stay at 20 ns and 1e-4.
 
 Design failures
 ---------------
@@ -129,7 +180,15 @@ Design failures
    * - pnp
      - e1 drifts by 77 uV during the holds after the "-" T1-to-T2 events of the delta-V_BE
        group, about 0.06 % of the ratio.
-     - Open. 3.4 pF on vbp and vbpc in the PNP block did not help and was taken out.
+     - 3.4 pF on vbp and vbpc in the PNP block did not help and was taken out. The drift came
+       from vcm through C_S, and went with the comparator's kick on vbn (next row): 9 uV.
+   * - cmp
+     - The ratio read -0.12 % at tt, from C_S's charge in the delta-V_BE group. The second
+       stage's output swings rail to rail at every event and pulled the shared vbn down by
+       4 mV through the drain overlap of its sinks. The vcm buffer, whose tail hangs on vbn,
+       dipped by 0.6 mV and rang for about 1 us, and e1 (26 kohm behind C_S, 0.27 us) followed
+       vcm and had not settled when the plates broke, 1.04 us after the event.
+     - The comparator runs from a local NMOS gate drawn from vbp.
    * - sampler
      - The hold delay inverted ph, and C_S never reached e2 in the delta-V_BE group: a missing
        inversion in the delay cell, and x2_b where x2 belongs in the C_S decode.
@@ -193,11 +252,83 @@ Design failures
        clock after rst_int falls.
      - A case with a cmp bounce inside that clock.
 
+Crossings of the ranges
+-----------------------
+
+Before the corners were closed, each block's shortest bench was run once at the crossings of
+the specification's ranges: startup for the bias, ota for the integrator, and top for the PNP
+core, sampler and comparator, which have no shorter bench (`make crossings`, through
+benches/crossings/tsense_crossings.toml, PNP core extracted). ss_cold_high_vdd is also a corner
+of the sign-off configuration, with its own phase_period_high_vdd row. Every run met every row
+that the specification sets at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 12 12 10 10 10
+
+   * - Crossing
+     - Ratio error
+     - Longest phase period
+     - Shortest T1
+     - Emitter error
+     - OTA gain
+     - Phase margin
+     - Start-up
+   * - ss, 1.62 V, 0 C, R and C high (ss_cold)
+     - -0.027 %
+     - 16.34 us
+     - 7.52 us
+     - 39 uV
+     - 79.0 dB
+     - 85.0 deg
+     - 1.1 us
+   * - ss, 1.98 V, 0 C, R and C high (ss_cold_high_vdd)
+     - -0.014 %
+     - 18.80 us
+     - 9.06 us
+     - 24 uV
+     - 78.6 dB
+     - 85.1 deg
+     - 0 us
+   * - ff, 1.62 V, 70 C, R and C low (ff_hot_low_vdd)
+     - -0.040 %
+     - 9.29 us
+     - 3.90 us
+     - 78 uV
+     - 78.6 dB
+     - 71.6 deg
+     - 0.4 us
+   * - ss, 1.62 V, 0 C, R and C low (ss_cold_rc_low)
+     - -0.033 %
+     - 9.70 us
+     - 4.46 us
+     - 48 uV
+     - 79.0 dB
+     - 74.7 deg
+     - 1.0 us
+   * - ff, 1.98 V, 70 C, R and C high (ff_hot_rc_high)
+     - -0.018 %
+     - 17.82 us
+     - 7.93 us
+     - 50 uV
+     - 76.8 dB
+     - 82.7 deg
+     - 0.1 us
+
+The emitter error is the largest error of e1 or e2 against its DC value at the end of a
+sampling window in which a capacitor is connected to it. The shortest T1, 3.90 us at ff,
+1.62 V, 70 C, stays above the 3.2 us of the plan's budget, and its emitter error of 78 uV is the
+largest of the crossings, but it enters the ratio only through the + - - + sum and the ratio
+there is -0.040 %. The longest phase period, 18.80 us at ss, 1.98 V, 0 C, leaves 6 % to the
+20 us limit, and the chop cycle there lasts 202.7 us.
+
 Ratio at the typical corner
 ---------------------------
 
-The row ratio_typical (0.1 %) is not met yet. Each attempt below is a whole-circuit run of the
-top bench at tt on the schematic (`signoff sim signoff/tsense.toml top --corner tt`).
+The row ratio_typical (0.1 %) is met since attempt 5. Each attempt below is a whole-circuit run
+of the top bench at tt (`signoff sim signoff/tsense.toml top --corner tt`), attempts 1 to 5 with
+the PNP core's schematic, a 290 us run and a pulse clock, attempt 6 with the extracted core and
+the harness that stops after the measured cycle.
 
 .. list-table::
    :header-rows: 1
@@ -225,14 +356,109 @@ top bench at tt on the schematic (`signoff sim signoff/tsense.toml top --corner 
      - As 3, with 3.4 pF on vbp and vbpc in the PNP block (reverted).
      - -0.132 %
      - 5.3 min
+   * - 5
+     - As 3, with the comparator on a local NMOS gate instead of vbn.
+     - -0.022 %
+     - 7.3 min
+   * - 6
+     - As 5, with the PNP core extracted and the shared harness (sine clock, early stop).
+       The same deck read -0.134 % without the comparator change.
+     - -0.013 %
+     - 8.0 min
 
-From attempt 2 on, the holds of the three groups agree within 1 ns, and the half-periods
-repeat exactly from group to group, so the remaining error is charge and not timing: the
-V_BE group's signal charge reads 0.13 % high against the delta-V_BE group's. vcm agrees within
-14 uV between the groups at C_S's sampling and disconnection instants (about 0.01 %). e1 sits
-up to 77 uV above its DC value at the end of the holds that follow the "-" T1-to-T2 events of
-the delta-V_BE group, which accounts for about 0.06 % of the error. The rest is not yet
-explained. The 0.3 % row (ratio) is met at tt.
+Attempt 3 reads -0.122 % on this machine, and -0.127 % with reltol 1e-5 and a 10 ns step
+limit. Attempt 5 reads -0.020 % with reltol 1e-5 and a 10 ns step limit (14 CPU minutes), so
+its figure has converged to within 0.002 %.
+
+Where the charge sat
+   From attempt 2 on, the holds of the three groups agree within 1 ns and the half-periods
+   repeat exactly from group to group, so the error is charge and not timing. To find it, the
+   deck of attempt 3 was rerun in plain ngspice with sum, vcm, vbp, vbn and both plates of every
+   capacitor saved, and each capacitor's voltage was read 30 ns before its top plate breaks and
+   compared with the same instant of the offset group. C_BE in the V_BE group is within 3 uV of
+   V_BE, and Coff1, Coff2 and sum are within 6 uV of the offset group. C_S in the delta-V_BE
+   group is 53 uV short of delta-V_BE on average over the four sub-cycles (-0.097 %), and all of
+   it is on e1: 77 uV above its DC value where C_S samples e1 in the "-" sub-cycles, and 49 uV
+   below it where C_S leaves sum in the first "+" sub-cycle. The rest (about -0.03 %) is in T1:
+   the T1 that follows a "+" delta-V_BE sub-cycle is 2.7 ns shorter than in the other groups,
+   from the same e1 error at the end of the hold before it.
+
+Why e1
+   e1 is the slow node behind C_S. Q1 runs at 1 uA, so r_e is 26 kohm and e1 answers anything
+   that moves C_S's top plate with r_e (C_S + C_e1), about 0.27 us, while the plates break 1.04
+   to 1.11 us after the event. In the other groups C_S sits on e2 (3.2 kohm, about 35 ns) and
+   follows without error. At every event the comparator's second stage swings rail to rail, and
+   through the drain overlap of its two vbn sinks it pulled the shared vbn down by 4 mV for
+   about 0.1 us. The vcm buffer, whose tail hangs on vbn, answered with a 0.6 mV dip and a ring
+   of about 1 us, still 0.25 mV off at the break, and e1 followed vcm through C_S. The hold
+   shortens as the supply falls and as the temperature rises (its ramp current is PTAT and its
+   trip point follows the supply), which gave the error's trend: -0.172 % at 1.62 V and
+   -0.059 % at 1.98 V, -0.08 % at 0 C and -0.21 % at 70 C.
+
+Converter deck
+   benches/converter.sp runs the converter without the PNP core, fed from bench emitters
+   through the r_e of Q1 (26 kohm) and Q2 (3.25 kohm), with vbe, dvbe, re1 and re2 as
+   parameters and the top bench's figure script. On the circuit of attempt 3 it reads -0.084 %
+   at 0.698 V and 54.4 mV, and +0.006 % with e1 driven through 3.25 kohm like e2: the same
+   circuit with a stiff e1 has no ratio error. On attempt 5 it reads -0.017 %.
+
+The fix
+   Attempt 5 moves the comparator to a gate of its own (Comparator bias, above). vbn now stays
+   within 0.1 mV at the events, vcm moves by less than 50 uV during the holds, and e1 is within
+   9 uV of its DC value where C_S samples it.
+
+What is left
+   At the two "+" events of the delta-V_BE group the ramp lag (about 0.9 mV) leaves sum when
+   I_int stops, e1 follows sum through C_S and is still 41 uV low when C_S leaves sum, so C_S's
+   share of the event term arrives 4.6 % short. The next T1 reads it: 2.7 ns shorter in the
+   next delta-V_BE sub-cycle and 2.9 ns longer in the first sub-cycle of the offset group.
+   With the 9 uV at the sampling instants this leaves about -0.02 %. Every other capacitor on
+   sum at an event settles through a fast bottom path: C_BE through 100 kohm (50 ns), the Coff
+   plates through their current limits at the rails, and C_S on e2. In normal frames the same
+   capacitors and switch junctions hang on sum at every event of every group.
+
+Attempt 5 at the other corners and crossings (top bench, schematic):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run
+     - Ratio error
+     - Attempt 3
+     - Longest sub-cycle
+   * - tt, 1.8 V, 27 C
+     - -0.022 %
+     - -0.122 %
+     - 13.55 us
+   * - tt, 1.62 V
+     - -0.025 %
+     - -0.172 %
+     - 12.61 us
+   * - tt, 1.98 V
+     - -0.005 %
+     - -0.059 %
+     - 14.48 us
+   * - tt, 0 C
+     - -0.013 %
+     - about -0.08 %
+     - 14.27 us
+   * - tt, 70 C
+     - -0.027 %
+     - about -0.21 %
+     - 12.67 us
+   * - ss_cold (ss, 1.62 V, 0 C)
+     - -0.024 %
+     - 0.078 %
+     - 16.34 us
+   * - ss, 1.98 V, 0 C
+     - -0.020 %
+     - -0.015 %
+     - 18.80 us
+   * - ff_hot (ff, 1.98 V, 70 C)
+     - -0.010 %
+     - +0.246 %
+     - 10.63 us
 
 Residual offset
 ---------------

@@ -158,7 +158,10 @@ one reviewer who had no part in the plan.
      - The ratio at tt missed 0.1 % by 0.019 %. T_BE - T_off is 7.6 us of a 47 us group, so
        0.1 % is 8 ns over eight halves, about 0.4 fC a sub-cycle on C_BE.
      - medium
-     - RATIO_FIX
+     - The cause was the comparator's second stage, whose rail-to-rail swing at every event
+       kicked the shared vbn, so the vcm buffer rang for about 1 us and e1, 26 kohm behind C_S,
+       had not settled when the plates broke. The comparator now runs from a local NMOS gate
+       drawn from vbp: -0.013 % at tt with the extracted core.
      - top bench, ratio_typical row in both configurations; the attempts are in the design
        notes.
    * - 12

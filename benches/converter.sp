@@ -1,0 +1,60 @@
+tsense converter on bench emitters, one measured chop cycle
+.include ../spice/tsense.spice
+
+* Emitter inputs
+* e2 carries V_BE and e1 sits delta-V_BE below it. Each source drives its emitter through the
+* r_e of its PNP at 27 C (Q1 at 1 uA, Q2 at 8 uA), so that the emitters answer the plate
+* steps and the event kicks as slowly as in the core.
+.param vbe=0.698 dvbe=54.4m re1=26k re2=3.25k
+
+* Converter without the PNP core
+.subckt tsense_converter vdd vss en ph chop chop1 grp0 grp1 park rst_int sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 cmp
+Xbias vdd vss en vbp vbpc vbn vcm tsense_bias
+Xsamp vdd vss vbp vbn e1 e2 vcm sum ph chop chop1 grp0 grp1 park rst_int isrc isnk blank tsense_sampler
+Xint vdd vss vbp vbpc vbn vcm sum vint isrc isnk rst_int tsense_integrator
+Xcmp vdd vss vbp vint vcm chop blank cmp tsense_cmp
+Ve2 e2_source vss {vbe}
+Ve1 e1_source vss {vbe - dvbe}
+Re2 e2_source e2 {re2}
+Re1 e1_source e1 {re1}
+
+* Wiring as in tsense
+Cw_vbp vbp vss 60f
+Cw_vbpc vbpc vss 40f
+Cw_vbn vbn vss 60f
+Cw_vcm vcm vss 60f
+Cw_e1 e1 vss 40f
+Cw_e2 e2 vss 40f
+Cw_sum sum vss 15f
+Cw_vint vint vss 20f
+Cw_isrc isrc vss 10f
+Cw_isnk isnk vss 10f
+Cw_blank blank vss 15f
+Cw_en en vss 20f
+Cw_ph ph vss 20f
+Cw_chop chop vss 30f
+Cw_chop1 chop1 vss 20f
+Cw_grp0 grp0 vss 20f
+Cw_grp1 grp1 vss 20f
+Cw_park park vss 20f
+Cw_rst_int rst_int vss 30f
+Cw_cmp cmp vss 20f
+Cw_sel0 sel0 vss 20f
+Cw_sel1 sel1 vss 20f
+Cw_sel2 sel2 vss 20f
+Cw_sel3 sel3 vss 20f
+Cw_sel4 sel4 vss 20f
+Cw_sel5 sel5 vss 20f
+Cw_sel6 sel6 vss 20f
+Cw_sel7 sel7 vss 20f
+Cw_sel8 sel8 vss 20f
+.ends tsense_converter
+
+* Circuit
+Xdut vdd 0 en ph_pin chop_pin chop1_pin grp0_pin grp1_pin park_pin rst_pin
++ sel0_pin sel1_pin sel2_pin sel3_pin sel4_pin sel5_pin sel6_pin sel7_pin sel8_pin cmp tsense_converter
+
+* Normal frames
+.param test_frames=0
+.include whole_circuit.inc
+.end
