@@ -25,10 +25,10 @@ offset and 1/f noise.
 | Cell | File | Contents |
 |---|---|---|
 | tsense_bias | spice/tsense_bias.spice | PTAT reference on a 1:8 PNP pair, start-up, enable, vcm buffer |
-| tsense_pnp | spice/tsense_pnp.spice | Q1 and Q2 (four pnp_05v5 each), nine steered 1 uA unit sources |
+| tsense_pnp | spice/tsense_pnp.spice, layout/tsense_pnp.py | Q1 and Q2 (four pnp_05v5 each), nine steered 1 uA unit sources; drawn in common centroid |
 | tsense_sampler | spice/tsense_sampler.spice | C_S (40 units), C_BE (2), Coff1 (2), Coff2 (1), switches, hold, latches, plate timing |
 | tsense_integrator | spice/tsense_integrator.spice | two-stage Miller OTA, C_int (16 units), reset switch, I_int source and sink |
-| tsense_cmp | spice/tsense_cmp.spice | two-stage comparator with chopped inputs and a blanked output |
+| tsense_cmp | spice/tsense_cmp.spice | two-stage comparator with chopped inputs, a blanked output and a local NMOS bias |
 | tsense | spice/tsense.spice | the five blocks and the wiring between them |
 | tsense_seq | rtl/tsense_seq.sv | phase sequencer (SystemVerilog) |
 
@@ -37,57 +37,85 @@ that covers each finding, in doc/design_review.rst.
 
 ## Results
 
-Every figure below comes from a simulation of the schematic (not of an extracted layout). The
-limits are the specification's.
+![The drawn PNP core: Q1 and Q2 in a checkerboard inside a ring of dummy PNPs, and the row of
+nine unit sources with their switches and select inverters below](doc/figures/tsense_pnp_layout.png)
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| ratio_typical | at most 0.1 % (tt) | 0.119 % (not met) | | | top |
-| ratio | at most 0.3 % | 0.119 % | 0.078 % | 0.246 % | top |
-| phase_period | at most 20 us | 13.56 us | 16.35 us | 10.64 us | top |
-| supply_current | at most 90 uA (tt) | 46.2 uA | | | top |
-| residual_offset | under 100 uV, 8 samples | 1.05 to 1.35 mV (not met) | 1.01 to 1.33 mV (not met) | 1.17 to 1.39 mV (not met) | offset |
-| ota_gain | at least 60 dB | 78.8 dB | 79.0 dB | 76.8 dB | ota |
-| ota_phase_margin | at least 55 deg | 79.6 deg | 85.0 deg | 71.6 deg | ota |
-| startup | at most 20 us | 0.2 us | 1.1 us | 0.1 us | startup |
-| sequencer_bench | 0 failures | 0 | | | seq_bench (cocotb) |
-| temperature_error, model_agreement | 1.5 C, 0.5 % | not built (model) | | | |
-| sequencer_reset, setup, hold, routing | | not built (reset test, flow) | | | |
+The limits are the specification's. Every figure comes from the sign-off run of `.ci/run` on a
+clean clone of commit 70f0808 (`signoff run` on signoff/tsense.toml and signoff/tsense_pnp.toml,
+side by side). The PNP core is drawn and simulated extracted (capacitance only) in both
+configurations; the bias, sampler, integrator and comparator are simulated from their
+schematics with estimated wire loads. The ota and startup benches do not contain the PNP core,
+so their figures are schematic figures.
 
-All figures come from the schematic, in the sign-off run of `.ci/run` on a clean clone
-(`signoff run signoff/tsense.toml`, 27 minutes on 8 cores). The chop cycle (one frame of
-twelve sub-cycles) lasts 141.5 us at tt, 173.4 us at ss_cold and 108.2 us at ff_hot.
+| Row | Limit | tt | ss_cold | ff_hot | ss_cold_high_vdd | Bench | PNP core |
+|---|---|---|---|---|---|---|---|
+| ratio_typical | at most 0.1 % (tt) | 0.0068 % | | | | top | extracted |
+| ratio_typical (tsense_pnp) | at most 0.1 % (tt) | 0.0068 % | | | | top | extracted |
+| ratio | at most 0.3 % | 0.0068 % | 0.021 % | 0.016 % | 0.011 % | top | extracted |
+| phase_period | at most 20 us | 13.55 us | 16.34 us | 10.63 us | 18.80 us | top | extracted |
+| phase_period_high_vdd | at most 20 us | | | | 18.80 us | top | extracted |
+| supply_current | at most 90 uA (tt) | 47.4 uA | | | | top | extracted |
+| residual_offset | under 100 uV, 8 samples | 4.9 to 71.3 uV | 0.9 to 86.7 uV | 0.9 to 47.7 uV | | offset | extracted |
+| ota_gain | at least 60 dB | 78.8 dB | 79.0 dB | 76.8 dB | 78.6 dB | ota | not simulated |
+| ota_phase_margin | at least 55 deg | 79.6 deg | 85.0 deg | 71.6 deg | 85.1 deg | ota | not simulated |
+| startup | at most 20 us | 0.3 us | 1.1 us | 0.1 us | 0 us | startup | not simulated |
+| sequencer_bench | 0 failures | 0 | | | | seq_bench (cocotb) | |
+| temperature_error, model_agreement | 1.5 C, 0.5 % | not built (model) | | | | | |
+| sequencer_reset, setup, hold, routing | | not built (reset test, flow) | | | | | |
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, R and C high), ff_hot (ff,
+1.98 V, 70 C, R and C low) and ss_cold_high_vdd (ss, 1.98 V, 0 C, R and C high), where the
+offset charge from the supply makes the phase periods longest. The chop cycle (one frame of
+twelve sub-cycles) lasts 141.5 us at tt. The drawn core (57.0 x 37.2 um, 2121.5 um^2) has no
+DRC error in KLayout's deck or Magic's, matches its schematic in netgen, and carries 134 fF of
+extracted wiring. The residual offset is the worst of the 8 mismatch samples at each corner; the
+same sample (the fourth) is the worst at all three corners.
+
+Every row that the specification sets on transistors is met at every corner, and the
+crossings of the ranges (`make crossings`, outside CI) meet them too; the design notes keep
+those results. The planted faults are caught: a start-up slip in the bias by the startup row,
+a chop order of + - + - by seq_bench, and a unit switch drawn onto the wrong emitter by LVS.
 
 The top and offset benches run the whole circuit with the sequencer in the loop (Icarus
-through d_cosim) and time tout and frame at the pins. The ota bench loads the integrator with
-kit MIM units behind 2 kohm switch resistances and a bench bias; the startup bench loads the
-bias with transistor copies of its consumers. The decks benches/integrator_ramp.sp and
-benches/vcm_kick.sp are block decks for the integrator's current and hold settling and for
-vcm's recovery from plate kicks; no row uses them.
+through d_cosim) and time tout and frame at the pins; both include benches/whole_circuit.inc,
+which stops each run 3 us after the end of the measured chop cycle. The ota bench loads the
+integrator with kit MIM units behind 2 kohm switch resistances and a bench bias; the startup
+bench loads the bias with transistor copies of its consumers. The decks
+benches/integrator_ramp.sp and benches/vcm_kick.sp are block decks for the integrator's current
+and hold settling and for vcm's recovery from plate kicks, and benches/converter.sp runs the
+whole converter without the PNP core, on bench emitters behind the PNPs' r_e; no row uses them.
 
-What is not met or not built yet stands in signoff/pending, which CI prints.
+What is not built yet stands in signoff/pending, which CI prints.
 
 ## Getting started
 
 You need the tools of this machine: ngspice 45 with d_cosim and Icarus Verilog 13, Yosys with
-read_slang, Python 3.11 with numpy, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the
-sign-off command that judges the project (`signoff help`). Only a run whose last line reads
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending
-list.
+read_slang, Magic and Netgen, Python 3.11 with numpy and the klayout module, the SKY130 kit under
+`$PDK_ROOT`, and `signoff`, the sign-off command that judges the project (`signoff help`). Only
+a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
+failed is on the pending list.
 
-Install the Python packages and run the whole circuit at the typical corner, which prints the
-frame's periods and the ratio:
+Install the Python packages, draw the PNP core and run the whole circuit at the typical corner,
+which prints the frame's periods and the ratio:
 
 ```
 python3 -m pip install -r requirements.txt && make top
 ```
 
-Run the tests (the figure scripts' tests, the sequencer model's tests and the sequencer's
-cocotb testbench):
+Run the tests (the figure scripts' tests, the sequencer model's tests, the parse of every
+document under doc/ and the sequencer's cocotb testbench):
 
 ```
 make test
 ```
 
-`make signoff` runs `signoff run signoff/tsense.toml` whole, and `.ci/run` does all of it on a
-clean clone.
+| Target | What it does |
+|---|---|
+| `make layout` | draws the PNP core into build/layout/tsense_pnp.gds |
+| `make layout_png` | renders doc/figures/tsense_pnp_layout.png from it |
+| `make crossings` | runs startup, ota and top at the five crossings of the ranges (about 40 CPU minutes) |
+| `make signoff` | runs `signoff run` on both configurations side by side |
+
+`.ci/run` does all of it on a clean clone and prints its elapsed time and CPU time. It took
+49 minutes and 268 CPU minutes on 8 cores for commit 70f0808, with other simulations sharing the
+machine; each whole-circuit run costs 7 to 10 CPU minutes there, and CI runs 29 of them.
