@@ -110,17 +110,20 @@ Extracted wiring against the estimates
    matters, are close.
 
 Whole-circuit harness
-   The top and offset decks share benches/whole_circuit.inc (supply, host inputs, the
-   sequencer through d_cosim, the circuit and the run control), and differ only in the
-   parameter test_frames. A run stops 3 us after frame falls, the last tout edge that the
-   figures use, instead of running 290 us: about 217 us in the test frame and 225 us in the
-   normal frame at tt. The bench clock is a 1 MHz sine through 200 ohm, which the logic's
-   input bridge squares. The corners of a 2 ns pulse cost a fifth of the run's time points,
-   although the clock reaches nothing but the logic. On the machine of these notes the offset
-   bench at tt took 11.7 CPU minutes with 290 us, 9.2 with the early stop and 7.2 with the
-   sine clock as well. A 50 ns step limit saved a further 12 % and moved the ratio by 0.0006 %
-   and the residual offset by 6 uV, and reltol 3e-4 saved 35 % but moved the ratio from
-   -0.013 % to -0.070 %, so both stay at 20 ns and 1e-4.
+   The top, offset and converter decks share benches/whole_circuit.inc (supply, host inputs,
+   the sequencer through d_cosim and the run control), and each deck instantiates its circuit.
+   The top and offset decks differ only in the parameter test_frames. A run stops 3 us after
+   frame falls, the last tout edge that the figures use, instead of running 290 us: about
+   217 us in the test frame and 225 us in the normal frame at tt. The bench clock is a 1 MHz
+   sine through 200 ohm, which the logic's input bridge squares. The corners of a 2 ns pulse
+   cost a fifth of the run's time points, although the clock reaches nothing but the logic.
+   On the machine of these notes the offset bench at tt took 11.7 CPU minutes with 290 us, 9.2
+   with the early stop and 7.2 with the sine clock as well. A 50 ns step limit saved a further
+   12 % and moved the ratio by 0.0006 % and the residual offset by 6 uV, and reltol 3e-4 saved
+   35 % but moved the ratio from -0.013 % to -0.070 %, so both stay at 20 ns and 1e-4. Device
+   bypass (bypass=1) moved the ratio by 0.04 % and the residual offset by 26 uV, and is not
+   used. A whole sign-off run with the drawn core, 29 whole-circuit runs in all, takes
+   23 minutes and 155 CPU minutes on an idle 8-core machine.
 
 Design failures
 ---------------
@@ -484,6 +487,10 @@ C_S on e2 anyway, so entering and leaving the park moves only the top plate. A p
 the group's first event would move the bottom plate from e1 to e2 under a connected top plate
 and put C_S delta-V_BE into the integrator (13.4 mV in a review run on a scratch copy).
 
-With the park on sum the offset bench reads -51.5 uV at tt without mismatch (schematic,
-`signoff sim signoff/tsense.toml offset --corner tt --samples 0`). The remaining figures are in
-the README.
+With the park on sum the offset bench read -51.5 uV at tt without mismatch (PNP core on its
+schematic, `signoff sim signoff/tsense.toml offset --corner tt --samples 0`), and 3 to 62 uV over
+three mismatch samples at each of tt, ss_cold and ff_hot. With the comparator on its local bias
+and the core extracted it reads -13.1 uV at tt without mismatch. In the sign-off run the 8
+samples read 4.9 to 71.3 uV at tt, 0.9 to 86.7 uV at ss_cold and 0.9 to 47.7 uV at ff_hot. The
+fourth sample is the worst at all three corners (-71.3, -86.7 and -47.7 uV), so the margin to
+100 uV is set by one mismatch draw, and its cause is not yet known.

@@ -179,7 +179,8 @@ one reviewer who had no part in the plan.
      - The configurations run side by side. Each whole-circuit run stops 3 us after the frame
        fall that ends its measured chop cycle, and the bench clock is a sine, whose edges
        cost no breakpoints.
-     - .ci/run prints its elapsed time and the CPU time of its steps.
+     - .ci/run prints its elapsed time and the CPU time of its steps: 23 minutes and 155 CPU
+       minutes on 8 cores for 29 whole-circuit runs and the rest.
    * - 14
      - The model's parameters had no OTA bandwidth, yet the event term moves every half-period
        by 0.4 to 0.6 % of the chop cycle at tt.

@@ -41,9 +41,9 @@ that covers each finding, in doc/design_review.rst.
 nine unit sources with their switches and select inverters below](doc/figures/tsense_pnp_layout.png)
 
 The limits are the specification's. Every figure comes from the sign-off run of `.ci/run` on a
-clean clone of commit 70f0808 (`signoff run` on signoff/tsense.toml and signoff/tsense_pnp.toml,
-side by side). The PNP core is drawn and simulated extracted (capacitance only) in both
-configurations; the bias, sampler, integrator and comparator are simulated from their
+clean clone of commit 3a13d04 (`signoff run` on signoff/tsense.toml and signoff/tsense_pnp.toml,
+side by side), which gave the same figures as the run of commit 70f0808. The PNP core is drawn
+and simulated extracted (capacitance only) in both configurations; the bias, sampler, integrator and comparator are simulated from their
 schematics with estimated wire loads. The ota and startup benches do not contain the PNP core,
 so their figures are schematic figures.
 
@@ -116,6 +116,8 @@ make test
 | `make crossings` | runs startup, ota and top at the five crossings of the ranges (about 40 CPU minutes) |
 | `make signoff` | runs `signoff run` on both configurations side by side |
 
-`.ci/run` does all of it on a clean clone and prints its elapsed time and CPU time. It took
-49 minutes and 268 CPU minutes on 8 cores for commit 70f0808, with other simulations sharing the
-machine; each whole-circuit run costs 7 to 10 CPU minutes there, and CI runs 29 of them.
+`.ci/run` does all of it on a clean clone and prints its elapsed time and CPU time. For commit
+3a13d04 it took 23 minutes and 155 CPU minutes on an otherwise idle 8-core machine, with the
+same figures as above. CI runs 29 whole-circuit transients of about 5.3 CPU minutes each; a
+run of commit 70f0808 that shared the machine with other simulations took 49 minutes and 268 CPU
+minutes.
