@@ -47,9 +47,14 @@ crossings: rtl layout
 	signoff sim benches/crossings/tsense_crossings.toml startup ota top --corner $(CROSSINGS) \
 		-j $(JOBS) --out build/crossings
 
-# Sign off every configuration, side by side
+# Sign off every configuration in signoff/, side by side
+CONFIGS := $(basename $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
+
 signoff: rtl layout
-	signoff run $(CONFIG) & pid=$$!; signoff run signoff/tsense_pnp.toml; status=$$?; wait $$pid && exit $$status
+	$(MAKE) -j $(words $(CONFIGS)) $(CONFIGS:%=%.signoff)
+
+%.signoff:
+	signoff run $*.toml
 
 clean:
 	rm -rf build

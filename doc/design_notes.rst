@@ -55,8 +55,9 @@ Comparator bias
    from vbp, and no longer takes vbn. Its second stage swings rail to rail at every event, and
    on the shared vbn that swing upset the vcm buffer for about 1 us, which reached the
    sampling instants through C_S and e1 (see the ratio below). With the extracted PNP core the
-   top bench at tt read -0.134 % before and reads -0.013 % after the change, and the offset
-   bench at tt, without mismatch, -51.5 uV before and -13.1 uV after.
+   top bench at tt read -0.134 % before and -0.013 % after the change, and the offset bench at
+   tt, without mismatch, -51.5 uV before and -13.1 uV after (`signoff sim` at tt with
+   --samples 0; the -51.5 uV run still had the core's schematic).
 
 Simulator settings
    The half-periods must repeat to about 1 ns, one part in 10^4 of a group. With ngspice's
@@ -117,8 +118,10 @@ Whole-circuit harness
    217 us in the test frame and 225 us in the normal frame at tt. The bench clock is a 1 MHz
    sine through 200 ohm, which the logic's input bridge squares. The corners of a 2 ns pulse
    cost a fifth of the run's time points, although the clock reaches nothing but the logic.
-   On the machine of these notes the offset bench at tt took 11.7 CPU minutes with 290 us, 9.2
-   with the early stop and 7.2 with the sine clock as well. A 50 ns step limit saved a further
+   On the machine of these notes the offset bench at tt, with the PNP core's schematic, took
+   11.7 CPU minutes with 290 us, 9.2 with the early stop and 7.2 with the sine clock as well.
+   The step-limit, tolerance and bypass trials below ran the top and offset benches at tt
+   with the core extracted (`signoff sim`, no mismatch). A 50 ns step limit saved a further
    12 % and moved the ratio by 0.0006 % and the residual offset by 6 uV, and reltol 3e-4 saved
    35 % but moved the ratio from -0.013 % to -0.070 %, so both stay at 20 ns and 1e-4. Device
    bypass (bypass=1) moved the ratio by 0.04 % and the residual offset by 26 uV, and is not
@@ -204,12 +207,26 @@ Design failures
    * - top bench
      - At ss_cold only three of the four tout edges fell inside 250 us, so the figure script
        refused the run.
-     - The top and offset runs last 290 us.
+     - The top and offset runs lasted 290 us. They now stop 3 us after the frame fall that ends
+       the measured cycle (Whole-circuit harness), which covers the 203 us chop cycle at ss,
+       1.98 V, 0 C.
    * - top bench
      - d_cosim stopped with time reversal in the Icarus shim. After an output of the logic,
        d_cosim cuts the analog step to 1/3 of its delay past the logic's time, and a rejected
        step then fell behind it.
      - The d_cosim delay is 3 ns (1 ns of margin).
+   * - startup bench
+     - Once the comparator moved to vbp, a copy of its PMOS bias unit was added to the bench's
+       load with its drain on the fixed 0.7 V node of the OTA load copies. The 30 us run then
+       crawled past 10 CPU minutes at every corner, where it had taken seconds.
+     - The copy drives a unit NMOS diode, as the comparator's own bias does, and the run takes
+       seconds again.
+   * - top bench
+     - ngspice printed "Too many iterations without convergence" where the first stop (frame
+       rising) paused the run, and went on after it. The saved waveforms are continuous across
+       that instant, and the offset bench at tt read -51.0 uV with the stops against -51.5 uV in a
+       run without them (PNP core on its schematic, no mismatch).
+     - None needed; the message is kept in mind when a run's log is read.
    * - bias
      - Start-up at ss_cold took 2.8 us after the ramp, because long-channel kick devices loaded
        the kick node.
@@ -489,7 +506,8 @@ and put C_S delta-V_BE into the integrator (13.4 mV in a review run on a scratch
 
 With the park on sum the offset bench read -51.5 uV at tt without mismatch (PNP core on its
 schematic, `signoff sim signoff/tsense.toml offset --corner tt --samples 0`), and 3 to 62 uV over
-three mismatch samples at each of tt, ss_cold and ff_hot. With the comparator on its local bias
+three mismatch samples at each of tt, ss_cold and ff_hot (`signoff sim ... --samples 3`, core
+extracted, comparator still on vbn). With the comparator on its local bias
 and the core extracted it reads -13.1 uV at tt without mismatch. In the sign-off run the 8
 samples read 4.9 to 71.3 uV at tt, 0.9 to 86.7 uV at ss_cold and 0.9 to 47.7 uV at ff_hot. The
 fourth sample is the worst at all three corners (-71.3, -86.7 and -47.7 uV), so the margin to

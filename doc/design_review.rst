@@ -64,7 +64,8 @@ First review
      - T1 is shortest at low supply, about 2.7 us at ff, 1.62 V, 70 C.
      - medium
      - I_int 0.17 uA; R_on of the emitter switches below 5 kohm there.
-     - crossing runs before the corners close (not yet run, listed in signoff/pending).
+     - crossing runs (`make crossings`, PNP core extracted): shortest T1 3.90 us at ff, 1.62 V,
+       70 C, with the ratio at -0.040 %; results in the design notes.
    * - 7
      - The group table and the budget disagreed on the capacitor units, a factor of 2 in X.
      - medium
@@ -106,9 +107,10 @@ Second review
        after a T2-to-T1 event), and only then are the plates switched. The lag decays to
        0.014 uV within 0.6 us in the T2 load (integrator_ramp deck at tt, schematic). The hold is the same for every group, so it
        adds a constant to each half-period and cancels in T_x - T_off.
-     - offset bench (residual_offset row, not met yet: 1.05 to 1.35 mV at tt from a charge
-       that chopping keeps in the zero group, see the design notes); integrator_ramp deck
-       prints the settling error at the end of the hold.
+     - offset bench (residual_offset row). The hold alone did not suffice: the charge is fixed
+       at the event, and the test frame needed the park on sum of case 10; the row is now met
+       at every corner (sign-off run, PNP core extracted). integrator_ramp deck prints the
+       settling error at the end of the hold.
    * - 2
      - Constants A, B and a refitted for every corner and sample would absorb slope errors that
        one trim cannot remove, so the accuracy row would pass while shipped parts fail.
@@ -161,7 +163,8 @@ one reviewer who had no part in the plan.
      - The cause was the comparator's second stage, whose rail-to-rail swing at every event
        kicked the shared vbn, so the vcm buffer rang for about 1 us and e1, 26 kohm behind C_S,
        had not settled when the plates broke. The comparator now runs from a local NMOS gate
-       drawn from vbp: -0.013 % at tt with the extracted core.
+       drawn from vbp: 0.0068 % at tt with the extracted core in the sign-off run of
+       .ci/run.
      - top bench, ratio_typical row in both configurations; the attempts are in the design
        notes.
    * - 12
