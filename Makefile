@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/tsense.toml
 
-.PHONY: all seq_bench rtl top test unit docs crossings signoff clean
+.PHONY: all seq_bench seq_reset seq_flow rtl top test unit docs crossings signoff clean
 
 all: rtl layout
 
@@ -18,6 +18,14 @@ build/seq.vvp: rtl/tsense_seq.sv
 seq_bench:
 	$(PYTHON) tests/seq/run_seq_bench.py
 
+# Run the sequencer's reset test in Icarus
+seq_reset:
+	$(PYTHON) tests/seq/run_seq_reset.py
+
+# Place and route the sequencer with the stock flow
+seq_flow:
+	$(PYTHON) flow/run_flow.py
+
 # Run the whole circuit at the typical corner
 top: rtl layout
 	signoff sim $(CONFIG) top --corner tt
@@ -31,13 +39,39 @@ layout_png: layout
 	$${PYTHON_EXE:-$(PYTHON)} layout/tsense_pnp_png.py
 
 # Run the short tests: figure scripts, sequencer model, documents and testbench
-test: rtl unit docs seq_bench
+test: rtl unit docs seq_bench seq_reset
 
 unit:
-	$(PYTHON) -m pytest -q tests/test_figures.py tests/seq/test_seq_model.py
+	$(PYTHON) -m pytest -q tests/test_figures.py tests/test_model.py tests/seq/test_seq_model.py \
+		tests/seq/test_seq_reset.py
 
 docs:
 	$(PYTHON) tests/parse_docs.py
+
+# Run the error model at the typical corner and print its error curve
+.PHONY: model model_fit model_sweep
+model: rtl layout
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/model
+	$(PYTHON) model/print_curve.py build/model/spec/model/tt/error_curve.txt
+
+# Fit A, B and alpha to the typical run without mismatch, and write model/constants.json
+model_fit: model
+	$(PYTHON) model/fit_constants.py build/model/spec/model/tt/parameters.json --run "make model_fit"
+
+# Sweep the model every 1 C with its 16 samples at every corner of the row
+SWEEP_CORNERS := tt,ss_cold,ff_hot
+model_sweep: rtl layout
+	MODEL_TEMP_STEP=1 signoff sim $(CONFIG) model --corner $(SWEEP_CORNERS) --samples 16 \
+		-j $(JOBS) --out build/model_sweep
+	$(PYTHON) model/sweep_summary.py build/model_sweep/spec/model
+
+# Draw the datasheet's plots from the model sweep and the top bench at three temperatures
+.PHONY: figures
+figures: rtl layout
+	$(PYTHON) doc/figures/plot_temp_error.py build/model_sweep/spec/model --run "make model_sweep"
+	signoff sim $(CONFIG) top --corner tt --at temp=0,35,70 -j 3 --out build/ratio_temperature
+	$(PYTHON) doc/figures/plot_ratio.py build/ratio_temperature/spec/top/tt_temp_* \
+		--run "signoff sim signoff/tsense.toml top --corner tt --at temp=0,35,70"
 
 # Run each block's shortest bench at the crossings of the ranges, outside sign-off
 CROSSINGS := ss_cold,ss_cold_high_vdd,ff_hot_low_vdd,ss_cold_rc_low,ff_hot_rc_high

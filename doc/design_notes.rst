@@ -8,7 +8,8 @@ figures come from the top and offset benches (benches/top.sp and benches/offset.
 `signoff sim`, or the same deck in plain ngspice with more nodes saved); block figures come from
 the block's own bench (startup, ota, integrator_ramp, vcm_kick) at the corner named, and the
 hold-delay figures from the sampler alone with bench bias and ideal sources. Until the PNP core
-was drawn every figure came from the schematic. No figure here comes from the model.
+was drawn every figure came from the schematic. Only the figures of the section Error model come
+from the model, and they say so.
 
 Changes to the plan
 -------------------
@@ -512,3 +513,169 @@ and the core extracted it reads -13.1 uV at tt without mismatch. In the sign-off
 samples read 4.9 to 71.3 uV at tt, 0.9 to 86.7 uV at ss_cold and 0.9 to 47.7 uV at ff_hot. The
 fourth sample is the worst at all three corners (-71.3, -86.7 and -47.7 uV), so the margin to
 100 uV is set by one mismatch draw, and its cause is not yet known.
+
+Error model
+-----------
+
+The model (model/tsense_model.py) computes every half-period of a frame from the charge that it
+integrates and the current that integrates it, with the delays around each event:
+
+   half = t_restart + (Q - s overshoot + C_h l) / I + t_cross
+
+   overshoot = I (t_cross + t_stop) + C_h l
+
+Here s is +1 when the ramp keeps its direction and -1 when it turns (twice in every group),
+t_cross = 1/(2 pi f_u) + t_comparator + t_logic is the time from the integrated charge reaching
+the threshold to the ph edge, t_stop and t_restart are the times from the ph edge to I_int
+stopping and flowing again, C_h is the capacitance on the summing node during the half, and
+l = I/(2 pi f_u C_int) is the summing node's lag during a ramp. A constant delay then cancels
+while the ramp keeps its direction and adds twice at each reversal, and the lag adds
+4 C_T2 l / I to every group, as in the plan. The group times give X, then mu = alpha X / (1 +
+alpha X), T = A mu + B, and the trim subtracts the reading's error at 35 C. A, B and alpha
+(model/constants.json) were fitted once by model/fit_constants.py to the run at tt without
+mismatch (`make model_fit`): alpha 0.56227, A 679.864 C, B -290.763 C, which leave 0.0055 C of
+error over 0 to 70 C at that run.
+
+One deck (model/blocks.sp) holds one instance of each block, so that every parameter of a
+sample comes from one mismatch draw, and the model bench (model/model_bench.py) runs it in
+signoff's run folder with the run's header and netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Parameter
+     - Analysis
+   * - V_BE, delta-V_BE
+     - dc temp 0 to 70 C in 10 C steps, bias and PNP core (extracted); a fourth-order
+       polynomial through the points, which misses none by more than 2 uV
+   * - I_int, source and sink
+     - op, with the summing node tied to vcm through an ammeter and the reset switch open
+   * - C_S, C_BE
+     - .ac from e2 with the sampler held in its "+" offset state (C_S and C_BE on e2), then in
+       its "-" V_BE state (C_BE on vss); Coff1, Coff2 and C_int from C_S's unit
+   * - f_u, summing node capacitance
+     - .ac of the integrator, closed at DC through 1 Gohm: |A| f from 50 to 200 kHz, and the
+       current that the node takes besides C_int from 1 to 5 MHz
+   * - charge of each half, t_stop, t_restart
+     - tran: the sampler walks through an offset group, 3 us an event, with the summing node
+       held at vcm by a copy of it; the charge of each half is read from the ammeter, and the
+       bench fails if a window still takes charge at its end
+   * - comparator delays, OTA offset and lag
+     - tran: the integrator ramps through vcm into the comparator, once in "+" and once in "-"
+   * - OTA noise
+     - .noise at vint, referred to the OTA input, run last and on the sparse solver, since KLU
+       gives no .noise result
+
+Seeded runs read the PNP, the currents and the capacitors alone (about 12 s each). The timing
+parameters are the same in every group, so they cancel in X, as the model's tests show, and
+the temperature error does not need them. Runs without a seed add the timing analyses and the
+whole circuit, for the chop-cycle period on transistors (about 1.7 and 5.5 CPU minutes).
+
+The model reads the ratio from the DC emitter voltages, so it does not contain the emitter
+settling that leaves the whole circuit's ratio 0.007 to 0.04 % below the DC value (Ratio at the
+typical corner). Nor does it contain the noise of I_int and of the comparator.
+
+Agreement and temperature error
+   Figures from `signoff sim signoff/tsense.toml model` (PNP core extracted, other blocks on
+   their schematics; the model's figures are model figures, the chop period on transistors is
+   the whole circuit's).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 30 17 17 17 19
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ff_hot
+        - ss_cold_high_vdd
+      * - Chop cycle, model
+        - 141.416 us
+        - 173.300 us
+        - 108.162 us
+        - 202.610 us
+      * - Chop cycle, transistors
+        - 141.466 us
+        - 173.353 us
+        - 108.205 us
+        - 202.678 us
+      * - model_agreement
+        - 0.035 %
+        - 0.030 %
+        - 0.040 %
+        - 0.034 %
+      * - temperature_error, 16 samples
+        - 0.009 to 0.461 C
+        - 0.025 to 0.543 C
+        - 0.033 to 0.468 C
+        -
+      * - temperature_error, no mismatch
+        - 0.0055 C
+        - 0.087 C
+        - 0.103 C
+        - 0.088 C
+      * - temperature_error_body, no mismatch
+        - 0.0022 C
+        - 0.028 C
+        - 0.024 C
+        - 0.028 C
+      * - resolution (estimate)
+        - 0.42 C rms
+        - 0.37 C rms
+        - 0.47 C rms
+        - 0.38 C rms
+
+   The worst sample error comes from delta-V_BE. Its spread over the samples (sigma 0.57 mV at
+   every corner) is an offset in millivolts and not a share of delta-V_BE: the worst sample at
+   tt reads +1.03 mV at 0 C and +0.99 mV at 70 C against the run without mismatch. The trim at
+   35 C removes the offset that this gives at 35 C and leaves a slope error at both ends of the
+   range (0.18 C for 0.57 mV in the model at tt, against 0.037 C for a 1 % share). On the whole circuit at tt (top bench at 0,
+   35 and 70 C, `signoff sim signoff/tsense.toml top --corner tt --at temp=0,35,70`, core
+   extracted) the constants read -0.038, 34.967 and 69.972 C before trim, and within 0.005 C
+   after it.
+
+Resolution
+   The estimate misses the stretch row's 0.1 C rms at every corner by a factor of 4. At tt,
+   0.41 C of the 0.42 C is the OTA's noise that the capacitors leaving the summing node at each
+   event (10.25 pF more at one edge of T2 than at the other) freeze into the integrator. The
+   OTA's input noise is still 1/f at the events' rate (635 nV/rtHz at 100 kHz and 235 nV/rtHz
+   at 1 MHz), and chopping only removes what is slower than the groups. The noise at vint at
+   the group edges adds 0.11 C, the host counter 0.06 C and kT/C 0.01 C (each alone, the
+   parts add as squares). A larger input pair would be the next step; it is not built, and the
+   row stands in signoff/pending.
+
+Model fault
+   tests/faults/pnp_unit8_on_e1.patch draws unit 8's e2 switch onto the e1 rail, so Q1
+   carries 2 uA and Q2 7 uA. With two samples at each corner the model read 3.30 and 3.90 C at
+   tt, 3.37 and 3.95 C at ss_cold and 3.20 and 3.80 C at ff_hot, against 1.5 C.
+
+Failures while the model was built
+   .. list-table::
+      :header-rows: 1
+      :widths: 50 50
+
+      * - Failure and cause
+        - Fix
+      * - The sampler walk read 0.06 to 1.04 pC for halves that carry 0.45 and 0.9 pC. Its
+          events came every 1.25 us, but the plates move only after the hold (1.1 us at tt), so
+          each charge fell into the next half's window.
+        - Events every 2 us.
+      * - model_agreement read 1.91 % at ss_cold_high_vdd, where the hold is 1.5 us and the
+          slewed plates end 1.8 us after the event: the 2 us windows cut off part of every
+          charge (T1 1.4 % and T2 4 % short). The other corners read 0.02 to 0.04 %.
+        - Events every 3 us, and the bench fails when a window still takes charge at its end.
+      * - The capacitors read 11.3 and 10.5 pF for 10.5 and 10.0 pF. The integrator's .ac
+          stimulus was 1 A, and the loop's swing moved vcm, which the sampler's top plates
+          follow.
+        - A 1 nA stimulus.
+      * - The first loop gain was that of a follower. The reset switch's control starts high for
+          the transient, and .ac took its operating point there.
+        - A series source holds the reset switch open through the readings.
+      * - The PNP sweep took 17 s for 15 temperatures. In signoff's start-up file
+          (ngbehavior=hsa) every point of a dc temp sweep starts again with gmin stepping, about
+          1 s each.
+        - 8 temperatures and a polynomial; the sweep target simulates every 1 C.
+      * - The bench first took the whole circuit's stop-and-resume message ("simulation
+          interrupted") for an error.
+        - It no longer counts that message.

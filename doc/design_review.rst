@@ -75,7 +75,8 @@ First review
      - One frame cannot reach 0.1 C rms.
      - medium (stretch)
      - A conversion is 32 frames counted at 32 MHz.
-     - the model's resolution row (model not built yet, listed in signoff/pending).
+     - the model's resolution row, a stretch row: 0.37 to 0.47 C rms estimated at the four
+       corners, missed and listed in signoff/pending.
    * - 9
      - The CPU budget left out the planted faults and the whole-circuit runs in seeded model
        runs.
@@ -118,8 +119,9 @@ Second review
      - The model, when it is built, fits A, B and a once on the typical run without mismatch and
        commits them as product constants. Every corner and sample uses them unchanged and
        adjusts only the single trim value at 35 C.
-     - the temperature_error row of the model (model not built yet, listed in
-       signoff/pending).
+     - model/fit_constants.py, which wrote model/constants.json from the run at tt without
+       mismatch; the temperature_error row (worst of 16 samples 0.46, 0.54 and 0.47 C at tt,
+       ss_cold and ff_hot).
    * - 3
      - Dropping oe during frame 32 removed the edge that ends the last delta-V_BE period,
        because the frame start that ends it also samples oe low.
@@ -190,13 +192,14 @@ one reviewer who had no part in the plan.
      - medium
      - GBW and the feedback factor from .ac in the model's deck, and the event term in the
        period equations.
-     - model_agreement row (model not built yet, listed in signoff/pending).
+     - model_agreement row: 0.030 to 0.040 % at the four corners.
    * - 15
      - A model fault of one unit source at 1.5 or 2 uA would not be caught, because near
        mu = 0.5 a delta-V_BE error is almost a pure offset that the trim at 35 C removes.
      - medium
      - A gross slip, such as one e2 unit steered to e1, checked with the model at every corner.
-     - the model fault (not built yet, listed in signoff/pending).
+     - the fault tests/faults/pnp_unit8_on_e1.patch on the temperature_error row (unit 8 on
+       e1, ratio 3.5): 3.2 to 4.0 C with two samples at each of the three corners.
    * - 16
      - The longest phase period falls at ss, 1.98 V, 0 C, where the offset charge from the
        supply is largest, and no corner ran it. A review run read 18.82 us there.

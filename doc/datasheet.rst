@@ -1,0 +1,340 @@
+tsense datasheet
+================
+
+tsense is a body-temperature sensor for SKY130 at 1.8 V. It reads 0 to 70 C and, after one
+trim at 35 C, stays within 1.5 C of the true temperature at every process corner and mismatch
+sample of the error model. Two substrate PNPs give V_BE and delta-V_BE, a charge-balancing
+oscillator turns an offset signal, V_BE and delta-V_BE into periods in turn, and your chip's
+counter measures those periods on one pin. You compute the temperature from three counts with
+the formula below, so the sensor needs no reference voltage, no ADC and no trimming inside the
+macro.
+
+The IP has two parts: the analog macro tsense (spice/tsense.spice, five blocks at transistor
+level) and its phase sequencer tsense_seq (rtl/tsense_seq.sv), which you synthesise with your
+logic. The PNP core is drawn in common centroid (layout/tsense_pnp.py), and every whole-circuit
+figure below was simulated with that core extracted.
+
+.. image:: figures/tsense_pnp_layout.png
+   :width: 70%
+   :alt: The drawn PNP core, with Q1 and Q2 in a checkerboard inside a ring of dummies and the
+         nine unit sources below
+
+Pins
+----
+
+Your logic drives the sequencer's inputs and reads its two outputs. The other signals run
+between the sequencer and the macro only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - clk
+     - input
+     - 1 MHz supervisor clock
+   * - rst_n
+     - input
+     - asynchronous reset, low active; its release is synchronised to clk
+   * - en
+     - input
+     - starts the bias and, 32 clocks later, the converter; low stops both
+   * - oe
+     - input
+     - enables tout and frame; taken at the start of each frame
+   * - zero_test
+     - input
+     - selects the test frame (offset, zero, delta-V_BE) for production test
+   * - tout
+     - output
+     - toggles at the first comparator event of each group
+   * - frame
+     - output
+     - high during the offset group of every frame after the first
+   * - ph, chop, chop1, grp[1:0], park, sel[8:0], rst_int
+     - sequencer to macro
+     - phase controls of the sampler, integrator and PNP core
+   * - cmp
+     - macro to sequencer
+     - comparator output, which clocks the sequencer's event domain
+
+Operation
+---------
+
+After you raise en, the sequencer holds the integrator in reset for 32 clocks while the bias
+starts (within 1.1 us at every corner), and then the converter runs freely. A frame has three
+groups in the order offset, V_BE and delta-V_BE. Each group has four chop sub-cycles (+ - - +)
+of two half-periods each, and lasts 31 to 74 us, so a frame (one chop cycle) takes 108 to
+203 us over the corners (141.5 us at tt). The first frame after the start is not timed: frame
+stays low through it.
+
+To read a conversion, count your fast clock between tout edges. frame rises at the start of an
+offset group, and the next three tout edges end the offset, V_BE and delta-V_BE groups. Add the
+counts of each group over 32 frames to get N_off, N_BE and N_dBE. The conversion then takes 32
+frames, 4.5 ms at tt and 6.5 ms at the slowest corner. With a 32 MHz counter the counts at tt
+are 37,000 to 58,000. If you lower oe, tout makes one last edge to close the delta-V_BE group
+that is running, and then holds.
+
+The test frame (zero_test high) replaces the V_BE group by a zero group, in which the sampling
+capacitor sees no input. Its periods give the converter's residual offset:
+V_res = delta-V_BE (T_zero - T_off)/(T_dBE - T_zero).
+
+Computing the temperature
+-------------------------
+
+From the three counts:
+
+   X = (N_dBE - N_off) / (N_BE - N_off)
+
+   mu = alpha X / (1 + alpha X)
+
+   T = A mu + B - T_trim
+
+with the constants of model/constants.json:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Constant
+     - Value
+     - Note
+   * - alpha
+     - 0.56227294
+     - includes the capacitor ratio C_S/C_BE = 20
+   * - A
+     - 679.86383 C
+     -
+   * - B
+     - -290.762699 C
+     -
+   * - T_trim
+     - per unit
+     - the reading at 35 C minus 35 C, found once at test and stored by your chip
+
+The constants were fitted once to the model at tt without mismatch (model/fit_constants.py),
+and hold unchanged for every corner and unit. The trim is the only value that you store per
+unit, and it is a digital correction after the counter. Over the model's 48 mismatch samples at
+tt, ss_cold and ff_hot, T_trim lies between -4.2 and +3.3 C.
+
+Worked example
+~~~~~~~~~~~~~~
+
+The whole circuit at tt (top bench at 0, 35 and 70 C, `signoff sim signoff/tsense.toml top
+--corner tt --at temp=0,35,70`, PNP core extracted) gives these group times for one frame. The
+counts are those of 32 frames at 32 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - True
+     - N_off
+     - N_BE
+     - N_dBE
+     - X
+     - T before trim
+     - T after trim
+   * - 0 C
+     - 44,715
+     - 54,225
+     - 57,351
+     - 1.32871
+     - -0.038 C
+     - -0.005 C
+   * - 35 C
+     - 40,374
+     - 48,258
+     - 53,271
+     - 1.63584
+     - 34.967 C
+     - 35.000 C
+   * - 70 C
+     - 37,025
+     - 43,589
+     - 50,221
+     - 2.01036
+     - 69.972 C
+     - 70.005 C
+
+At 35 C, X = 12,897/7,884 = 1.63584 and mu = 0.47911, so T = 679.864 x 0.47911 - 290.763 =
+34.967 C. This unit's T_trim is therefore -0.033 C, and every later reading is raised by 0.033 C.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Note
+   * - Supply
+     - 1.62 to 1.98 V
+     - the offset charge comes from the supply, so periods grow with it
+   * - Temperature
+     - 0 to 70 C
+     -
+   * - clk
+     - 1 MHz
+     - a sine or square from your oscillator
+   * - Counter clock
+     - 32 MHz
+     - a slower counter adds quantisation noise
+
+Electrical characteristics
+--------------------------
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, R and C high), ff_hot (ff, 1.98 V,
+70 C, R and C low) and ss_cold_high_vdd (ss, 1.98 V, 0 C, R and C high). Transistor figures
+come from the sign-off run of commit 3a13d04 (`.ci/run`, PNP core extracted, the other blocks
+on their schematics with estimated wire loads), model figures from `signoff sim
+signoff/tsense.toml model` with the constants above. The limits are the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 12 12 12 12 14
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_high_vdd
+     - Source
+   * - Temperature error after trim, 0 to 70 C, worst of 16 samples
+     - 1.5 C
+     - 0.46 C
+     - 0.54 C
+     - 0.47 C
+     -
+     - model
+   * - Temperature error after trim, 30 to 45 C, no mismatch
+     - 0.5 C
+     - 0.002 C
+     - 0.028 C
+     - 0.024 C
+     - 0.028 C
+     - model
+   * - Resolution, one conversion, estimate from .noise
+     - 0.1 C rms (missed)
+     - 0.42 C
+     - 0.37 C
+     - 0.47 C
+     - 0.38 C
+     - model
+   * - Chop cycle (one frame)
+     -
+     - 141.5 us
+     - 173.4 us
+     - 108.2 us
+     - 202.7 us
+     - transistors
+   * - Model against transistors, chop cycle
+     - 0.5 %
+     - 0.035 %
+     - 0.030 %
+     - 0.040 %
+     - 0.034 %
+     - model and transistors
+   * - Longest phase period
+     - 20 us
+     - 13.55 us
+     - 16.34 us
+     - 10.63 us
+     - 18.80 us
+     - transistors
+   * - Ratio X against the DC PNP voltages
+     - 0.1 % (tt), 0.3 %
+     - 0.0068 %
+     - 0.021 %
+     - 0.016 %
+     - 0.011 %
+     - transistors
+   * - Residual offset, worst of 8 samples
+     - 100 uV
+     - 71.3 uV
+     - 86.7 uV
+     - 47.7 uV
+     -
+     - transistors
+   * - Supply current, output enabled
+     - 90 uA (tt)
+     - 47.4 uA
+     -
+     -
+     -
+     - transistors
+   * - Bias start-up after the supply ramp
+     - 20 us
+     - 0.3 us
+     - 1.1 us
+     - 0.1 us
+     - 0 us
+     - transistors (bias alone)
+
+The resolution misses its stretch target at every corner. Nearly all of it is the integrator
+OTA's 1/f noise, held on the sampling capacitor when it leaves the summing node.
+
+.. image:: figures/temp_error.png
+   :width: 90%
+   :alt: Temperature error after the trim at 35 C over 0 to 70 C, every corner with its
+         mismatch samples, on the model
+
+.. image:: figures/ratio_temperature.png
+   :width: 90%
+   :alt: Group times and the ratio X of the whole circuit at tt against temperature
+
+The first plot is the model's error after trim at every 1 C (`make model_sweep`, PNP voltages
+simulated every 1 C, 16 samples at each corner; thick lines without mismatch). The second is the
+whole circuit on transistors at tt (run named in the worked example): the group times on the
+left and, on the right, X from the periods against X from the DC PNP voltages, with their
+difference in percent.
+
+Changes from the 5 V original
+-----------------------------
+
+tsense follows the interface of CMOS Bandgap References and Temperature Sensors and Their
+Applications (G. Wang, PhD thesis, Delft University of Technology, 2005), section 6.2: the
+three-signal technique, the modified charge-balancing oscillator with second-order chopping,
+and the capacitive division of V_BE. The original ran from 5 V in a 0.7 um process. These
+changes follow from SKY130 at 1.8 V and from the sensor's use.
+
+Supply and headroom
+   At 1.62 V a cascoded source, a PNP and a switch leave little room, so every stack was
+   counted at ss_cold, the OTA is a two-stage Miller design with lvt inputs around a vcm near
+   0.7 V, and the integrator swings only 0.3 V either side of vcm.
+
+Offset charge from the supply
+   As in the original, Coff1 and Coff2 take their charge from vdd. At 1.8 V the charge is
+   smaller, so the half-periods are shorter for the same capacitors, and they grow with the
+   supply: the longest phase period falls at ss, 1.98 V, 0 C.
+
+MIM capacitors
+   The capacitors are the kit's cap_mim_m3_1 in 0.25 pF units (C_S 40, C_BE 2, Coff1 2, Coff2
+   1, C_int 16). V_BE is divided by the capacitor ratio C_S/C_BE = 20 rather than by rotating
+   four sampling capacitors.
+
+Hold before the plates move
+   Each comparator event stops I_int, and the capacitors move only about 1.1 us later, once
+   the summing node has settled from the ramp. Without the hold the OTA's lag (0.8 mV at tt)
+   would be frozen into every capacitor that leaves the summing node.
+
+No dynamic element matching yet
+   The original rotated its current sources to cancel their mismatch. tsense keeps unit 0 on
+   Q1 and units 1 to 8 on Q2; the select lines are there for matching in a later revision.
+
+One-point digital trim
+   The original trimmed V_BE by switching emitter area in a 6-bit network. tsense stores one
+   number per unit, found at 35 C, and subtracts it after the counter, so the macro has no fuses
+   and no trim network.
+
+Host counter instead of an on-chip divider
+   The original divided the oscillator's output on chip. tsense puts out the group edges, and
+   your counter sums 32 frames.

@@ -1,0 +1,235 @@
+#!/usr/bin/env python3
+"""tsense model bench."""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import asdict
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "model"), str(ROOT / "benches")]
+
+import figures  # noqa: E402
+import readings  # noqa: E402
+import tsense_model as model  # noqa: E402
+
+CONSTANTS = ROOT / "model" / "constants.json"
+BLOCK_DECK = ROOT / "model" / "blocks.sp"
+TOP = ROOT / "spice" / "tsense.spice"
+HARNESS = ROOT / "benches" / "whole_circuit.inc"
+SEQUENCER = ROOT / "build" / "seq.vvp"
+
+# PNP voltages are simulated every TEMP_STEP C and fitted by a polynomial of this degree
+TEMP_STEP = float(os.environ.get("MODEL_TEMP_STEP", "10"))
+FIT_DEGREE = 4
+FIT_LIMIT = 10e-6
+GRID_STEP = 1.0
+
+ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|"
+                    r"no such (vector|command)|unable to open|cannot open|undefined parameter")
+
+
+class BenchError(Exception):
+    pass
+
+
+def progress(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+def environment():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ""))
+    if not os.environ.get("SIGNOFF_DIR") or not folder.is_dir():
+        raise BenchError("SIGNOFF_DIR is not a folder")
+    for name in ("header.spice", "cells.spice"):
+        if not (folder / name).is_file():
+            raise BenchError(f"the run folder has no {name}")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers") from None
+    return folder, vdd, temp, os.environ.get("SIGNOFF_SEED", ""), os.environ.get("SIGNOFF_CORNER", "")
+
+
+def simulate(folder, deck_name, text, label):
+    (folder / deck_name).write_text(text)
+    log = folder / (Path(deck_name).stem + ".log")
+    progress(f"{label}: ngspice -b {deck_name}")
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=handle,
+                              stderr=subprocess.STDOUT, check=False)
+    text = log.read_text(errors="replace")
+    found = ERRORS.search(text)
+    if done.returncode or found:
+        cause = found.group(0).strip() if found else f"exit status {done.returncode}"
+        raise BenchError(f"{label} failed ({cause}); see {log.name}")
+
+
+def block_deck(timing):
+    text = BLOCK_DECK.read_text()
+    text = re.sub(r"(?m)^let timing = 1$", f"let timing = {int(timing)}", text, count=1)
+    text = re.sub(r"(?m)^let temp_step = 10$", f"let temp_step = {TEMP_STEP:g}", text, count=1)
+    return text
+
+
+def whole_deck(folder):
+    """The whole circuit as in the top bench, from this run's header and cells."""
+    link = folder / "seq.vvp"
+    link.unlink(missing_ok=True)
+    if not SEQUENCER.is_file():
+        raise BenchError("build/seq.vvp is missing (make rtl)")
+    link.symlink_to(SEQUENCER)
+    top = [line for line in TOP.read_text().splitlines()[1:] if not line.lower().startswith(".include")]
+    harness = HARNESS.read_text().replace('"$ROOT/build/seq.vvp"', '"./seq.vvp"')
+    if '"./seq.vvp"' not in harness:
+        raise BenchError("the harness names no sequencer under $ROOT/build")
+    return "\n".join([
+        "tsense whole circuit for the model's chop period",
+        ".include header.spice",
+        ".include cells.spice",
+        *top,
+        "Xdut vdd 0 en ph_pin chop_pin chop1_pin grp0_pin grp1_pin park_pin rst_pin",
+        "+ sel0_pin sel1_pin sel2_pin sel3_pin sel4_pin sel5_pin sel6_pin sel7_pin sel8_pin cmp tsense",
+        ".param test_frames=0",
+        harness,
+        ".end",
+    ]) + "\n"
+
+
+def transistor_chop_period(folder, vdd):
+    wave = figures.read_wave(folder / "wave.txt", ["v(tout_pin)", "v(frame_pin)", "v(ph_pin)", "v(rst_pin)"])
+    return figures.measured_cycle(wave, vdd).chop_period()
+
+
+def load_constants():
+    if not CONSTANTS.is_file():
+        raise BenchError("model/constants.json is missing (make model_fit)")
+    try:
+        data = json.loads(CONSTANTS.read_text())
+        return model.Constants(a=float(data["a"]), b=float(data["b"]), alpha=float(data["alpha"]))
+    except (ValueError, KeyError, TypeError) as error:
+        raise BenchError(f"model/constants.json cannot be read: {error}") from None
+
+
+def pnp_curves(temps, vbe, dvbe):
+    """Polynomials through the simulated PNP voltages, checked against every point."""
+    fits = []
+    for name, values in (("V_BE", vbe), ("delta-V_BE", dvbe)):
+        degree = min(FIT_DEGREE, len(temps) - 1)
+        fit = np.polynomial.Polynomial.fit(temps, values, degree)
+        residual = float(np.max(np.abs(fit(temps) - values)))
+        if residual > FIT_LIMIT:
+            raise BenchError(f"the {name} polynomial misses a simulated point by {residual * 1e6:.1f} uV")
+        fits.append((fit, residual))
+    return fits
+
+
+def main():
+    folder, vdd, temp, seed, corner = environment()
+    timing = not seed
+    progress(f"corner {corner or '-'}, {temp:g} C, {vdd} V, seed {seed or '-'}, "
+             f"{'with' if timing else 'without'} the timing analyses")
+
+    # Simulate the blocks
+    simulate(folder, "blocks.sp", block_deck(timing), "blocks")
+    counts = readings.unit_counts(folder / "cells.spice")
+    temps, vbe, dvbe = readings.pnp(folder)
+    if temps[0] > model.RANGE_C[0] or temps[-1] < model.RANGE_C[1]:
+        raise BenchError(f"the PNP sweep covers {temps[0]:g} to {temps[-1]:g} C only")
+    blocks = readings.blocks(folder, counts)
+    progress(f"PNP at {len(temps)} temperatures; I_int {blocks.source_current * 1e9:.3f} nA source, "
+             f"{blocks.sink_current * 1e9:.3f} nA sink; C_S {blocks.capacitors.sampling * 1e12:.4f} pF, "
+             f"C_BE {blocks.capacitors.vbe * 1e12:.4f} pF")
+
+    noise = None
+    extra = {}
+    if timing:
+        unity, summing = readings.ota(folder, blocks.capacitors.integrating)
+        capacitors = model.Capacitors(**{**asdict(blocks.capacitors), "summing": summing})
+        reading = readings.timing(folder, blocks, vdd)
+        blocks = model.Blocks(vdd=blocks.vdd, source_current=blocks.source_current,
+                              sink_current=blocks.sink_current, capacitors=capacitors,
+                              timing=readings.full_timing(reading, unity))
+        noise = readings.noise(folder, temp)
+        extra = {"lag_up_mv": reading["lags"]["up"] * 1e3, "lag_down_mv": reading["lags"]["down"] * 1e3,
+                 "lag_ac_mv": blocks.source_current / blocks.capacitors.integrating / (2 * math.pi * unity) * 1e3,
+                 "ramp_up_v_per_us": reading["slopes"]["up"] * 1e-6,
+                 "ramp_down_v_per_us": reading["slopes"]["down"] * 1e-6}
+    (folder / "parameters.json").write_text(json.dumps({
+        "corner": corner, "temp_c": temp, "seed": seed,
+        "pnp": {"temps_c": temps.tolist(), "vbe_v": vbe.tolist(), "dvbe_v": dvbe.tolist()},
+        "blocks": asdict(blocks)}, indent=1) + "\n")
+
+    # Evaluate the model over 0 to 70 C
+    (vbe_fit, vbe_residual), (dvbe_fit, dvbe_residual) = pnp_curves(temps, vbe, dvbe)
+    constants = load_constants()
+    grid = np.arange(model.RANGE_C[0], model.RANGE_C[1] + GRID_STEP / 2, GRID_STEP)
+    curve = model.error_curve(blocks, constants, grid, vbe_fit(grid), dvbe_fit(grid))
+    worst, worst_at = curve.worst()
+    body, body_at = curve.worst(*model.BODY_C)
+    here = model.frame(blocks, float(vbe_fit(temp)), float(dvbe_fit(temp)))
+    np.savetxt(folder / "error_curve.txt", np.column_stack((curve.temps, curve.computed, curve.errors)),
+               header="temp_c computed_c error_c", fmt="%.6f")
+    progress(f"worst error {worst:.4f} C at {worst_at:g} C, trim {curve.trim:+.4f} C")
+
+    values = [
+        ("temp_error_c", worst),
+        ("temp_error_at_c", worst_at),
+        ("temp_error_body_c", body),
+        ("trim_c", curve.trim),
+        ("vbe_v", float(vbe_fit(temp))),
+        ("dvbe_mv", float(dvbe_fit(temp)) * 1e3),
+        ("pnp_fit_residual_uv", max(vbe_residual, dvbe_residual) * 1e6),
+        ("x_model", here.ratio),
+        ("i_source_na", blocks.source_current * 1e9),
+        ("i_sink_na", blocks.sink_current * 1e9),
+        ("c_s_pf", blocks.capacitors.sampling * 1e12),
+        ("c_be_pf", blocks.capacitors.vbe * 1e12),
+    ]
+
+    if timing:
+        t = blocks.timing
+        body_vbe, body_dvbe = float(vbe_fit(model.TRIM_C)), float(dvbe_fit(model.TRIM_C))
+        values += [
+            ("resolution_c", model.resolution(blocks, constants, noise, body_vbe, body_dvbe)),
+            ("unity_gain_mhz", t.unity_gain_hz * 1e-6),
+            ("summing_pf", blocks.capacitors.summing * 1e12),
+            ("comparator_plus_ns", t.comparator_plus * 1e9),
+            ("comparator_minus_ns", t.comparator_minus * 1e9),
+            ("stop_ns", float(np.mean(t.stop_delays)) * 1e9),
+            ("restart_ns", float(np.mean(t.restart_delays)) * 1e9),
+            ("ota_offset_mv", t.ota_offset * 1e3),
+            ("t1_charge_pc", float(np.mean(t.charges[0::2])) * 1e12),
+            ("t2_charge_pc", float(np.mean(t.charges[1::2])) * 1e12),
+            *extra.items(),
+            ("chop_period_model_us", here.chop_period * 1e6),
+        ]
+        values += [(f"half_{index:02d}_us", value * 1e6) for index, value in enumerate(here.halves, start=1)]
+
+        # Run the whole circuit for the chop period on transistors
+        simulate(folder, "whole.sp", whole_deck(folder), "whole circuit")
+        measured = transistor_chop_period(folder, vdd)
+        values += [("chop_period_transistor_us", measured * 1e6),
+                   ("chop_period_error_pct", abs(here.chop_period / measured - 1) * 100),
+                   ("chop_period_error_signed_pct", (here.chop_period / measured - 1) * 100)]
+
+    for name, value in values:
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, readings.ReadingError, model.ModelError, figures.FigureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

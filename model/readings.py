@@ -1,0 +1,273 @@
+"""Block readings for the tsense model."""
+
+import math
+import re
+import warnings
+from pathlib import Path
+
+import numpy as np
+
+from tsense_model import HALVES, SIGNS, Blocks, Capacitors, ModelError, Noise, Timing
+
+# Unit counts of the capacitors, by instance name in the simulated netlist
+UNITS = {
+    "sampling": re.compile(r"xcs\d+", re.IGNORECASE),
+    "vbe": re.compile(r"xcbe\d+", re.IGNORECASE),
+    "offset1": re.compile(r"xco1_\d+", re.IGNORECASE),
+    "offset2": re.compile(r"xco2_\d+", re.IGNORECASE),
+    "integrating": re.compile(r"xci\d+", re.IGNORECASE),
+}
+
+# Bench timing, as written in the block deck
+RELEASE = 1.0e-6
+EVENTS = (3e-6, 6e-6, 9e-6, 12e-6, 15e-6, 18e-6, 21e-6, 24e-6)
+RUN_END = 27e-6
+# The group's half-period positions that the events enter: 1 to 7, then 0 of the next group
+POSITIONS = (1, 2, 3, 4, 5, 6, 7, 0)
+CHARGE_LEAD = 0.1e-6
+# The last part of each charge window, over which no more than SETTLED of the charge may flow
+TAIL = 0.5e-6
+SETTLED = 1e-3
+RESET_WINDOW = (0.5e-6, 0.95e-6)
+UP_RAMP = (1.6e-6, 2.9e-6)
+DOWN_RAMP = (4.9e-6, 5.4e-6)
+DOWN_FROM = 3.3e-6
+UP_FROM = 7.5e-6
+GAIN_BAND = (50e3, 200e3)
+SUMMING_BAND = (1e6, 5e6)
+OUTPUT_NOISE_FROM = 100e3
+
+# The harness's input bridge, d_cosim and output bridge between cmp and the ph pin
+LOGIC_DELAY = 0.5e-9 + 3e-9 + 0.5e-9
+
+
+class ReadingError(Exception):
+    """A block reading that is missing or cannot be read."""
+
+
+def table(path, columns):
+    """Columns of a wrdata file, by header name, the scale first.
+
+    A complex vector has two columns under its name, real then imaginary, and is returned
+    as a complex array.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ReadingError(f"missing {path.name}")
+    with open(path, encoding="ascii", errors="replace") as handle:
+        header = handle.readline().split()
+        try:
+            with warnings.catch_warnings():
+                warnings.simplefilter("ignore")
+                rows = np.loadtxt(handle, dtype=float, comments=None, ndmin=2)
+        except ValueError:
+            raise ReadingError(f"{path.name} holds a line that is not numbers") from None
+    if not header:
+        raise ReadingError(f"{path.name} has no header")
+    if rows.shape[0] == 0:
+        raise ReadingError(f"{path.name} holds no data")
+    if rows.shape[1] != len(header):
+        raise ReadingError(f"{path.name} has {len(header)} names and {rows.shape[1]} columns")
+    if not np.all(np.isfinite(rows)):
+        raise ReadingError(f"{path.name} holds a value that is not finite")
+    names = [name.lower() for name in header]
+    result = {"scale": rows[:, 0]}
+    for column in columns:
+        found = [index for index, name in enumerate(names) if name == column]
+        if len(found) == 1:
+            result[column] = rows[:, found[0]]
+        elif len(found) == 2:
+            result[column] = rows[:, found[0]] + 1j * rows[:, found[1]]
+        else:
+            raise ReadingError(f"{path.name} has no column {column}")
+    return result
+
+
+def printed(path, name):
+    """One value that ngspice printed as 'name = value'."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReadingError(f"missing {path.name}")
+    text = path.read_text(encoding="ascii", errors="replace")
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1:
+        raise ReadingError(f"{path.name} holds {len(found)} values of {name}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ReadingError(f"{path.name} gives {name} as '{found[0]}'") from None
+    if not math.isfinite(value):
+        raise ReadingError(f"{path.name} gives {name} as {value}")
+    return value
+
+
+def unit_counts(netlist):
+    """Capacitor units of each kind in the simulated netlist."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise ReadingError(f"missing {path.name}")
+    names = [line.split()[0] for line in path.read_text(errors="replace").splitlines()
+             if line.strip() and line.split()[0][0] in "xX"]
+    counts = {kind: sum(bool(pattern.fullmatch(name)) for name in names) for kind, pattern in UNITS.items()}
+    for kind, count in counts.items():
+        if count == 0:
+            raise ReadingError(f"{path.name} holds no {kind} capacitor units")
+    return counts
+
+
+def pnp(folder):
+    """Temperatures in C with the emitter voltages V_BE (e2) and delta-V_BE (e2 - e1)."""
+    data = table(Path(folder) / "pnp.txt", ["v(e1)", "v(e2)"])
+    temps = data["scale"]
+    if len(temps) < 4 or np.any(np.diff(temps) <= 0):
+        raise ReadingError("pnp.txt needs four or more rising temperatures")
+    return temps, data["v(e2)"], data["v(e2)"] - data["v(e1)"]
+
+
+def capacitors(folder, counts, with_summing=None):
+    """C_S and C_BE from the two .ac readings, the others from the unit that C_S gives."""
+    folder = Path(folder)
+    sampling_state = table(folder / "ac_sampling.txt", ["i(vr)"])
+    vss_state = table(folder / "ac_vss.txt", ["i(vr)"])
+    both = float(np.imag(sampling_state["i(vr)"][0])) / (2 * math.pi * sampling_state["scale"][0])
+    alone = float(np.imag(vss_state["i(vr)"][0])) / (2 * math.pi * vss_state["scale"][0])
+    unit = alone / counts["sampling"]
+    result = Capacitors(sampling=alone, vbe=both - alone, offset1=unit * counts["offset1"],
+                        offset2=unit * counts["offset2"], integrating=unit * counts["integrating"],
+                        summing=with_summing or 0.0)
+    if not 0 < result.vbe < result.sampling:
+        raise ReadingError(f"C_BE reads {result.vbe:.4g} F beside C_S {result.sampling:.4g} F")
+    return result
+
+
+def blocks(folder, counts):
+    folder = Path(folder)
+    vdd = printed(folder / "levels.txt", "v(vdd)")
+    source = printed(folder / "source.txt", "i(vi)")
+    sink = -printed(folder / "sink.txt", "i(vi)")
+    return Blocks(vdd=vdd, source_current=source, sink_current=sink, capacitors=capacitors(folder, counts))
+
+
+def crossing(time, values, level, after, rising):
+    """First time after a moment at which values cross a level in one direction."""
+    above = values > level
+    edges = np.flatnonzero(above[1:] != above[:-1])
+    for index in edges:
+        if time[index + 1] <= after or above[index + 1] != rising:
+            continue
+        fraction = (level - values[index]) / (values[index + 1] - values[index])
+        return float(time[index] + fraction * (time[index + 1] - time[index]))
+    raise ReadingError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} after {after * 1e6:.3f} us")
+
+
+def window_mean(time, values, window):
+    inside = (time >= window[0]) & (time <= window[1])
+    if np.count_nonzero(inside) < 3:
+        raise ReadingError(f"fewer than 3 points from {window[0] * 1e6} to {window[1] * 1e6} us")
+    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def slope(time, values, window):
+    inside = (time >= window[0]) & (time <= window[1])
+    if np.count_nonzero(inside) < 3:
+        raise ReadingError(f"fewer than 3 points from {window[0] * 1e6} to {window[1] * 1e6} us")
+    return float(np.polyfit(time[inside], values[inside], 1)[0])
+
+
+def ota(folder, capacitance):
+    """Unity-gain frequency of the OTA, and the capacitance that the summing node carries besides C_int."""
+    data = table(Path(folder) / "ac_sampling.txt", ["v(vint)", "v(sum_i)", "v(vcm_n)"])
+    freqs = data["scale"]
+    differential = data["v(sum_i)"] - data["v(vcm_n)"]
+    gain = -data["v(vint)"] / differential
+    band = (freqs >= GAIN_BAND[0]) & (freqs <= GAIN_BAND[1])
+    if np.count_nonzero(band) < 2:
+        raise ReadingError("ac_sampling.txt has too few points for the gain-bandwidth")
+    unity = float(np.median(np.abs(gain[band]) * freqs[band]))
+
+    # The injected current charges C_int across the OTA and the summing node's own capacitance
+    band = (freqs >= SUMMING_BAND[0]) & (freqs <= SUMMING_BAND[1])
+    if np.count_nonzero(band) < 2:
+        raise ReadingError("ac_sampling.txt has too few points for the summing node")
+    omega = 2 * math.pi * freqs[band]
+    injected = 1e-9
+    total = injected / (1j * omega)
+    through_cint = capacitance * (data["v(sum_i)"][band] - data["v(vint)"][band])
+    summing = float(np.median(np.real((total - through_cint) / data["v(sum_i)"][band])))
+    return unity, summing
+
+
+def timing(folder, blocks_read, vdd):
+    """Delays, switch charge and the OTA's lag from the transient."""
+    data = table(Path(folder) / "tran.txt", ["i(vq)", "v(ph)", "v(isrc_s)", "v(isnk_s)", "v(vint)",
+                                            "v(sum_i)", "v(vcm)", "v(cmp)"])
+    time = data["scale"]
+    if time[-1] < RUN_END * 0.999:
+        raise ReadingError(f"tran.txt ends at {time[-1] * 1e6:.3f} us, before {RUN_END * 1e6} us")
+    half = vdd / 2
+
+    # Find the ph edge of every event
+    edges = []
+    for event in EVENTS:
+        before = time < event - 0.1e-6
+        level_before = data["v(ph)"][before][-1] > half
+        edges.append(crossing(time, data["v(ph)"], half, event - 0.1e-6, not level_before))
+
+    # Charge, stop and restart of each half-period position
+    signs = {position: SIGNS[position // 2] for position in range(HALVES)}
+    charges, stops, restarts = [0.0] * HALVES, [0.0] * HALVES, [0.0] * HALVES
+    enable = {1: "v(isrc_s)", -1: "v(isnk_s)"}
+    for number, (edge, position) in enumerate(zip(edges, POSITIONS)):
+        start = EVENTS[number] - CHARGE_LEAD
+        stop = EVENTS[number + 1] - CHARGE_LEAD if number + 1 < len(EVENTS) else RUN_END
+        inside = (time >= start) & (time <= stop)
+        charge = float(np.trapezoid(data["i(vq)"][inside], time[inside]))
+        tail = (time >= stop - TAIL) & (time <= stop)
+        late = float(np.trapezoid(data["i(vq)"][tail], time[tail]))
+        if abs(late) > SETTLED * abs(charge):
+            raise ReadingError(f"half-period position {position} still takes charge at the end of its "
+                               f"window ({late:.3g} C of {charge:.3g} C)")
+        charges[position] = -signs[position] * charge
+        ending = signs[(position - 1) % HALVES]
+        stops[position] = crossing(time, data[enable[ending]], half, edge - 20e-9, False) - edge
+        restarts[position] = crossing(time, data[enable[signs[position]]], half, edge + stops[position], True) - edge
+    for position, charge in enumerate(charges):
+        if charge <= 0:
+            raise ReadingError(f"half-period position {position} moves {charge:.4g} C against its ramp")
+
+    # Comparator delay from vint through vcm to the cmp rise, both directions
+    difference = data["v(vint)"] - data["v(vcm)"]
+    falling = crossing(time, difference, 0.0, DOWN_FROM, False)
+    plus = crossing(time, data["v(cmp)"], half, falling - 50e-9, True) - falling
+    rising = crossing(time, difference, 0.0, UP_FROM, True)
+    minus = crossing(time, data["v(cmp)"], half, rising - 50e-9, True) - rising
+
+    # OTA offset and the lag of the summing node on both ramps
+    lag_error = data["v(sum_i)"] - data["v(vcm)"]
+    offset = window_mean(time, lag_error, RESET_WINDOW)
+    lags = {"up": window_mean(time, lag_error, UP_RAMP) - offset,
+            "down": window_mean(time, lag_error, DOWN_RAMP) - offset}
+    slopes = {"up": slope(time, data["v(vint)"], UP_RAMP), "down": slope(time, data["v(vint)"], DOWN_RAMP)}
+    return {"charges": tuple(charges), "stop_delays": tuple(stops), "restart_delays": tuple(restarts),
+            "comparator_plus": plus, "comparator_minus": minus, "ota_offset": offset,
+            "lags": lags, "slopes": slopes}
+
+
+def noise(folder, temp_c):
+    data = table(Path(folder) / "noise.txt", ["inoise_spectrum", "onoise_spectrum"])
+    freqs = data["scale"]
+    output = data["onoise_spectrum"]
+    band = freqs >= OUTPUT_NOISE_FROM
+    if np.count_nonzero(band) < 3:
+        raise ReadingError("noise.txt has too few points above the half-period rate")
+    output_rms = math.sqrt(float(np.trapezoid(output[band] ** 2, freqs[band])))
+    band = freqs >= OUTPUT_NOISE_FROM
+    return Noise(ota_density=(freqs[band], data["inoise_spectrum"][band]), output_rms=output_rms,
+                 temp_k=temp_c + 273.15)
+
+
+def full_timing(reading, unity):
+    return Timing(charges=reading["charges"], stop_delays=reading["stop_delays"],
+                  restart_delays=reading["restart_delays"], comparator_plus=reading["comparator_plus"],
+                  comparator_minus=reading["comparator_minus"], unity_gain_hz=unity,
+                  logic_delay=LOGIC_DELAY, ota_offset=reading["ota_offset"])

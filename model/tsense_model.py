@@ -1,0 +1,299 @@
+"""tsense period model."""
+
+import math
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+
+GROUPS = ("offset", "vbe", "dvbe")
+# Ramp direction of the four sub-cycles of a group: + - - +
+SIGNS = (1, -1, -1, 1)
+HALVES = 2 * len(SIGNS)
+
+TRIM_C = 35.0
+RANGE_C = (0.0, 70.0)
+BODY_C = (30.0, 45.0)
+
+FRAMES = 32
+COUNTER_HZ = 32e6
+
+
+class ModelError(Exception):
+    """Parameters that the equations cannot use."""
+
+
+@dataclass(frozen=True)
+class Capacitors:
+    sampling: float      # C_S
+    vbe: float           # C_BE
+    offset1: float       # Coff1
+    offset2: float       # Coff2
+    integrating: float   # C_int
+    summing: float = 0.0  # wiring and OTA input on the summing node
+
+
+@dataclass(frozen=True)
+class Timing:
+    """The converter's delays and switch charge, from the blocks' transient.
+
+    Each tuple holds one value for each half-period position in a group (0 is the first
+    sub-cycle's T1). A position's charge is the whole charge of the offset group's half there,
+    offset capacitor and switch charge together, in the direction of that half's ramp.
+    """
+    charges: tuple          # C
+    stop_delays: tuple      # s, from the event's ph edge to I_int stopping
+    restart_delays: tuple   # s, from the event's ph edge to I_int flowing again
+    comparator_plus: float  # s, vint through vcm to cmp, in "+"
+    comparator_minus: float
+    unity_gain_hz: float
+    logic_delay: float = 0.0   # s, cmp to ph through the logic
+    ota_offset: float = 0.0    # V, summing node above vcm at rest
+
+
+@dataclass(frozen=True)
+class Blocks:
+    vdd: float
+    source_current: float   # I_int in "+"
+    sink_current: float     # I_int in "-"
+    capacitors: Capacitors
+    timing: Timing | None = None
+
+
+@dataclass(frozen=True)
+class Constants:
+    """The host's conversion T = A mu + B, mu = alpha X / (1 + alpha X)."""
+    a: float
+    b: float
+    alpha: float
+
+
+@dataclass
+class Frame:
+    halves: np.ndarray       # s, 24 half-periods from the offset group's first T1
+    groups: dict = field(default_factory=dict)
+
+    @property
+    def chop_period(self):
+        return float(np.sum(self.halves))
+
+    @property
+    def ratio(self):
+        offset = self.groups["offset"]
+        return (self.groups["dvbe"] - offset) / (self.groups["vbe"] - offset)
+
+
+def check(blocks):
+    """Reject parameters that no circuit can have."""
+    c = blocks.capacitors
+    for name, value in (("vdd", blocks.vdd), ("source current", blocks.source_current),
+                        ("sink current", blocks.sink_current), ("C_S", c.sampling), ("C_BE", c.vbe),
+                        ("Coff1", c.offset1), ("Coff2", c.offset2), ("C_int", c.integrating)):
+        if not math.isfinite(value) or value <= 0:
+            raise ModelError(f"{name} is {value}, where a positive value is needed")
+    if blocks.timing is not None:
+        timing = blocks.timing
+        for name in ("charges", "stop_delays", "restart_delays"):
+            values = getattr(timing, name)
+            if len(values) != HALVES or not all(math.isfinite(value) for value in values):
+                raise ModelError(f"timing {name} needs {HALVES} finite values")
+        if not timing.unity_gain_hz > 0:
+            raise ModelError(f"unity-gain frequency is {timing.unity_gain_hz}")
+
+
+def input_charge(blocks, group, vbe, dvbe):
+    """Charge that a group's inputs add to each T2, whatever its sign."""
+    c = blocks.capacitors
+    if group == "vbe":
+        return c.vbe * vbe
+    if group == "dvbe":
+        return c.sampling * dvbe
+    return 0.0
+
+
+def frame(blocks, vbe, dvbe):
+    """Half-periods of one frame in steady state.
+
+    Each half integrates its charge Q at the current I of its sign. With T1 and T2 counted
+    from event to event, a constant delay cancels while the ramp keeps its direction, and
+    at a reversal the overshoot of the last half must be undone as well:
+
+        half = t_restart + (Q - s * overshoot + C_h * l) / I + t_cross
+        overshoot = I * (t_cross + t_stop) + C_h * l
+
+    with s = +1 when the ramp keeps its direction and -1 when it turns, t_cross the time from
+    the charge reaching the threshold to the ph edge (the OTA's 1/(2 pi f_u), the comparator
+    and the logic), and l = I / (2 pi f_u C_int) the lag of the summing node during a ramp,
+    which the capacitors on it (C_h) take from the ramp at its start and give back in the
+    hold. Without timing parameters a half is Q / I.
+    """
+    check(blocks)
+    c = blocks.capacitors
+    timing = blocks.timing
+    half_signs, currents, charges, on_sum = [], [], [], []
+    for group in GROUPS:
+        extra = input_charge(blocks, group, vbe, dvbe)
+        for sub, sign in enumerate(SIGNS):
+            for phase in (0, 1):
+                position = 2 * sub + phase
+                current = blocks.source_current if sign > 0 else blocks.sink_current
+                if timing is None:
+                    charge = c.offset2 * blocks.vdd if phase else c.offset1 * blocks.vdd
+                else:
+                    charge = timing.charges[position]
+                if phase:
+                    charge += extra
+                    capacitance = c.offset2 + c.sampling + c.vbe + c.summing
+                else:
+                    capacitance = c.offset1 + c.summing
+                half_signs.append(sign)
+                currents.append(current)
+                charges.append(charge)
+                on_sum.append(capacitance)
+
+    count = len(charges)
+    if timing is None:
+        halves = np.array(charges) / np.array(currents)
+    else:
+        omega = 2 * math.pi * timing.unity_gain_hz
+        halves = np.zeros(count)
+        overshoot = 0.0
+        # Run two frames and keep the second, which starts from the first one's overshoot
+        for index in range(2 * count):
+            here = index % count
+            position = here % HALVES
+            previous_sign = half_signs[here - 1]
+            keep = 1.0 if half_signs[here] == previous_sign else -1.0
+            current = currents[here]
+            lag = current / (omega * c.integrating)
+            comparator = timing.comparator_plus if half_signs[here] > 0 else timing.comparator_minus
+            cross = 1 / omega + comparator + timing.logic_delay
+            # Capacitors joining sum from vcm take charge C V_os from it
+            joining = on_sum[here] - c.summing
+            charge = charges[here] - half_signs[here] * joining * timing.ota_offset
+            duration = (timing.restart_delays[position]
+                        + (charge - keep * overshoot + on_sum[here] * lag) / current + cross)
+            stop = timing.stop_delays[(position + 1) % HALVES]
+            overshoot = current * (cross + stop) + on_sum[here] * lag
+            if index >= count:
+                halves[here] = duration
+
+    result = Frame(halves)
+    for number, group in enumerate(GROUPS):
+        result.groups[group] = float(np.sum(halves[number * HALVES:(number + 1) * HALVES]))
+    return result
+
+
+def ideal_ratio(blocks, vbe, dvbe):
+    c = blocks.capacitors
+    return c.sampling * dvbe / (c.vbe * vbe)
+
+
+def mu(ratio, alpha):
+    return alpha * ratio / (1 + alpha * ratio)
+
+
+def temperature(ratio, constants):
+    """Temperature in C that the host computes from one ratio, before trim."""
+    return constants.a * mu(ratio, constants.alpha) + constants.b
+
+
+@dataclass
+class ErrorCurve:
+    temps: np.ndarray      # C, true temperature
+    computed: np.ndarray   # C, before trim
+    trim: float            # C, subtracted from every reading
+    errors: np.ndarray     # C, after trim
+
+    def worst(self, low=RANGE_C[0], high=RANGE_C[1]):
+        """Largest |error| over a range, and where it lies."""
+        inside = (self.temps >= low - 1e-9) & (self.temps <= high + 1e-9)
+        if not np.any(inside):
+            raise ModelError(f"no temperature between {low} and {high} C")
+        errors = np.abs(self.errors[inside])
+        index = int(np.argmax(errors))
+        return float(errors[index]), float(self.temps[inside][index])
+
+
+def error_curve(blocks, constants, temps, vbe, dvbe, trim_c=TRIM_C):
+    """Temperature error after the one-point trim, over the given grid.
+
+    vbe and dvbe are the PNP voltages at each grid temperature. The trim is the offset that
+    makes the reading at trim_c exact, so trim_c must lie on the grid.
+    """
+    temps = np.asarray(temps, dtype=float)
+    matches = np.flatnonzero(np.isclose(temps, trim_c))
+    if len(matches) != 1:
+        raise ModelError(f"the grid must hold the trim temperature {trim_c} C once")
+    ratios = np.array([frame(blocks, v, d).ratio for v, d in zip(vbe, dvbe)])
+    computed = temperature(ratios, constants)
+    trim = float(computed[matches[0]] - trim_c)
+    return ErrorCurve(temps, computed, trim, computed - trim - temps)
+
+
+@dataclass
+class Noise:
+    """Noise of the converter, for the resolution estimate."""
+    ota_density: tuple        # (frequencies in Hz, input-referred V/sqrt(Hz))
+    output_rms: float         # V, at vint above the slowest half-period's rate
+    temp_k: float
+
+
+def summing_noise(noise, corner_hz):
+    """rms noise of the summing node, the OTA's input noise through the loop's pole."""
+    freqs, density = (np.asarray(part, dtype=float) for part in noise.ota_density)
+    shaped = density ** 2 / (1 + (freqs / corner_hz) ** 2)
+    return math.sqrt(float(np.trapezoid(shaped, freqs)))
+
+
+def resolution(blocks, constants, noise, vbe, dvbe, frames=FRAMES, counter_hz=COUNTER_HZ):
+    """rms temperature noise of one conversion of frames frames, in C.
+
+    Each half-period's charge carries the sampling noise kT C of the capacitors that it
+    transfers. At the event that starts it, the capacitors that leave the summing node and
+    those that join it exchange the node's noise, (C_leave - C_join) v_n, which the hold
+    freezes into the integrator; v_n is the OTA's input noise through the loop's pole, from
+    100 kHz, below which consecutive events cancel it. Each group boundary adds the noise
+    at vint over the ramp, and the host counter adds its quantisation at both ends of every
+    group. ngspice cannot simulate the noise of a clocked circuit, so this is an estimate
+    built on .noise.
+    """
+    c = blocks.capacitors
+    timing = blocks.timing
+    if timing is None:
+        raise ModelError("the resolution needs the timing parameters")
+    result = frame(blocks, vbe, dvbe)
+    kt = BOLTZMANN * noise.temp_k
+    unity = timing.unity_gain_hz
+    on_sum = (c.offset1, c.offset2 + c.sampling + c.vbe)
+
+    variances = {}
+    for group in GROUPS:
+        variance = 0.0
+        for sign in SIGNS:
+            current = blocks.source_current if sign > 0 else blocks.sink_current
+            slope = current / c.integrating
+            for phase in (0, 1):
+                joining, leaving = on_sum[phase], on_sum[1 - phase]
+                beta = c.integrating / (c.integrating + leaving + c.summing)
+                held = summing_noise(noise, beta * unity)
+                charge_variance = kt * joining + ((leaving - joining) * held) ** 2
+                variance += charge_variance / current ** 2
+        # Two group boundaries, each with vint's noise and the counter's quantisation
+        variance += 2 * (noise.output_rms / slope) ** 2 + 2 / (12 * counter_hz ** 2)
+        variances[group] = frames * variance
+
+    totals = {group: frames * result.groups[group] for group in GROUPS}
+    span = totals["vbe"] - totals["offset"]
+    ratio = (totals["dvbe"] - totals["offset"]) / span
+    ratio_variance = (variances["dvbe"] + ratio ** 2 * variances["vbe"]
+                      + (ratio - 1) ** 2 * variances["offset"]) / span ** 2
+    slope_mu = constants.alpha / (1 + constants.alpha * ratio) ** 2
+    return abs(constants.a) * slope_mu * math.sqrt(ratio_variance)
+
+
+def with_timing(blocks, timing):
+    return replace(blocks, timing=timing)

@@ -32,17 +32,26 @@ offset and 1/f noise.
 | tsense | spice/tsense.spice | the five blocks and the wiring between them |
 | tsense_seq | rtl/tsense_seq.sv | phase sequencer (SystemVerilog) |
 
-The design is described in doc/design_notes.rst, and the reviews of the plan, with the test
-that covers each finding, in doc/design_review.rst.
+The datasheet (doc/datasheet.rst) tells the host designer how to start tsense, read a
+conversion and compute the temperature. The design is described in doc/design_notes.rst, and
+the reviews of the plan, with the test that covers each finding, in doc/design_review.rst. The
+error model lives in model/: model/tsense_model.py holds the period equations, model/blocks.sp
+the one deck of the five blocks that gives every parameter of a sample, and
+model/constants.json the host's constants A, B and alpha, written by model/fit_constants.py.
+The sequencer's reset test is tests/seq/seq_reset.sv, and flow/run_flow.py takes the sequencer
+through the stock OpenROAD flow (sky130hd) at the slow and fast corners.
 
 ## Results
 
 ![The drawn PNP core: Q1 and Q2 in a checkerboard inside a ring of dummy PNPs, and the row of
 nine unit sources with their switches and select inverters below](doc/figures/tsense_pnp_layout.png)
 
-The limits are the specification's. Every figure comes from the sign-off run of `.ci/run` on a
-clean clone of commit 3a13d04 (`signoff run` on signoff/tsense.toml and signoff/tsense_pnp.toml,
-side by side), which gave the same figures as the run of commit 70f0808. The PNP core is drawn
+The limits are the specification's. The transistor figures come from the sign-off run of
+`.ci/run` on a clean clone of commit 3a13d04 (`signoff run` on signoff/tsense.toml and
+signoff/tsense_pnp.toml, side by side), which gave the same figures as the run of commit
+70f0808; the circuit has not changed since. The model rows come from `signoff sim
+signoff/tsense.toml model` on the circuit as it stands (every row's corners and samples), the
+sequencer's reset and flow rows from `signoff sim signoff/tsense.toml seq_reset seq_flow`. The PNP core is drawn
 and simulated extracted (capacitance only) in both configurations; the bias, sampler, integrator and comparator are simulated from their
 schematics with estimated wire loads. The ota and startup benches do not contain the PNP core,
 so their figures are schematic figures.
@@ -60,8 +69,14 @@ so their figures are schematic figures.
 | ota_phase_margin | at least 55 deg | 79.6 deg | 85.0 deg | 71.6 deg | 85.1 deg | ota | not simulated |
 | startup | at most 20 us | 0.3 us | 1.1 us | 0.1 us | 0 us | startup | not simulated |
 | sequencer_bench | 0 failures | 0 | | | | seq_bench (cocotb) | |
-| temperature_error, model_agreement | 1.5 C, 0.5 % | not built (model) | | | | | |
-| sequencer_reset, setup, hold, routing | | not built (reset test, flow) | | | | | |
+| temperature_error | at most 1.5 C, 16 samples | 0.009 to 0.461 C | 0.025 to 0.543 C | 0.033 to 0.468 C | | model | extracted |
+| temperature_error_body (stretch) | at most 0.5 C | 0.0022 C | 0.028 C | 0.024 C | 0.028 C | model | extracted |
+| resolution (stretch) | at most 0.1 C rms | 0.42 C (missed) | 0.37 C (missed) | 0.47 C (missed) | 0.38 C (missed) | model, estimate from .noise | extracted |
+| model_agreement | at most 0.5 % | 0.035 % | 0.030 % | 0.040 % | 0.034 % | model and whole circuit | extracted |
+| sequencer_reset | 0 unknown outputs | 0 | | | | seq_reset (Icarus) | |
+| sequencer_setup | slack at least 0 | 797.9 ns | | | | seq_flow (slow and fast, 5 % derate) | |
+| sequencer_hold | slack at least 0 | 0.107 ns | | | | seq_flow | |
+| sequencer_routing | 0 violations | 0 | | | | seq_flow | |
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, R and C high), ff_hot (ff,
 1.98 V, 70 C, R and C low) and ss_cold_high_vdd (ss, 1.98 V, 0 C, R and C high), where the
@@ -71,10 +86,14 @@ DRC error in KLayout's deck or Magic's, matches its schematic in netgen, and car
 extracted wiring. The residual offset is the worst of the 8 mismatch samples at each corner; the
 same sample (the fourth) is the worst at all three corners.
 
-Every row that the specification sets on transistors is met at every corner, and the
-crossings of the ranges (`make crossings`, outside CI) meet them too; the design notes keep
-those results. The planted faults are caught: a start-up slip in the bias by the startup row,
-a chop order of + - + - by seq_bench, and a unit switch drawn onto the wrong emitter by LVS.
+Every binding row of the specification is met at every corner, and the crossings of the
+ranges (`make crossings`, outside CI) meet the transistor rows too; the design notes keep those
+results. The stretch row resolution is missed at every corner (0.37 to 0.47 C rms against
+0.1 C, an estimate from .noise) and stands in signoff/pending; the design notes give its cause.
+The planted faults are caught: a start-up slip in the bias by the startup row, a chop order of
++ - + - by seq_bench, a park register without its reset by seq_reset, a unit switch drawn onto
+the wrong emitter by LVS, and one unit source drawn onto e1 by the model's temperature_error
+(3.2 to 4.0 C).
 
 The top and offset benches run the whole circuit with the sequencer in the loop (Icarus
 through d_cosim) and time tout and frame at the pins; both include benches/whole_circuit.inc,
@@ -85,13 +104,14 @@ benches/integrator_ramp.sp and benches/vcm_kick.sp are block decks for the integ
 and hold settling and for vcm's recovery from plate kicks, and benches/converter.sp runs the
 whole converter without the PNP core, on bench emitters behind the PNPs' r_e; no row uses them.
 
-What is not built yet stands in signoff/pending, which CI prints.
+What is not met stands in signoff/pending, which CI prints.
 
 ## Getting started
 
 You need the tools of this machine: ngspice 45 with d_cosim and Icarus Verilog 13, Yosys with
-read_slang, Magic and Netgen, Python 3.11 with numpy and the klayout module, the SKY130 kit under
-`$PDK_ROOT`, and `signoff`, the sign-off command that judges the project (`signoff help`). Only
+read_slang, Magic and Netgen, OpenROAD with the stock flow (OpenROAD-flow-scripts) under
+`$FLOW_HOME`, Python 3.11 with numpy and the klayout module, the SKY130 kit under `$PDK_ROOT`,
+and `signoff`, the sign-off command that judges the project (`signoff help`). Only
 a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is on the pending list.
 
@@ -102,8 +122,8 @@ which prints the frame's periods and the ratio:
 python3 -m pip install -r requirements.txt && make top
 ```
 
-Run the tests (the figure scripts' tests, the sequencer model's tests, the parse of every
-document under doc/ and the sequencer's cocotb testbench):
+Run the tests (the figure scripts' and the error model's tests, the sequencer model's tests,
+the parse of every document under doc/, the sequencer's cocotb testbench and its reset test):
 
 ```
 make test
@@ -114,6 +134,11 @@ make test
 | `make layout` | draws the PNP core into build/layout/tsense_pnp.gds |
 | `make layout_png` | renders doc/figures/tsense_pnp_layout.png from it |
 | `make crossings` | runs startup, ota and top at the five crossings of the ranges (about 40 CPU minutes) |
+| `make model` | runs the error model at tt without mismatch and prints its error curve |
+| `make model_fit` | runs it and fits A, B and alpha into model/constants.json |
+| `make model_sweep` | simulates the PNP voltages every 1 C for the 16 samples of tt, ss_cold and ff_hot (about 80 CPU minutes) |
+| `make figures` | draws the datasheet's plots from the sweep and from the top bench at 0, 35 and 70 C (needs requirements-figures.txt) |
+| `make seq_reset`, `make seq_flow` | the sequencer's reset test and its stock flow |
 | `make signoff` | runs `signoff run` on both configurations side by side |
 
 `.ci/run` does all of it on a clean clone and prints its elapsed time and CPU time. For commit
