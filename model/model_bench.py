@@ -118,8 +118,14 @@ def load_constants():
         raise BenchError(f"model/constants.json cannot be read: {error}") from None
 
 
-def pnp_curves(temps, vbe, dvbe):
-    """Polynomials through the simulated PNP voltages, checked against every point."""
+def pnp_curves(temps, vbe, dvbe, grid):
+    """V_BE and delta-V_BE as functions of temperature, with the largest miss at a simulated point.
+
+    A sweep that simulated every grid temperature is used as it is. A coarser one is fitted by
+    a polynomial, which must pass every simulated point within FIT_LIMIT.
+    """
+    if np.all(np.isin(np.round(grid, 6), np.round(temps, 6))):
+        return [((lambda at, values=values: np.interp(at, temps, values)), 0.0) for values in (vbe, dvbe)]
     fits = []
     for name, values in (("V_BE", vbe), ("delta-V_BE", dvbe)):
         degree = min(FIT_DEGREE, len(temps) - 1)
@@ -168,9 +174,9 @@ def main():
         "blocks": asdict(blocks)}, indent=1) + "\n")
 
     # Evaluate the model over 0 to 70 C
-    (vbe_fit, vbe_residual), (dvbe_fit, dvbe_residual) = pnp_curves(temps, vbe, dvbe)
-    constants = load_constants()
     grid = np.arange(model.RANGE_C[0], model.RANGE_C[1] + GRID_STEP / 2, GRID_STEP)
+    (vbe_fit, vbe_residual), (dvbe_fit, dvbe_residual) = pnp_curves(temps, vbe, dvbe, grid)
+    constants = load_constants()
     curve = model.error_curve(blocks, constants, grid, vbe_fit(grid), dvbe_fit(grid))
     worst, worst_at = curve.worst()
     body, body_at = curve.worst(*model.BODY_C)
