@@ -635,6 +635,17 @@ Agreement and temperature error
    extracted) the constants read -0.038, 34.967 and 69.972 C before trim, and within 0.005 C
    after it.
 
+Long sweep
+   `make model_sweep` simulates the PNP voltages every 1 C for the 16 samples of tt, ss_cold and
+   ff_hot (48 seeded runs, about 80 s each, and the three runs without a seed). The worst errors
+   are 0.461 C at tt, 0.544 C at ss_cold and 0.468 C at ff_hot, and the 47 samples that the
+   sweep read in full differ from the 10 C steps by 0.004 C at most. ss_cold sample 2 stopped at
+   first, because its points missed the fourth-order polynomial by 12.3 uV at 0 C (V_BE and
+   delta-V_BE alike, so e2 alone; the size lies within reltol's tolerance on the emitter node,
+   and the cause was not looked for further). A sweep that simulates every grid temperature now
+   uses its points as they are, and the same simulation then reads 0.544 C (0.543 C with 10 C
+   steps). doc/figures/temp_error.png is drawn from this sweep.
+
 Resolution
    The estimate misses the stretch row's 0.1 C rms at every corner by a factor of 4. At tt,
    0.41 C of the 0.42 C is the OTA's noise that the capacitors leaving the summing node at each
@@ -679,3 +690,6 @@ Failures while the model was built
       * - The bench first took the whole circuit's stop-and-resume message ("simulation
           interrupted") for an error.
         - It no longer counts that message.
+      * - The 1 C sweep stopped at ss_cold sample 2, whose points missed the polynomial by
+          12.3 uV at 0 C.
+        - A sweep that simulates every grid temperature uses its points without a fit.
