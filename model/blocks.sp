@@ -110,8 +110,7 @@ let timing = 1
 let temp_step = 10
 
 * Keep the supply level in variables, since a vector belongs to its plot
-op
-let supply = v(vdd)
+let supply = @vsup[dc]
 let reset_off = -supply
 set supply_level = $&supply
 set reset_level = $&reset_off
