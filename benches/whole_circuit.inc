@@ -64,9 +64,8 @@ Cl_cmp cmp 0 3f
 * Run to the end of the measured chop cycle
 * frame is high during the offset group of the second frame, so its fall is the last tout
 * edge that the figures use. The run stops 3 us after it, which leaves the hold that follows
-* the last event, and 400 us only bounds a run that never gets there. The 50 ns step limit
-* saves 12 % of the run against 20 ns, and moves the ratio by 0.0006 %.
-.tran 50n 400u
+* the last event, and 400 us only bounds a run that never gets there.
+.tran 20n 400u
 .control
 save v(tout_pin) v(frame_pin) v(ph_pin) v(rst_pin) v(xdut.e1) v(xdut.e2) v(xdut.xsamp.ph_d) i(vsup)
 stop when v(frame_pin) > 0.9

@@ -124,10 +124,18 @@ Whole-circuit harness
    The step-limit, tolerance and bypass trials below ran the top and offset benches at tt
    with the core extracted (`signoff sim`, no mismatch). A 50 ns step limit saved a further
    12 % and moved the ratio by 0.0006 % and the residual offset by 6 uV, and reltol 3e-4 saved
-   35 % but moved the ratio from -0.013 % to -0.070 %, so both stay at 20 ns and 1e-4. Device
-   bypass (bypass=1) moved the ratio by 0.04 % and the residual offset by 26 uV, and is not
-   used. A whole sign-off run with the drawn core, 29 whole-circuit runs in all, takes
-   23 minutes and 155 CPU minutes on an idle 8-core machine.
+   35 % but moved the ratio from -0.013 % to -0.070 %. Device bypass (bypass=1) moved the ratio
+   by 0.04 % and the residual offset by 26 uV, and is not used. A whole sign-off run with the
+   drawn core, 29 whole-circuit runs in all, took 23 minutes and 155 CPU minutes on an idle
+   8-core machine (commit 3a13d04). The error model added four whole-circuit runs and 96 short
+   seeded runs (48 of them for its fault), and the run of commit d39c894 took 32.7 minutes and
+   220.7 CPU minutes, over the 200 CPU minutes that CI may use. The 50 ns step limit then
+   brought the whole run to 197.4 CPU minutes (commit 5c22921), but it failed three rows:
+   the ratio read 1.53 % at ff_hot and 3.30 % at ss_cold_high_vdd (0.016 and 0.011 % at 20 ns),
+   the residual offset 0.88 to 11.4 mV in four ff_hot samples, and model_agreement 0.85 % at
+   ss_cold_high_vdd, where the whole circuit's chop cycle had moved. The trial at tt alone had
+   not shown it (ratio_typical 0.0203 % against 0.0068 %). The whole-circuit runs therefore
+   stay at 20 ns, and CI stays over its CPU budget (signoff/pending).
 
 Design failures
 ---------------
