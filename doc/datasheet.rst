@@ -193,9 +193,9 @@ Electrical characteristics
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, R and C high), ff_hot (ff, 1.98 V,
 70 C, R and C low) and ss_cold_high_vdd (ss, 1.98 V, 0 C, R and C high). Transistor figures
-come from the sign-off run of commit 3a13d04 (`.ci/run`, PNP core extracted, the other blocks
-on their schematics with estimated wire loads), model figures from `signoff sim
-signoff/tsense.toml model` with the constants above. The limits are the specification's.
+and model figures come from the sign-off run of commit b5b5a55 (`.ci/run`, PNP core
+extracted, the other blocks on their schematics with estimated wire loads), the model with the
+constants above. The limits are the specification's.
 
 .. list-table::
    :header-rows: 1

@@ -135,7 +135,9 @@ Whole-circuit harness
    the residual offset 0.88 to 11.4 mV in four ff_hot samples, and model_agreement 0.85 % at
    ss_cold_high_vdd, where the whole circuit's chop cycle had moved. The trial at tt alone had
    not shown it (ratio_typical 0.0203 % against 0.0068 %). The whole-circuit runs therefore
-   stay at 20 ns, and CI stays over its CPU budget (signoff/pending).
+   stay at 20 ns. The run of commit b5b5a55, with the same settings as d39c894, took
+   31.2 minutes and 199.4 CPU minutes, so the CPU time of a whole run varies by about 10 %
+   between runs on this machine and CI sits at the edge of its budget (signoff/pending).
 
 Design failures
 ---------------

@@ -46,12 +46,11 @@ through the stock OpenROAD flow (sky130hd) at the slow and fast corners.
 ![The drawn PNP core: Q1 and Q2 in a checkerboard inside a ring of dummy PNPs, and the row of
 nine unit sources with their switches and select inverters below](doc/figures/tsense_pnp_layout.png)
 
-The limits are the specification's. The transistor figures come from the sign-off run of
-`.ci/run` on a clean clone of commit 3a13d04 (`signoff run` on signoff/tsense.toml and
-signoff/tsense_pnp.toml, side by side), which gave the same figures as the run of commit
-70f0808; the circuit has not changed since. The model rows come from `signoff sim
-signoff/tsense.toml model` on the circuit as it stands (every row's corners and samples), the
-sequencer's reset and flow rows from `signoff sim signoff/tsense.toml seq_reset seq_flow`. The PNP core is drawn
+The limits are the specification's. Every figure comes from the sign-off run of `.ci/run` on
+a clean clone of commit b5b5a55 (`signoff run` on signoff/tsense.toml and
+signoff/tsense_pnp.toml, side by side, both SIGNOFF PASS). Its transistor figures are those of
+the runs of commits 3a13d04 and 70f0808, and its model figures those of the `signoff sim` runs
+that the design notes name. The PNP core is drawn
 and simulated extracted (capacitance only) in both configurations; the bias, sampler, integrator and comparator are simulated from their
 schematics with estimated wire loads. The ota and startup benches do not contain the PNP core,
 so their figures are schematic figures.
@@ -142,7 +141,8 @@ make test
 | `make signoff` | runs `signoff run` on both configurations side by side |
 
 `.ci/run` does all of it on a clean clone and prints its elapsed time and CPU time. For commit
-3a13d04 it took 23 minutes and 155 CPU minutes on an otherwise idle 8-core machine, with the
-same figures as above. CI runs 29 whole-circuit transients of about 5.3 CPU minutes each; a
-run of commit 70f0808 that shared the machine with other simulations took 49 minutes and 268 CPU
-minutes.
+b5b5a55 it took 31.2 minutes and 199.4 CPU minutes on an otherwise idle 8-core machine (a run
+of d39c894 with the same settings took 32.7 and 220.7), over the specification's aim of
+30 minutes, which signoff/pending lists. CI runs 33 whole-circuit transients of about 5.5 CPU
+minutes each (29 for the transistor rows and four for model_agreement) and 96 seeded model runs
+of about 12 s (48 of them for the model fault).
