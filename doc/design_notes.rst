@@ -587,9 +587,12 @@ settling that leaves the whole circuit's ratio 0.007 to 0.04 % below the DC valu
 typical corner). Nor does it contain the noise of I_int and of the comparator.
 
 Agreement and temperature error
-   Figures from `signoff sim signoff/tsense.toml model` (PNP core extracted, other blocks on
-   their schematics; the model's figures are model figures, the chop period on transistors is
-   the whole circuit's).
+   Figures from the sign-off run of `.ci/run` on commit b5b5a55, which repeated those of the
+   `signoff sim signoff/tsense.toml model` runs made while the bench was built (PNP core
+   extracted, other blocks on their schematics; the model's figures are model figures, the
+   chop period on transistors is the whole circuit's). The resolution estimate moved in its
+   fourth digit when it took the mean of the two ramp slopes for the noise at vint (0.4165 C
+   at tt, reread from that run's outputs).
 
    .. list-table::
       :header-rows: 1
@@ -668,8 +671,10 @@ Resolution
 
 Model fault
    tests/faults/pnp_unit8_on_e1.patch draws unit 8's e2 switch onto the e1 rail, so Q1
-   carries 2 uA and Q2 7 uA. With two samples at each corner the model read 3.30 and 3.90 C at
-   tt, 3.37 and 3.95 C at ss_cold and 3.20 and 3.80 C at ff_hot, against 1.5 C.
+   carries 2 uA and Q2 7 uA. With two samples at each corner (`signoff sim
+   signoff/tsense.toml model --corner tt,ss_cold,ff_hot --samples 2` on a patched copy, layout
+   redrawn and extracted) the model read 3.30 and 3.90 C at tt, 3.37 and 3.95 C at ss_cold and
+   3.20 and 3.80 C at ff_hot, against 1.5 C. The sign-off runs catch it on all 48 samples.
 
 Failures while the model was built
    .. list-table::
@@ -703,3 +708,41 @@ Failures while the model was built
       * - The 1 C sweep stopped at ss_cold sample 2, whose points missed the polynomial by
           12.3 uV at 0 C.
         - A sweep that simulates every grid temperature uses its points without a fit.
+      * - The first current readings read nothing: the supply level was kept in a vector of the
+          operating-point plot, which the dc sweep that followed had replaced.
+        - The level is kept in control variables, read from the supply source.
+      * - The first walk read every charge with the wrong sign. A "+" dump takes charge out of
+          the held summing node.
+        - Each half's charge is signed against its ramp, and a charge against it fails.
+
+Sequencer reset test and flow
+-----------------------------
+
+tests/seq/seq_reset.sv resets the sequencer at power-up and seven times more, in every group
+and at the frame start, at clk offsets of 0 to 999.9 ns and cmp offsets of 0 to 5850 ns, with
+every zero_test and oe combination, and checks every output bit at every clk and cmp edge
+until three frames after each reset. flow/run_flow.py takes rtl/tsense_seq.sv through the stock
+flow on sky130hd with the slow and fast Liberty and a 5 % derate, and times the routed block
+one corner at a time with that corner's extraction rules. In the sign-off run of b5b5a55 the
+worst setup slack is 797.9 ns (the 200 ns port budgets) and the worst hold slack 0.107 ns (the
+removal check of reset_sync at the fast corner), with no routing violation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Failure and cause
+     - Fix
+   * - The flow asked ABC for 1 GHz. The stock flow reads the first -period of the SDC as
+       picoseconds.
+     - ABC_CLOCK_PERIOD_IN_PS is set to 1000000.
+   * - extract_parasitics wrote its totCap file into the folder it started in.
+     - make and openroad run inside the flow's work folder.
+   * - With rst_n low from time 0, Icarus saw no falling edge, and the outputs stayed unknown
+       until the first clk edge.
+     - The bench starts rst_n high and then lowers it.
+   * - The per-case unknown counts did not add up to the total, because the time between
+       cases counted in neither.
+     - Each case counts from the end of the one before.
+   * - Icarus 13 refused an unpacked array parameter for the cmp pattern.
+     - The pattern is two case functions.

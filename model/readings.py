@@ -2,12 +2,16 @@
 
 import math
 import re
+import sys
 import warnings
 from pathlib import Path
 
 import numpy as np
 
-from tsense_model import HALVES, SIGNS, Blocks, Capacitors, ModelError, Noise, Timing
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import figures  # noqa: E402
+from tsense_model import HALVES, SIGNS, Blocks, Capacitors, Noise, Timing  # noqa: E402
 
 # Unit counts of the capacitors, by instance name in the simulated netlist
 UNITS = {
@@ -150,14 +154,12 @@ def blocks(folder, counts):
 
 def crossing(time, values, level, after, rising):
     """First time after a moment at which values cross a level in one direction."""
-    above = values > level
-    edges = np.flatnonzero(above[1:] != above[:-1])
-    for index in edges:
-        if time[index + 1] <= after or above[index + 1] != rising:
-            continue
-        fraction = (level - values[index]) / (values[index + 1] - values[index])
-        return float(time[index] + fraction * (time[index + 1] - time[index]))
-    raise ReadingError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} after {after * 1e6:.3f} us")
+    found = figures.crossings(time, values, level)[0 if rising else 1]
+    found = found[found > after]
+    if not len(found):
+        raise ReadingError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g} "
+                           f"after {after * 1e6:.3f} us")
+    return float(found[0])
 
 
 def window_mean(time, values, window):
@@ -261,7 +263,6 @@ def noise(folder, temp_c):
     if np.count_nonzero(band) < 3:
         raise ReadingError("noise.txt has too few points above the half-period rate")
     output_rms = math.sqrt(float(np.trapezoid(output[band] ** 2, freqs[band])))
-    band = freqs >= OUTPUT_NOISE_FROM
     return Noise(ota_density=(freqs[band], data["inoise_spectrum"][band]), output_rms=output_rms,
                  temp_k=temp_c + 273.15)
 

@@ -187,11 +187,6 @@ def frame(blocks, vbe, dvbe):
     return result
 
 
-def ideal_ratio(blocks, vbe, dvbe):
-    c = blocks.capacitors
-    return c.sampling * dvbe / (c.vbe * vbe)
-
-
 def mu(ratio, alpha):
     return alpha * ratio / (1 + alpha * ratio)
 
@@ -270,12 +265,13 @@ def resolution(blocks, constants, noise, vbe, dvbe, frames=FRAMES, counter_hz=CO
     unity = timing.unity_gain_hz
     on_sum = (c.offset1, c.offset2 + c.sampling + c.vbe)
 
+    slope = (blocks.source_current + blocks.sink_current) / (2 * c.integrating)
+
     variances = {}
     for group in GROUPS:
         variance = 0.0
         for sign in SIGNS:
             current = blocks.source_current if sign > 0 else blocks.sink_current
-            slope = current / c.integrating
             for phase in (0, 1):
                 joining, leaving = on_sum[phase], on_sum[1 - phase]
                 beta = c.integrating / (c.integrating + leaving + c.summing)
