@@ -187,7 +187,8 @@ one reviewer who had no part in the plan.
      - .ci/run prints its elapsed time and the CPU time of its steps: 23 minutes and 155 CPU
        minutes on 8 cores for 29 whole-circuit runs and the rest (commit 3a13d04); 31.2
        minutes and 199.4 CPU minutes with the error model's 4 whole-circuit and 96 seeded runs
-       (commit b5b5a55), over the 30-minute aim and listed in signoff/pending.
+       (commit b5b5a55), 26.8 and 179.9 for commit 57940f4; the spread reaches past the
+       30-minute aim and is listed in signoff/pending.
    * - 14
      - The model's parameters had no OTA bandwidth, yet the event term moves every half-period
        by 0.4 to 0.6 % of the chop cycle at tt.

@@ -48,7 +48,8 @@ nine unit sources with their switches and select inverters below](doc/figures/ts
 
 The limits are the specification's. Every figure comes from the sign-off run of `.ci/run` on
 a clean clone of commit b5b5a55 (`signoff run` on signoff/tsense.toml and
-signoff/tsense_pnp.toml, side by side, both SIGNOFF PASS). Its transistor figures are those of
+signoff/tsense_pnp.toml, side by side, both SIGNOFF PASS); the run of commit 57940f4 repeated
+every figure but the resolution estimate, which moved in its fourth digit. Its transistor figures are those of
 the runs of commits 3a13d04 and 70f0808, and its model figures those of the `signoff sim` runs
 that the design notes name. The PNP core is drawn
 and simulated extracted (capacitance only) in both configurations; the bias, sampler, integrator and comparator are simulated from their
@@ -141,8 +142,8 @@ make test
 | `make signoff` | runs `signoff run` on both configurations side by side |
 
 `.ci/run` does all of it on a clean clone and prints its elapsed time and CPU time. For commit
-b5b5a55 it took 31.2 minutes and 199.4 CPU minutes on an otherwise idle 8-core machine (a run
-of d39c894 with the same settings took 32.7 and 220.7), over the specification's aim of
-30 minutes, which signoff/pending lists. CI runs 33 whole-circuit transients of about 5.5 CPU
+57940f4 it took 26.8 minutes and 179.9 CPU minutes on an otherwise idle 8-core machine, but
+runs of b5b5a55 and d39c894 with the same benches took 31.2 and 32.7 minutes (199.4 and 220.7
+CPU minutes), past the specification's aim of 30 minutes, which signoff/pending lists. CI runs 33 whole-circuit transients of about 5.5 CPU
 minutes each (29 for the transistor rows and four for model_agreement) and 96 seeded model runs
 of about 12 s (48 of them for the model fault).
