@@ -21,6 +21,7 @@ import tsense_model as model  # noqa: E402
 
 CONSTANTS = ROOT / "model" / "constants.json"
 BLOCK_DECK = ROOT / "model" / "blocks.sp"
+UNIT_DECK = ROOT / "model" / "units.sp"
 TOP = ROOT / "spice" / "tsense.spice"
 HARNESS = ROOT / "benches" / "whole_circuit.inc"
 SEQUENCER = ROOT / "build" / "seq.vvp"
@@ -29,6 +30,8 @@ SEQUENCER = ROOT / "build" / "seq.vvp"
 TEMP_STEP = float(os.environ.get("MODEL_TEMP_STEP", "10"))
 FIT_DEGREE = 4
 FIT_LIMIT = 10e-6
+# Unit 0 of the unit deck must read as the block deck's sweep, or the two drew different mismatch
+UNIT_MATCH = 2e-6
 GRID_STEP = 1.0
 
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|"
@@ -137,6 +140,19 @@ def pnp_curves(temps, vbe, dvbe, grid):
     return fits
 
 
+def check_units(emitters, temps, vbe, dvbe):
+    """Fail unless unit 0 of the unit deck reads as the block deck's sweep at both ends."""
+    for column, at in enumerate(readings.UNIT_TEMPS):
+        found = np.flatnonzero(np.isclose(temps, at))
+        if len(found) != 1:
+            raise BenchError(f"the PNP sweep has no point at {at:g} C for the unit readings")
+        e2 = vbe[found[0]]
+        e1 = e2 - dvbe[found[0]]
+        miss = max(abs(emitters[0, column, 0] - e1), abs(emitters[0, column, 1] - e2))
+        if miss > UNIT_MATCH:
+            raise BenchError(f"unit 0 reads {miss * 1e6:.2f} uV away from the PNP sweep at {at:g} C")
+
+
 def main():
     folder, vdd, temp, seed, corner = environment()
     timing = not seed
@@ -181,19 +197,45 @@ def main():
     worst, worst_at = curve.worst()
     body, body_at = curve.worst(*model.BODY_C)
     here = model.frame(blocks, float(vbe_fit(temp)), float(dvbe_fit(temp)))
-    np.savetxt(folder / "error_curve.txt", np.column_stack((curve.temps, curve.computed, curve.errors)),
-               header="temp_c computed_c error_c", fmt="%.6f")
     progress(f"worst error {worst:.4f} C at {worst_at:g} C, trim {curve.trim:+.4f} C")
+
+    # Evaluate a conversion that rotates every unit onto e1
+    simulate(folder, "units.sp", UNIT_DECK.read_text(), "units")
+    emitters = readings.units(folder)
+    check_units(emitters, temps, vbe, dvbe)
+    vbe_units, dvbe_units = model.rotated_emitters(grid, vbe_fit(grid), dvbe_fit(grid), emitters,
+                                                   readings.UNIT_TEMPS)
+    rotation = model.rotation_error_curve(blocks, constants, grid, vbe_units, dvbe_units)
+    worst_dem, worst_dem_at = rotation.worst()
+    body_dem, _ = rotation.worst(*model.BODY_C)
+    progress(f"with the rotation: worst error {worst_dem:.4f} C at {worst_dem_at:g} C, "
+             f"trim {rotation.trim:+.4f} C")
+    for name, result in (("error_curve.txt", curve), ("error_curve_dem.txt", rotation)):
+        np.savetxt(folder / name, np.column_stack((result.temps, result.computed, result.errors)),
+                   header="temp_c computed_c error_c", fmt="%.6f")
+
+    vbe_here, dvbe_here = model.rotated_emitters([temp], [float(vbe_fit(temp))], [float(dvbe_fit(temp))],
+                                                 emitters, readings.UNIT_TEMPS)
+
+    # Spread of the unit currents, from e1's steps at 0 C
+    logs = (emitters[:, 0, 0] - emitters[0, 0, 0]) / model.thermal_voltage(readings.UNIT_TEMPS[0])
+    unit_spread = float(np.std(np.exp(logs - np.mean(logs)), ddof=1))
 
     values = [
         ("temp_error_c", worst),
         ("temp_error_at_c", worst_at),
         ("temp_error_body_c", body),
         ("trim_c", curve.trim),
+        ("temp_error_dem_c", worst_dem),
+        ("temp_error_dem_at_c", worst_dem_at),
+        ("temp_error_body_dem_c", body_dem),
+        ("trim_dem_c", rotation.trim),
+        ("unit_spread_pct", unit_spread * 100),
         ("vbe_v", float(vbe_fit(temp))),
         ("dvbe_mv", float(dvbe_fit(temp)) * 1e3),
         ("pnp_fit_residual_uv", max(vbe_residual, dvbe_residual) * 1e6),
         ("x_model", here.ratio),
+        ("x_model_dem", model.rotation_ratio(blocks, vbe_here[:, 0], dvbe_here[:, 0])),
         ("i_source_na", blocks.source_current * 1e9),
         ("i_sink_na", blocks.sink_current * 1e9),
         ("c_s_pf", blocks.capacitors.sampling * 1e12),
@@ -205,6 +247,10 @@ def main():
         body_vbe, body_dvbe = float(vbe_fit(model.TRIM_C)), float(dvbe_fit(model.TRIM_C))
         values += [
             ("resolution_c", model.resolution(blocks, constants, noise, body_vbe, body_dvbe)),
+            ("resolution_frame_c", model.resolution(blocks, constants, noise, body_vbe, body_dvbe, frames=1)),
+            *((f"resolution_{term}_c", model.resolution(blocks, constants, noise, body_vbe, body_dvbe,
+                                                        terms=(term,)))
+              for term in model.NOISE_TERMS),
             ("unity_gain_mhz", t.unity_gain_hz * 1e-6),
             ("summing_pf", blocks.capacitors.summing * 1e12),
             ("comparator_plus_ns", t.comparator_plus * 1e9),

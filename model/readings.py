@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import figures  # noqa: E402
-from tsense_model import HALVES, SIGNS, Blocks, Capacitors, Noise, Timing  # noqa: E402
+from tsense_model import HALVES, SIGNS, UNIT_COUNT, Blocks, Capacitors, Noise, Timing  # noqa: E402
 
 # Unit counts of the capacitors, by instance name in the simulated netlist
 UNITS = {
@@ -40,6 +40,13 @@ UP_FROM = 7.5e-6
 GAIN_BAND = (50e3, 200e3)
 SUMMING_BAND = (1e6, 5e6)
 OUTPUT_NOISE_FROM = 100e3
+# Unit readings, as written in the unit deck: both ends of the range, 2 us a unit, each read
+# 50 ns before its slot ends and after moving less than 1 uV over the 0.5 us before
+UNIT_TEMPS = (0.0, 70.0)
+UNIT_SLOT = 2e-6
+UNIT_LEAD = 50e-9
+UNIT_SETTLE = 0.5e-6
+UNIT_SETTLED = 1e-6
 
 # The harness's input bridge, d_cosim and output bridge between cmp and the ph pin
 LOGIC_DELAY = 0.5e-9 + 3e-9 + 0.5e-9
@@ -126,6 +133,30 @@ def pnp(folder):
     if len(temps) < 4 or np.any(np.diff(temps) <= 0):
         raise ReadingError("pnp.txt needs four or more rising temperatures")
     return temps, data["v(e2)"], data["v(e2)"] - data["v(e1)"]
+
+
+def units(folder, count=UNIT_COUNT):
+    """e1 and e2 with each unit source on e1 in turn, as (unit, temperature, emitter).
+
+    The temperatures are UNIT_TEMPS. Each unit holds e1 for UNIT_SLOT, and is read just before
+    the next one takes over, after the emitters have settled.
+    """
+    result = np.zeros((count, len(UNIT_TEMPS), 2))
+    for column, name in enumerate(("units_cold.txt", "units_hot.txt")):
+        data = table(Path(folder) / name, ["v(e1)", "v(e2)"])
+        time = data["scale"]
+        if time[-1] < count * UNIT_SLOT * 0.999:
+            raise ReadingError(f"{name} ends at {time[-1] * 1e6:.3f} us, before the last unit's slot ends")
+        for unit in range(count):
+            instant = (unit + 1) * UNIT_SLOT - UNIT_LEAD
+            for emitter, key in enumerate(("v(e1)", "v(e2)")):
+                value = figures.value_at(time, data[key], instant)
+                earlier = figures.value_at(time, data[key], instant - UNIT_SETTLE)
+                if abs(value - earlier) > UNIT_SETTLED:
+                    raise ReadingError(f"{name}: {key[2:4]} still moves by {abs(value - earlier) * 1e6:.2f} uV "
+                                       f"at the end of unit {unit}'s slot")
+                result[unit, column, emitter] = value
+    return result
 
 
 def capacitors(folder, counts, with_summing=None):
@@ -256,15 +287,29 @@ def timing(folder, blocks_read, vdd):
 
 
 def noise(folder, temp_c):
-    data = table(Path(folder) / "noise.txt", ["inoise_spectrum", "onoise_spectrum"])
+    """The OTA's own input noise, vcm's noise and the rms of vint against vcm, from OUTPUT_NOISE_FROM.
+
+    vcm reaches the OTA's input as Vn does, so the OTA's own density is what is left of the
+    input-referred density once vcm's is taken out.
+    """
+    folder = Path(folder)
+    data = table(folder / "noise.txt", ["inoise_spectrum", "onoise_spectrum"])
+    common = table(folder / "noise_vcm.txt", ["onoise_spectrum"])
+    output = table(folder / "noise_output.txt", ["onoise_spectrum"])
     freqs = data["scale"]
-    output = data["onoise_spectrum"]
+    for name, other in (("noise_vcm.txt", common), ("noise_output.txt", output)):
+        if len(other["scale"]) != len(freqs) or not np.allclose(other["scale"], freqs):
+            raise ReadingError(f"{name} is not on the frequencies of noise.txt")
     band = freqs >= OUTPUT_NOISE_FROM
     if np.count_nonzero(band) < 3:
         raise ReadingError("noise.txt has too few points above the half-period rate")
-    output_rms = math.sqrt(float(np.trapezoid(output[band] ** 2, freqs[band])))
-    return Noise(ota_density=(freqs[band], data["inoise_spectrum"][band]), output_rms=output_rms,
-                 temp_k=temp_c + 273.15)
+    vcm = common["onoise_spectrum"][band]
+    own = data["inoise_spectrum"][band] ** 2 - vcm ** 2
+    if np.any(own < -1e-3 * data["inoise_spectrum"][band] ** 2):
+        raise ReadingError("vcm's noise exceeds the OTA's input-referred noise")
+    output_rms = math.sqrt(float(np.trapezoid(output["onoise_spectrum"][band] ** 2, freqs[band])))
+    return Noise(ota_density=(freqs[band], np.sqrt(np.maximum(own, 0.0))), output_rms=output_rms,
+                 temp_k=temp_c + 273.15, vcm_density=(freqs[band], vcm))
 
 
 def full_timing(reading, unity):

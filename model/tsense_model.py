@@ -18,8 +18,12 @@ TRIM_C = 35.0
 RANGE_C = (0.0, 70.0)
 BODY_C = (30.0, 45.0)
 
-FRAMES = 32
+# A conversion is 126 frames, 14 full rotations of the unit sources, read by a 32 MHz counter
+FRAMES = 126
 COUNTER_HZ = 32e6
+
+# Unit sources of the PNP core, one on e1 and the others on e2
+UNIT_COUNT = 9
 
 
 class ModelError(Exception):
@@ -213,28 +217,81 @@ class ErrorCurve:
         return float(errors[index]), float(self.temps[inside][index])
 
 
-def error_curve(blocks, constants, temps, vbe, dvbe, trim_c=TRIM_C):
-    """Temperature error after the one-point trim, over the given grid.
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (temp_c + KELVIN) / CHARGE
 
-    vbe and dvbe are the PNP voltages at each grid temperature. The trim is the offset that
-    makes the reading at trim_c exact, so trim_c must lie on the grid.
+
+def rotated_emitters(temps, vbe, dvbe, units, unit_temps):
+    """V_BE and delta-V_BE with each unit on e1 in turn, as (units, temps) arrays.
+
+    units holds e1 and e2 with each unit on e1 at the two temperatures unit_temps, as
+    (unit, temperature, emitter). Each unit's shift from unit 0 is taken as linear in
+    temperature between them. It is not PTAT, because the sources' mismatch is a threshold
+    offset in weak inversion, whose share of the current falls as V_T rises.
+    """
+    temps = np.asarray(temps, dtype=float)
+    units = np.asarray(units, dtype=float)
+    if units.ndim != 3 or units.shape[1:] != (2, 2) or len(units) < 2:
+        raise ModelError(f"unit readings need two emitters at two temperatures for two or more units, "
+                         f"not {units.shape}")
+    cold, hot = unit_temps
+    if not hot > cold:
+        raise ModelError(f"unit readings need two rising temperatures, not {cold} and {hot}")
+    weight = (temps - cold) / (hot - cold)
+    shifts = units - units[0]
+    shift_e1 = np.outer(shifts[:, 0, 0], 1 - weight) + np.outer(shifts[:, 1, 0], weight)
+    shift_e2 = np.outer(shifts[:, 0, 1], 1 - weight) + np.outer(shifts[:, 1, 1], weight)
+    vbe_units = np.asarray(vbe, dtype=float) + shift_e2
+    dvbe_units = np.asarray(dvbe, dtype=float) + shift_e2 - shift_e1
+    return vbe_units, dvbe_units
+
+
+def rotation_ratio(blocks, vbe, dvbe):
+    """Ratio that the host reads from the group times summed over one frame of each unit."""
+    frames = [frame(blocks, v, d) for v, d in zip(vbe, dvbe)]
+    totals = {group: sum(result.groups[group] for result in frames) for group in GROUPS}
+    return (totals["dvbe"] - totals["offset"]) / (totals["vbe"] - totals["offset"])
+
+
+def trimmed_curve(temps, ratios, constants, trim_c=TRIM_C):
+    """Temperature error after the one-point trim, from the ratio at each grid temperature.
+
+    The trim is the offset that makes the reading at trim_c exact, so trim_c must lie on the
+    grid.
     """
     temps = np.asarray(temps, dtype=float)
     matches = np.flatnonzero(np.isclose(temps, trim_c))
     if len(matches) != 1:
         raise ModelError(f"the grid must hold the trim temperature {trim_c} C once")
-    ratios = np.array([frame(blocks, v, d).ratio for v, d in zip(vbe, dvbe)])
-    computed = temperature(ratios, constants)
+    computed = temperature(np.asarray(ratios, dtype=float), constants)
     trim = float(computed[matches[0]] - trim_c)
     return ErrorCurve(temps, computed, trim, computed - trim - temps)
+
+
+def error_curve(blocks, constants, temps, vbe, dvbe, trim_c=TRIM_C):
+    """Error curve of normal frames, with unit 0 on e1; vbe and dvbe at each grid temperature."""
+    ratios = [frame(blocks, v, d).ratio for v, d in zip(vbe, dvbe)]
+    return trimmed_curve(temps, ratios, constants, trim_c)
+
+
+def rotation_error_curve(blocks, constants, temps, vbe_units, dvbe_units, trim_c=TRIM_C):
+    """Error curve of a conversion that uses every unit on e1 equally often."""
+    vbe_units, dvbe_units = np.asarray(vbe_units, dtype=float), np.asarray(dvbe_units, dtype=float)
+    ratios = [rotation_ratio(blocks, vbe_units[:, index], dvbe_units[:, index])
+              for index in range(vbe_units.shape[1])]
+    return trimmed_curve(temps, ratios, constants, trim_c)
 
 
 @dataclass
 class Noise:
     """Noise of the converter, for the resolution estimate."""
-    ota_density: tuple        # (frequencies in Hz, input-referred V/sqrt(Hz))
-    output_rms: float         # V, at vint above the slowest half-period's rate
+    ota_density: tuple        # (frequencies in Hz, the OTA's own input-referred V/sqrt(Hz))
+    output_rms: float         # V, vint against vcm, above the slowest half-period's rate
     temp_k: float
+    vcm_density: tuple | None = None   # (frequencies in Hz, vcm's V/sqrt(Hz))
+
+
+NOISE_TERMS = ("ota", "vcm", "edges", "counter", "sampling")
 
 
 def summing_noise(noise, corner_hz):
@@ -244,18 +301,27 @@ def summing_noise(noise, corner_hz):
     return math.sqrt(float(np.trapezoid(shaped, freqs)))
 
 
-def resolution(blocks, constants, noise, vbe, dvbe, frames=FRAMES, counter_hz=COUNTER_HZ):
+def band_noise(density):
+    freqs, values = (np.asarray(part, dtype=float) for part in density)
+    return math.sqrt(float(np.trapezoid(values ** 2, freqs)))
+
+
+def resolution(blocks, constants, noise, vbe, dvbe, frames=FRAMES, counter_hz=COUNTER_HZ, terms=NOISE_TERMS):
     """rms temperature noise of one conversion of frames frames, in C.
 
-    Each half-period's charge carries the sampling noise kT C of the capacitors that it
-    transfers. At the event that starts it, the capacitors that leave the summing node and
-    those that join it exchange the node's noise, (C_leave - C_join) v_n, which the hold
-    freezes into the integrator; v_n is the OTA's input noise through the loop's pole, from
-    100 kHz, below which consecutive events cancel it. Each group boundary adds the noise
-    at vint over the ramp, and the host counter adds its quantisation at both ends of every
-    group. ngspice cannot simulate the noise of a clocked circuit, so this is an estimate
-    built on .noise.
+    A plate that leaves the summing node takes its charge at that moment, so each event
+    freezes C_leave v_n of the OTA's own noise, which the summing node carries through the
+    loop's pole. vcm's noise enters through the plates that move between vcm and the
+    summing node, (C_join - C_leave) v_vcm, since both ends of a moving plate follow vcm.
+    Both are taken from 100 kHz, below which the chopping and consecutive events cancel them.
+    Each half also carries the sampling noise kT C of the capacitors that it transfers, each
+    group boundary the noise of vint against vcm over the ramp, and the host counter its
+    quantisation at both ends of every group. terms picks the parts to add. ngspice cannot
+    simulate the noise of a clocked circuit, so this is an estimate built on .noise.
     """
+    unknown = set(terms) - set(NOISE_TERMS)
+    if unknown:
+        raise ModelError(f"unknown noise terms {sorted(unknown)}")
     c = blocks.capacitors
     timing = blocks.timing
     if timing is None:
@@ -264,6 +330,7 @@ def resolution(blocks, constants, noise, vbe, dvbe, frames=FRAMES, counter_hz=CO
     kt = BOLTZMANN * noise.temp_k
     unity = timing.unity_gain_hz
     on_sum = (c.offset1, c.offset2 + c.sampling + c.vbe)
+    common = band_noise(noise.vcm_density) if noise.vcm_density is not None else 0.0
 
     slope = (blocks.source_current + blocks.sink_current) / (2 * c.integrating)
 
@@ -274,12 +341,20 @@ def resolution(blocks, constants, noise, vbe, dvbe, frames=FRAMES, counter_hz=CO
             current = blocks.source_current if sign > 0 else blocks.sink_current
             for phase in (0, 1):
                 joining, leaving = on_sum[phase], on_sum[1 - phase]
-                beta = c.integrating / (c.integrating + leaving + c.summing)
-                held = summing_noise(noise, beta * unity)
-                charge_variance = kt * joining + ((leaving - joining) * held) ** 2
+                charge_variance = 0.0
+                if "sampling" in terms:
+                    charge_variance += kt * joining
+                if "ota" in terms:
+                    beta = c.integrating / (c.integrating + leaving + c.summing)
+                    charge_variance += (leaving * summing_noise(noise, beta * unity)) ** 2
+                if "vcm" in terms:
+                    charge_variance += ((joining - leaving) * common) ** 2
                 variance += charge_variance / current ** 2
         # Two group boundaries, each with vint's noise and the counter's quantisation
-        variance += 2 * (noise.output_rms / slope) ** 2 + 2 / (12 * counter_hz ** 2)
+        if "edges" in terms:
+            variance += 2 * (noise.output_rms / slope) ** 2
+        if "counter" in terms:
+            variance += 2 / (12 * counter_hz ** 2)
         variances[group] = frames * variance
 
     totals = {group: frames * result.groups[group] for group in GROUPS}

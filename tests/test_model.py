@@ -139,6 +139,188 @@ def test_unequal_currents_cancel_in_the_ratio():
     assert model.frame(skewed, 0.65, 0.055).ratio == pytest.approx(model.frame(blocks, 0.65, 0.055).ratio)
 
 
+
+# Rotation of the unit sources
+
+UNIT_ERRORS = np.array([0.03, -0.02, 0.01, -0.015, 0.005, 0.0, -0.01, 0.02, -0.02])
+
+
+def unit_emitters(temps, errors=UNIT_ERRORS):
+    """Ideal e1 and e2 with each unit on e1, the unit currents off by errors, as (unit, temp, emitter)."""
+    vbe, dvbe = ideal_pnp(temps)
+    thermal = THERMAL * (np.asarray(temps) + model.KELVIN)
+    total = len(errors) - 1 + np.sum(errors)
+    result = []
+    for error in errors:
+        e2 = vbe + thermal * np.log((total - error) / 8)
+        e1 = vbe - dvbe + thermal * np.log(1 + error)
+        result.append(np.stack((e1, e2), axis=-1))
+    return np.array(result)
+
+
+def test_rotation_removes_unit_mismatch():
+    constants = ideal_constants()
+    emitters = unit_emitters(GRID)
+    vbe, dvbe = emitters[0, :, 1], emitters[0, :, 1] - emitters[0, :, 0]
+    normal = model.error_curve(ideal_blocks(), constants, GRID, vbe, dvbe)
+    ends = unit_emitters(np.array(readings.UNIT_TEMPS))
+    vbe_units, dvbe_units = model.rotated_emitters(GRID, vbe, dvbe, ends, readings.UNIT_TEMPS)
+    rotation = model.rotation_error_curve(ideal_blocks(), constants, GRID, vbe_units, dvbe_units)
+    assert np.min(np.abs(normal.computed - GRID)) > 2.0
+    assert np.max(np.abs(rotation.computed - GRID)) < 0.05
+
+
+def test_unit_shifts_are_interpolated_with_their_signs():
+    units = np.zeros((2, 2, 2))
+    units[1, 0] = (1e-3, 0.2e-3)
+    units[1, 1] = (3e-3, 0.4e-3)
+    vbe_units, dvbe_units = model.rotated_emitters([0.0, 35.0, 70.0], [0.7] * 3, [0.05] * 3, units, (0.0, 70.0))
+    assert vbe_units[1] == pytest.approx([0.7002, 0.7003, 0.7004])
+    assert dvbe_units[1] == pytest.approx([0.0492, 0.0483, 0.0474])
+    assert vbe_units[0] == pytest.approx([0.7] * 3)
+
+
+def test_equal_units_rotate_to_the_normal_ratio():
+    blocks = ideal_blocks()
+    vbe, dvbe = [0.65] * 9, [0.055] * 9
+    assert model.rotation_ratio(blocks, vbe, dvbe) == pytest.approx(model.frame(blocks, 0.65, 0.055).ratio)
+
+
+def test_unit_readings_need_two_temperatures():
+    with pytest.raises(model.ModelError):
+        model.rotated_emitters(GRID, *ideal_pnp(GRID), np.zeros((9, 1, 2)), (0.0, 70.0))
+
+
+def write_units(folder, end=18e-6, step=1e-7, drift=0.0):
+    time = np.arange(0.0, end + step / 2, step)
+    unit = np.clip(((time - 10e-9) // readings.UNIT_SLOT).astype(int), 0, 8)
+    for name in ("units_cold.txt", "units_hot.txt"):
+        e1 = 0.6 + 1e-3 * unit + drift * time
+        e2 = 0.7 - 1e-4 * unit
+        rows = np.column_stack((time, e1, e2))
+        np.savetxt(folder / name, rows, header="time v(e1) v(e2)", comments="")
+
+
+def test_unit_readings_take_each_slot(tmp_path):
+    write_units(tmp_path)
+    emitters = readings.units(tmp_path)
+    assert emitters.shape == (9, 2, 2)
+    assert emitters[:, 0, 0] == pytest.approx(0.6 + 1e-3 * np.arange(9))
+    assert emitters[:, 1, 1] == pytest.approx(0.7 - 1e-4 * np.arange(9))
+
+
+def test_short_unit_readings_fail(tmp_path):
+    write_units(tmp_path, end=12e-6)
+    with pytest.raises(readings.ReadingError, match="before the last unit"):
+        readings.units(tmp_path)
+
+
+def test_unsettled_unit_readings_fail(tmp_path):
+    write_units(tmp_path, drift=10.0)
+    with pytest.raises(readings.ReadingError, match="still moves"):
+        readings.units(tmp_path)
+
+
+def test_missing_unit_readings_fail(tmp_path):
+    write_units(tmp_path)
+    (tmp_path / "units_hot.txt").unlink()
+    with pytest.raises(readings.ReadingError, match="missing"):
+        readings.units(tmp_path)
+
+
+def test_unit_deck_must_match_the_sweep():
+    temps = np.array([0.0, 35.0, 70.0])
+    vbe, dvbe = np.array([0.75, 0.69, 0.62]), np.array([0.050, 0.054, 0.058])
+    emitters = np.zeros((9, 2, 2))
+    emitters[0, 0] = (0.75 - 0.050, 0.75)
+    emitters[0, 1] = (0.62 - 0.058, 0.62)
+    model_bench.check_units(emitters, temps, vbe, dvbe)
+    emitters[0, 1, 0] += 5e-6
+    with pytest.raises(model_bench.BenchError, match="70 C"):
+        model_bench.check_units(emitters, temps, vbe, dvbe)
+
+
+
+# Resolution estimate
+
+def flat_noise(ota=50e-9, vcm=100e-9, output=1e-4):
+    freqs = np.logspace(5, 8, 31)
+    return model.Noise(ota_density=(freqs, np.full(31, ota)), output_rms=output, temp_k=300.0,
+                       vcm_density=(freqs, np.full(31, vcm)))
+
+
+def timed_blocks(**capacitors):
+    blocks = ideal_blocks()
+    c = model.Capacitors(**{**vars(blocks.capacitors), **capacitors})
+    blocks = model.Blocks(vdd=1.8, source_current=170e-9, sink_current=170e-9, capacitors=c)
+    timing = plain_timing(offset_charges(blocks), stop=5e-9, restart=1.1e-6, comparator=70e-9, unity=8e6)
+    return model.with_timing(blocks, timing)
+
+
+def test_counter_noise_falls_with_its_clock_and_the_frames():
+    blocks, constants, noise = timed_blocks(), ideal_constants(), flat_noise()
+    vbe, dvbe = ideal_pnp([35.0])
+    base = model.resolution(blocks, constants, noise, vbe[0], dvbe[0], terms=("counter",))
+    faster = model.resolution(blocks, constants, noise, vbe[0], dvbe[0], counter_hz=64e6, terms=("counter",))
+    longer = model.resolution(blocks, constants, noise, vbe[0], dvbe[0], frames=4 * model.FRAMES,
+                              terms=("counter",))
+    assert faster == pytest.approx(base / 2)
+    assert longer == pytest.approx(base / 2)
+
+
+def test_balanced_plates_cancel_vcm_noise_but_not_the_otas():
+    vbe, dvbe = ideal_pnp([35.0])
+    balanced = timed_blocks(offset1=2 * UNIT + 40 * UNIT + UNIT)
+    constants, noise = ideal_constants(), flat_noise()
+    assert model.resolution(balanced, constants, noise, vbe[0], dvbe[0], terms=("vcm",)) < 1e-12
+    assert model.resolution(balanced, constants, noise, vbe[0], dvbe[0], terms=("ota",)) > 1e-3
+    assert model.resolution(timed_blocks(), constants, noise, vbe[0], dvbe[0], terms=("vcm",)) > 1e-3
+
+
+def test_ota_noise_scales_with_its_density():
+    vbe, dvbe = ideal_pnp([35.0])
+    constants = ideal_constants()
+    noise = flat_noise(ota=50e-9)
+    one = model.resolution(timed_blocks(), constants, noise, vbe[0], dvbe[0], terms=("ota",))
+    twice = model.resolution(timed_blocks(), constants, flat_noise(ota=100e-9), vbe[0], dvbe[0], terms=("ota",))
+    assert twice == pytest.approx(2 * one, rel=1e-9)
+
+
+def test_unknown_noise_term_is_refused():
+    vbe, dvbe = ideal_pnp([35.0])
+    with pytest.raises(model.ModelError):
+        model.resolution(timed_blocks(), ideal_constants(), flat_noise(), vbe[0], dvbe[0], terms=("shot",))
+
+
+def write_noise(folder, vcm=1e-7, shift=1.0):
+    freqs = np.logspace(3, 8, 51)
+    np.savetxt(folder / "noise.txt", np.column_stack((freqs, np.full(51, 2e-7), np.full(51, 2e-7))),
+               header="frequency inoise_spectrum onoise_spectrum", comments="")
+    np.savetxt(folder / "noise_vcm.txt", np.column_stack((freqs * shift, np.full(51, vcm))),
+               header="frequency onoise_spectrum", comments="")
+    np.savetxt(folder / "noise_output.txt", np.column_stack((freqs, np.full(51, 1e-7))),
+               header="frequency onoise_spectrum", comments="")
+
+
+def test_noise_reading_takes_vcm_out(tmp_path):
+    write_noise(tmp_path)
+    noise = readings.noise(tmp_path, 27.0)
+    assert noise.ota_density[1] == pytest.approx(np.full(len(noise.ota_density[1]), math.sqrt(3) * 1e-7))
+    assert noise.vcm_density[1] == pytest.approx(np.full(len(noise.vcm_density[1]), 1e-7))
+
+
+def test_noise_reading_refuses_vcm_above_the_input(tmp_path):
+    write_noise(tmp_path, vcm=3e-7)
+    with pytest.raises(readings.ReadingError, match="exceeds"):
+        readings.noise(tmp_path, 27.0)
+
+
+def test_noise_reading_refuses_other_frequencies(tmp_path):
+    write_noise(tmp_path, shift=1.1)
+    with pytest.raises(readings.ReadingError, match="frequencies"):
+        readings.noise(tmp_path, 27.0)
+
+
 # Worst values in both orders
 
 @pytest.mark.parametrize("errors, at", [([0.1, -0.5, 0.2, 0.0], 1.0), ([0.0, 0.2, -0.5, 0.1], 2.0)])
