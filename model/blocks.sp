@@ -162,13 +162,10 @@ if timing
   setplot previous
   wrdata noise.txt inoise_spectrum onoise_spectrum
 
-  * Take vcm's own noise, which enters the OTA as Vn does, and vint against vcm
+  * Take vcm's own noise, which enters the OTA as Vn does
   noise v(vcm) vn dec 10 1k 100meg
   setplot previous
   wrdata noise_vcm.txt onoise_spectrum
-  noise v(vint, vcm) vn dec 10 1k 100meg
-  setplot previous
-  wrdata noise_output.txt onoise_spectrum
 end
 .endc
 .end

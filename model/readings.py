@@ -39,7 +39,6 @@ DOWN_FROM = 3.3e-6
 UP_FROM = 7.5e-6
 GAIN_BAND = (50e3, 200e3)
 SUMMING_BAND = (1e6, 5e6)
-OUTPUT_NOISE_FROM = 100e3
 # Unit readings, as written in the unit deck: both ends of the range, 2 us a unit, each read
 # 50 ns before its slot ends and after moving less than 1 uV over the 0.5 us before
 UNIT_TEMPS = (0.0, 70.0)
@@ -287,29 +286,25 @@ def timing(folder, blocks_read, vdd):
 
 
 def noise(folder, temp_c):
-    """The OTA's own input noise, vcm's noise and the rms of vint against vcm, from OUTPUT_NOISE_FROM.
+    """The OTA's own input noise and vcm's noise, over the whole .noise sweep.
 
     vcm reaches the OTA's input as Vn does, so the OTA's own density is what is left of the
     input-referred density once vcm's is taken out.
     """
     folder = Path(folder)
-    data = table(folder / "noise.txt", ["inoise_spectrum", "onoise_spectrum"])
+    data = table(folder / "noise.txt", ["inoise_spectrum"])
     common = table(folder / "noise_vcm.txt", ["onoise_spectrum"])
-    output = table(folder / "noise_output.txt", ["onoise_spectrum"])
     freqs = data["scale"]
-    for name, other in (("noise_vcm.txt", common), ("noise_output.txt", output)):
-        if len(other["scale"]) != len(freqs) or not np.allclose(other["scale"], freqs):
-            raise ReadingError(f"{name} is not on the frequencies of noise.txt")
-    band = freqs >= OUTPUT_NOISE_FROM
-    if np.count_nonzero(band) < 3:
-        raise ReadingError("noise.txt has too few points above the half-period rate")
-    vcm = common["onoise_spectrum"][band]
-    own = data["inoise_spectrum"][band] ** 2 - vcm ** 2
-    if np.any(own < -1e-3 * data["inoise_spectrum"][band] ** 2):
+    if len(common["scale"]) != len(freqs) or not np.allclose(common["scale"], freqs):
+        raise ReadingError("noise_vcm.txt is not on the frequencies of noise.txt")
+    if len(freqs) < 3:
+        raise ReadingError("noise.txt has too few points")
+    vcm = common["onoise_spectrum"]
+    own = data["inoise_spectrum"] ** 2 - vcm ** 2
+    if np.any(own < -1e-3 * data["inoise_spectrum"] ** 2):
         raise ReadingError("vcm's noise exceeds the OTA's input-referred noise")
-    output_rms = math.sqrt(float(np.trapezoid(output["onoise_spectrum"][band] ** 2, freqs[band])))
-    return Noise(ota_density=(freqs[band], np.sqrt(np.maximum(own, 0.0))), output_rms=output_rms,
-                 temp_k=temp_c + 273.15, vcm_density=(freqs[band], vcm))
+    return Noise(ota_density=(freqs, np.sqrt(np.maximum(own, 0.0))), vcm_density=(freqs, vcm),
+                 temp_k=temp_c + 273.15)
 
 
 def full_timing(reading, unity):

@@ -286,84 +286,108 @@ def rotation_error_curve(blocks, constants, temps, vbe_units, dvbe_units, trim_c
 class Noise:
     """Noise of the converter, for the resolution estimate."""
     ota_density: tuple        # (frequencies in Hz, the OTA's own input-referred V/sqrt(Hz))
-    output_rms: float         # V, vint against vcm, above the slowest half-period's rate
+    vcm_density: tuple        # (frequencies in Hz, vcm's V/sqrt(Hz)), on the same frequencies
     temp_k: float
-    vcm_density: tuple | None = None   # (frequencies in Hz, vcm's V/sqrt(Hz))
 
 
-NOISE_TERMS = ("ota", "vcm", "edges", "counter", "sampling")
+NOISE_TERMS = ("ota", "vcm", "sampling", "counter")
 
 
-def summing_noise(noise, corner_hz):
-    """rms noise of the summing node, the OTA's input noise through the loop's pole."""
-    freqs, density = (np.asarray(part, dtype=float) for part in noise.ota_density)
-    shaped = density ** 2 / (1 + (freqs / corner_hz) ** 2)
-    return math.sqrt(float(np.trapezoid(shaped, freqs)))
+def event_weights(blocks, vbe, dvbe):
+    """Sample instants of the summing node's noise in one frame, with each sample's weight in
+    each group time and the loop's pole at that instant.
+
+    The node carries e, the OTA's input noise through the loop's pole with the half's
+    capacitors on it (C_h besides C_int). A half h that ends at a crossing c_h and starts
+    after the event v_(h-1) lasts, beyond its noiseless length,
+
+        s_h [(C_int + C_h) e(c_h) - (C_int + C_(h-1)) e(c_(h-1)) + (C_(h-1) - C_h) e(v_(h-1))] / I_h
+
+    The comparator meets its threshold with charge (C_int + C_h) e, which cancels between
+    halves that ramp the same way and adds at each reversal, and the plates that leave and
+    join the node at the event freeze (C_(h-1) - C_h) e. The groups come V_BE, delta-V_BE,
+    offset, as in a measured chop cycle.
+    """
+    c = blocks.capacitors
+    timing = blocks.timing
+    result = frame(blocks, vbe, dvbe)
+    order = np.concatenate([result.halves[HALVES:3 * HALVES], result.halves[:HALVES]])
+    crossings = np.concatenate(([0.0], np.cumsum(order)))
+    positions = np.tile(np.arange(HALVES), 3)
+    signs = np.repeat(SIGNS, 2)[positions]
+    on_sum = (c.offset1 + c.summing, c.offset2 + c.sampling + c.vbe + c.summing)
+    during = np.array([on_sum[position % 2] for position in positions])
+    before = np.concatenate(([on_sum[1]], during[:-1]))
+    previous = np.concatenate(([HALVES - 1], positions[:-1]))
+    events = crossings[:-1] + np.array([timing.restart_delays[(position + 1) % HALVES] for position in previous])
+
+    times = np.concatenate((crossings, events))
+    held = np.concatenate((before[:1], during, before))
+    corners = c.integrating / (c.integrating + held) * timing.unity_gain_hz
+    weights = np.zeros((len(order), len(times)))
+    for half in range(len(order)):
+        current = blocks.source_current if signs[half] > 0 else blocks.sink_current
+        scale = signs[half] / current
+        weights[half, half + 1] += scale * (c.integrating + during[half])
+        weights[half, half] -= scale * (c.integrating + before[half])
+        weights[half, len(crossings) + half] += scale * (before[half] - during[half])
+    return times, weights.reshape(3, HALVES, -1).sum(axis=1), corners
 
 
-def band_noise(density):
+def group_covariance(times, weights, corners, density):
+    """Covariance of the three group times from a noise density sampled at the given instants."""
     freqs, values = (np.asarray(part, dtype=float) for part in density)
-    return math.sqrt(float(np.trapezoid(values ** 2, freqs)))
+    responses = 1 / (1 + 1j * freqs[None, :] / corners[:, None])
+    covariance = np.empty((len(times), len(times)))
+    for i in range(len(times)):
+        product = responses[i] * np.conj(responses[i:]) * np.exp(
+            2j * math.pi * freqs[None, :] * (times[i] - times[i:])[:, None])
+        covariance[i, i:] = np.trapezoid(values ** 2 * np.real(product), freqs, axis=1)
+        covariance[i:, i] = covariance[i, i:]
+    return weights @ covariance @ weights.T
 
 
 def resolution(blocks, constants, noise, vbe, dvbe, frames=FRAMES, counter_hz=COUNTER_HZ, terms=NOISE_TERMS):
     """rms temperature noise of one conversion of frames frames, in C.
 
-    A plate that leaves the summing node takes its charge at that moment, so each event
-    freezes C_leave v_n of the OTA's own noise, which the summing node carries through the
-    loop's pole. vcm's noise enters through the plates that move between vcm and the
-    summing node, (C_join - C_leave) v_vcm, since both ends of a moving plate follow vcm.
-    Both are taken from 100 kHz, below which the chopping and consecutive events cancel them.
-    Each half also carries the sampling noise kT C of the capacitors that it transfers, each
-    group boundary the noise of vint against vcm over the ramp, and the host counter its
-    quantisation at both ends of every group. terms picks the parts to add. ngspice cannot
+    The OTA's own noise and vcm's, which reaches the OTA's input as its own does, are sampled
+    at every crossing and event of a frame with their covariance (event_weights), so an
+    offset cancels in every half. Each half also carries the sampling noise kT C of the
+    capacitors that it transfers, and the host counter its quantisation at both ends of every
+    group. Frames are taken as independent. terms picks the parts to add. ngspice cannot
     simulate the noise of a clocked circuit, so this is an estimate built on .noise.
     """
     unknown = set(terms) - set(NOISE_TERMS)
     if unknown:
         raise ModelError(f"unknown noise terms {sorted(unknown)}")
-    c = blocks.capacitors
-    timing = blocks.timing
-    if timing is None:
+    if blocks.timing is None:
         raise ModelError("the resolution needs the timing parameters")
+    c = blocks.capacitors
     result = frame(blocks, vbe, dvbe)
+    times, weights, corners = event_weights(blocks, vbe, dvbe)
+
+    # Group times V_BE, delta-V_BE, offset
+    covariance = np.zeros((3, 3))
+    for term, density in (("ota", noise.ota_density), ("vcm", noise.vcm_density)):
+        if term in terms:
+            covariance += group_covariance(times, weights, corners, density)
     kt = BOLTZMANN * noise.temp_k
-    unity = timing.unity_gain_hz
-    on_sum = (c.offset1, c.offset2 + c.sampling + c.vbe)
-    common = band_noise(noise.vcm_density) if noise.vcm_density is not None else 0.0
-
-    slope = (blocks.source_current + blocks.sink_current) / (2 * c.integrating)
-
-    variances = {}
-    for group in GROUPS:
+    for index in range(3):
         variance = 0.0
-        for sign in SIGNS:
-            current = blocks.source_current if sign > 0 else blocks.sink_current
-            for phase in (0, 1):
-                joining, leaving = on_sum[phase], on_sum[1 - phase]
-                charge_variance = 0.0
-                if "sampling" in terms:
-                    charge_variance += kt * joining
-                if "ota" in terms:
-                    beta = c.integrating / (c.integrating + leaving + c.summing)
-                    charge_variance += (leaving * summing_noise(noise, beta * unity)) ** 2
-                if "vcm" in terms:
-                    charge_variance += ((joining - leaving) * common) ** 2
-                variance += charge_variance / current ** 2
-        # Two group boundaries, each with vint's noise and the counter's quantisation
-        if "edges" in terms:
-            variance += 2 * (noise.output_rms / slope) ** 2
+        if "sampling" in terms:
+            for sign in SIGNS:
+                current = blocks.source_current if sign > 0 else blocks.sink_current
+                variance += kt * (c.offset1 + c.offset2 + c.sampling + c.vbe) / current ** 2
         if "counter" in terms:
             variance += 2 / (12 * counter_hz ** 2)
-        variances[group] = frames * variance
+        covariance[index, index] += variance
 
-    totals = {group: frames * result.groups[group] for group in GROUPS}
-    span = totals["vbe"] - totals["offset"]
-    ratio = (totals["dvbe"] - totals["offset"]) / span
-    ratio_variance = (variances["dvbe"] + ratio ** 2 * variances["vbe"]
-                      + (ratio - 1) ** 2 * variances["offset"]) / span ** 2
+    span = result.groups["vbe"] - result.groups["offset"]
+    ratio = result.ratio
+    gradient = np.array([-ratio, 1.0, ratio - 1]) / span
+    ratio_variance = float(gradient @ covariance @ gradient) / frames
     slope_mu = constants.alpha / (1 + constants.alpha * ratio) ** 2
-    return abs(constants.a) * slope_mu * math.sqrt(ratio_variance)
+    return abs(constants.a) * slope_mu * math.sqrt(max(ratio_variance, 0.0))
 
 
 def with_timing(blocks, timing):

@@ -243,10 +243,10 @@ def test_unit_deck_must_match_the_sweep():
 
 # Resolution estimate
 
-def flat_noise(ota=50e-9, vcm=100e-9, output=1e-4):
-    freqs = np.logspace(5, 8, 31)
-    return model.Noise(ota_density=(freqs, np.full(31, ota)), output_rms=output, temp_k=300.0,
-                       vcm_density=(freqs, np.full(31, vcm)))
+def flat_noise(ota=50e-9, vcm=100e-9):
+    freqs = np.logspace(3, 8, 51)
+    return model.Noise(ota_density=(freqs, np.full(51, ota)), vcm_density=(freqs, np.full(51, vcm)),
+                       temp_k=300.0)
 
 
 def timed_blocks(**capacitors):
@@ -268,22 +268,34 @@ def test_counter_noise_falls_with_its_clock_and_the_frames():
     assert longer == pytest.approx(base / 2)
 
 
-def test_balanced_plates_cancel_vcm_noise_but_not_the_otas():
+def test_an_offset_cancels_in_every_half():
     vbe, dvbe = ideal_pnp([35.0])
-    balanced = timed_blocks(offset1=2 * UNIT + 40 * UNIT + UNIT)
-    constants, noise = ideal_constants(), flat_noise()
-    assert model.resolution(balanced, constants, noise, vbe[0], dvbe[0], terms=("vcm",)) < 1e-12
-    assert model.resolution(balanced, constants, noise, vbe[0], dvbe[0], terms=("ota",)) > 1e-3
-    assert model.resolution(timed_blocks(), constants, noise, vbe[0], dvbe[0], terms=("vcm",)) > 1e-3
+    times, weights, corners = model.event_weights(timed_blocks(), vbe[0], dvbe[0])
+    scale = np.max(np.abs(weights))
+    assert np.max(np.abs(weights.sum(axis=1))) < 1e-9 * scale
 
 
-def test_ota_noise_scales_with_its_density():
+def test_crossings_add_at_reversals_only():
+    blocks = timed_blocks()
+    c = blocks.capacitors
     vbe, dvbe = ideal_pnp([35.0])
-    constants = ideal_constants()
-    noise = flat_noise(ota=50e-9)
-    one = model.resolution(timed_blocks(), constants, noise, vbe[0], dvbe[0], terms=("ota",))
-    twice = model.resolution(timed_blocks(), constants, flat_noise(ota=100e-9), vbe[0], dvbe[0], terms=("ota",))
+    times, weights, corners = model.event_weights(blocks, vbe[0], dvbe[0])
+    t2 = c.offset2 + c.sampling + c.vbe + c.summing
+    # Crossing 1 joins two "+" halves, crossing 2 ends the "+" sub-cycle and turns the ramp
+    assert weights[0, 1] == pytest.approx(0.0, abs=1e-6 * np.max(np.abs(weights)))
+    assert abs(weights[0, 2]) == pytest.approx(2 * (c.integrating + t2) / blocks.source_current)
+
+
+def test_event_noise_scales_with_its_density_and_frames():
+    vbe, dvbe = ideal_pnp([35.0])
+    blocks, constants = timed_blocks(), ideal_constants()
+    one = model.resolution(blocks, constants, flat_noise(ota=50e-9, vcm=0.0), vbe[0], dvbe[0], terms=("ota",))
+    twice = model.resolution(blocks, constants, flat_noise(ota=100e-9, vcm=0.0), vbe[0], dvbe[0], terms=("ota",))
+    longer = model.resolution(blocks, constants, flat_noise(ota=50e-9, vcm=0.0), vbe[0], dvbe[0],
+                              frames=4 * model.FRAMES, terms=("ota",))
+    assert one > 0
     assert twice == pytest.approx(2 * one, rel=1e-9)
+    assert longer == pytest.approx(one / 2, rel=1e-9)
 
 
 def test_unknown_noise_term_is_refused():
@@ -298,15 +310,13 @@ def write_noise(folder, vcm=1e-7, shift=1.0):
                header="frequency inoise_spectrum onoise_spectrum", comments="")
     np.savetxt(folder / "noise_vcm.txt", np.column_stack((freqs * shift, np.full(51, vcm))),
                header="frequency onoise_spectrum", comments="")
-    np.savetxt(folder / "noise_output.txt", np.column_stack((freqs, np.full(51, 1e-7))),
-               header="frequency onoise_spectrum", comments="")
 
 
 def test_noise_reading_takes_vcm_out(tmp_path):
     write_noise(tmp_path)
     noise = readings.noise(tmp_path, 27.0)
-    assert noise.ota_density[1] == pytest.approx(np.full(len(noise.ota_density[1]), math.sqrt(3) * 1e-7))
-    assert noise.vcm_density[1] == pytest.approx(np.full(len(noise.vcm_density[1]), 1e-7))
+    assert noise.ota_density[1] == pytest.approx(np.full(51, math.sqrt(3) * 1e-7))
+    assert noise.vcm_density[1] == pytest.approx(np.full(51, 1e-7))
 
 
 def test_noise_reading_refuses_vcm_above_the_input(tmp_path):
