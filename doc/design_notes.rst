@@ -660,14 +660,108 @@ Long sweep
    steps). doc/figures/temp_error.png is drawn from this sweep.
 
 Resolution
-   The estimate misses the stretch row's 0.1 C rms at every corner by a factor of 4. At tt,
-   0.41 C of the 0.42 C is the OTA's noise that the capacitors leaving the summing node at each
-   event (10.25 pF more at one edge of T2 than at the other) freeze into the integrator. The
-   OTA's input noise is still 1/f at the events' rate (635 nV/rtHz at 100 kHz and 235 nV/rtHz
-   at 1 MHz), and chopping only removes what is slower than the groups. The noise at vint at
-   the group edges adds 0.11 C, the host counter 0.06 C and kT/C 0.01 C (each alone, the
-   parts add as squares). A larger input pair would be the next step; it is not built, and the
-   row stands in signoff/pending.
+   The model estimates the noise of a conversion (126 frames, 14 rotations of the unit sources,
+   read by a 32 MHz counter) from .noise, because ngspice has no periodic noise analysis and its
+   devices are silent in transient. The summing node carries e, the OTA's input noise through the
+   loop's pole with the half's capacitors on the node. A half h lasts, beyond its noiseless
+   length,
+
+      s_h [(C_int + C_h) e(c_h) - (C_int + C_(h-1)) e(c_(h-1)) + (C_(h-1) - C_h) e(v_(h-1))] / I_h
+
+   where c_h is the crossing that ends it and v_(h-1) the event after the hold that starts it.
+   The first two terms are the comparator's threshold, which the integrator meets with charge
+   (C_int + C_h) e. They cancel between halves that ramp the same way and add at each reversal,
+   two in every + - - + group, and they carry the 10.75 pF that hangs on the node in T2. The last
+   term is the charge that the plates leaving and joining the node freeze at the event.
+   tsense_model.event_weights() takes e at the 25 crossings and 24 events of a frame with their
+   covariance from the density, so an offset cancels in every half. kT/C of each transfer and
+   the counter's quantisation at both ends of every group are added, and frames are taken as
+   independent.
+
+   The first estimate took the capacitors leaving the node at each event alone and the noise at
+   vint only at the two group edges, and read 0.42 C rms for 32 frames at tt. The transient
+   check below showed that it missed the threshold terms at the reversals by a factor of 2.
+   It also blamed the OTA's 1/f noise. A breakdown of the .noise run by device showed that 90 %
+   of the input-referred density from 10 kHz to 1 MHz (580 of 631 nV/rtHz at 100 kHz) was vcm's
+   own noise, from the bias core through the vcm reference, which reaches the OTA's input as its
+   own noise does. The bench now takes vcm's density from a second .noise run and subtracts it,
+   so the resolution prints both parts.
+
+   The estimate for the 126-frame conversion, from `signoff sim signoff/tsense.toml model
+   --corner tt,ss_cold,ff_hot,ss_cold_high_vdd --samples 0` on commit 4b9b71a (PNP core
+   extracted, other blocks on their schematics, model figures), misses the stretch row's 0.1 C
+   rms at every corner. Each part below is alone, and the parts add as squares.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 32 17 17 17 17
+
+      * - Part
+        - tt
+        - ss_cold
+        - ff_hot
+        - ss_cold_high_vdd
+      * - One conversion, 126 frames
+        - 0.178 C
+        - 0.173 C
+        - 0.218 C
+        - 0.142 C
+      * - One frame
+        - 1.99 C
+        - 1.95 C
+        - 2.44 C
+        - 1.59 C
+      * - OTA's own noise
+        - 0.147 C
+        - 0.147 C
+        - 0.178 C
+        - 0.098 C
+      * - vcm's noise
+        - 0.095 C
+        - 0.089 C
+        - 0.117 C
+        - 0.100 C
+      * - Counter at 32 MHz
+        - 0.030 C
+        - 0.023 C
+        - 0.043 C
+        - 0.023 C
+      * - kT/C
+        - 0.006 C
+        - 0.005 C
+        - 0.007 C
+        - 0.005 C
+
+   Three attempts were made, and the row stands in signoff/pending with the best figure.
+
+   1. The vcm reference now has 12 nfet_01v8 gate capacitors (about 9.6 pF) on its 0.5 Mohm,
+      a corner near 30 kHz. The input-referred density at 160 kHz fell from 610 to 176 nV/rtHz,
+      and at tt the frame's estimate from 4.03 to 1.80 C (the same bias runs, both read with the
+      event estimate). The reference settles with a time constant of about 4.5 us after en, and
+      e2 still reads 3 uV high at the end of the top bench's DC window, 31 us after en, which
+      moved ratio_typical from 0.0068 to 0.0196 %. The first frame, which the host discards,
+      covers it. A filter of 6 capacitors would settle twice as fast and left 0.114 C of vcm's
+      noise where 12 leave 0.087 C.
+   2. The OTA's mirror load was lengthened (M3 and M4 w=5 l=2 to w=2.5 l=5 with M6 w=8 l=5,
+      then w=4 l=4 with M6 w=12.8 l=4), on a scratch copy. The phase margin at ff_hot fell to
+      45.6 and 54.6 degrees against 55, and the second size took the frame's estimate only from
+      1.80 to 1.78 C, because the part that counts lies above 1 MHz, where the first stage's
+      noise is referred through a falling gain. Reverted.
+   3. The conversion was lengthened from 32 to 126 frames (18 ms at tt, 26 ms at
+      ss_cold_high_vdd), a multiple of the nine-frame rotation. The row would need about 400
+      frames at tt and 600 at ff_hot, and the OTA's own noise above 1 MHz is the next target.
+
+Transient check of the estimate
+   benches/noise_check.py (`make noise_check`, outside CI) runs the whole circuit at tt with a
+   noise voltage between vcm and the OTA's input pair, built from 26 trrandom bands with fixed
+   seeds and fitted to the .noise density from 1 kHz to 10 MHz (band powers within 8 % of the
+   density in six bands from 1 kHz to 10 MHz), and measures the spread of X over the frames against a run
+   with the source at zero. On the circuit before the reference filter, with its whole density
+   injected, three seeds of four measured frames each read 3.57, 2.30 and 5.45 C per frame,
+   3.99 C pooled (95 % interval 2.86 to 6.58 C), and 3.70 C (3.01 to 4.81 C) from the 36 group
+   times. The first model estimate gave 2.00 C for the same density, and the event estimate
+   above gives 4.02 C. Each run took about 22 CPU minutes. The check was not repeated on the
+   filtered reference.
 
 Model fault
    tests/faults/pnp_unit8_on_e1.patch draws unit 8's e2 switch onto the e1 rail, so Q1
