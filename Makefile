@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/tsense.toml
 
-.PHONY: all seq_bench seq_reset seq_flow rtl top test unit docs crossings signoff clean
+.PHONY: all seq_bench seq_reset seq_flow rtl top test unit docs crossings noise_check signoff clean
 
 all: rtl layout
 
@@ -43,7 +43,7 @@ test: rtl unit docs seq_bench seq_reset
 
 unit:
 	$(PYTHON) -m pytest -q tests/test_figures.py tests/test_model.py tests/seq/test_seq_model.py \
-		tests/seq/test_seq_reset.py
+		tests/seq/test_seq_reset.py tests/test_noise_check.py
 
 docs:
 	$(PYTHON) tests/parse_docs.py
@@ -80,6 +80,10 @@ JOBS ?= 5
 crossings: rtl layout
 	signoff sim benches/crossings/tsense_crossings.toml startup ota top --corner $(CROSSINGS) \
 		-j $(JOBS) --out build/crossings
+
+# Check the resolution estimate against the whole circuit with seeded noise, outside sign-off
+noise_check: model
+	signoff sim benches/noise/tsense_noise.toml noise_check --corner tt --samples 0 --out build/noise_check
 
 # Sign off every configuration in signoff/, side by side
 CONFIGS := $(basename $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
