@@ -27,7 +27,7 @@ HARNESS = ROOT / "benches" / "whole_circuit.inc"
 SEQUENCER = ROOT / "build" / "seq.vvp"
 CONSTANTS = ROOT / "model" / "constants.json"
 
-FRAMES = 5
+FRAMES = 4
 SEEDS = (1, 2, 3)
 PARALLEL = 2
 
@@ -271,10 +271,11 @@ def band_ratios(freqs, density, reference_freqs, reference_density, bands=CHECK_
 # Frames
 
 def measured_frames(wave, vdd, count):
-    """Group times (V_BE, delta-V_BE, offset) of count chop cycles from E1.
+    """Group times (V_BE, delta-V_BE, offset) of count chop cycles from E1, and their halves.
 
     Cycle k holds the V_BE and delta-V_BE groups of frame k and the offset group of frame k + 1,
-    which frame marks high, as in the first measured cycle of the top bench.
+    which frame marks high, as in the first measured cycle of the top bench. The halves come
+    in rows of eight, T1 and T2 of each sub-cycle, one row for each group in turn.
     """
     time = wave["time"]
     level = vdd / 2
@@ -306,16 +307,25 @@ def measured_frames(wave, vdd, count):
         raise NoiseError(f"frame moves at {figures.us(stray[0])} us, away from any offset group's edges")
 
     # Check four ph falls in every group, the first on the group's tout edge
-    _, ph_falls = figures.crossings(time, wave["v(ph_pin)"], level)
+    ph_rises, ph_falls = figures.crossings(time, wave["v(ph_pin)"], level)
+    found = ph_falls[(ph_falls >= edges[0] - tolerance) & (ph_falls <= edges[-1] + tolerance)]
     for start, stop in zip(edges[:-1], edges[1:]):
-        found = ph_falls[(ph_falls >= start - tolerance) & (ph_falls < stop - tolerance)]
-        if len(found) != figures.GROUP_SUBCYCLES or abs(found[0] - start) > tolerance:
-            raise NoiseError(f"the group from {figures.us(start)} us holds {len(found)} ph falls, "
+        inside = found[(found >= start - tolerance) & (found < stop - tolerance)]
+        if len(inside) != figures.GROUP_SUBCYCLES or abs(inside[0] - start) > tolerance:
+            raise NoiseError(f"the group from {figures.us(start)} us holds {len(inside)} ph falls, "
                              f"where 4 are expected from its tout edge")
+
+    # Pair each sub-cycle with its one ph rise
+    halves = []
+    for start, stop in zip(found[:-1], found[1:]):
+        rise = ph_rises[(ph_rises > start) & (ph_rises < stop)]
+        if len(rise) != 1:
+            raise NoiseError(f"{len(rise)} ph rises in the sub-cycle from {figures.us(start)} us")
+        halves += [rise[0] - start, stop - rise[0]]
 
     groups = np.diff(edges).reshape(count, 3)
     progress(f"{count} chop cycles from {figures.us(edges[0])} to {figures.us(edges[-1])} us")
-    return groups
+    return groups, np.array(halves).reshape(3 * count, 2 * figures.GROUP_SUBCYCLES)
 
 
 def frame_ratios(groups):
@@ -487,6 +497,36 @@ def model_terms(run, constants, noise):
     }
 
 
+def model_halves(run, noise):
+    """The model's rms noise of a T1 and of a T2 half in s, from the charge that its start freezes.
+
+    A T1 starts where the T2 capacitors leave the summing node and Coff1 joins it, a T2 where
+    Coff1 leaves and the T2 capacitors join. The held noise passes the loop's pole with the
+    leaving capacitors on the node, as in the model's resolution.
+    """
+    c = run.blocks.capacitors
+    current = (run.blocks.source_current + run.blocks.sink_current) / 2
+    t2 = c.offset2 + c.sampling + c.vbe
+    result = []
+    for leaving, joining in ((t2, c.offset1), (c.offset1, t2)):
+        beta = c.integrating / (c.integrating + leaving + c.summing)
+        held = model.summing_noise(noise, beta * run.blocks.timing.unity_gain_hz)
+        result.append(abs(leaving - joining) * held / current)
+    return tuple(result)
+
+
+def adjacent_correlation(rows):
+    """Correlation of each half's departure with the next one's in the same group."""
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] < 2 or rows.shape[0] < 1:
+        raise NoiseError("the halves come in rows of two or more")
+    first, second = rows[:, :-1].ravel(), rows[:, 1:].ravel()
+    scale = math.sqrt(float(np.mean(first ** 2) * np.mean(second ** 2)))
+    if scale == 0:
+        raise NoiseError("the halves did not move")
+    return float(np.mean(first * second)) / scale
+
+
 # Simulation
 
 def simulate(folder, deck_name, text, label):
@@ -507,6 +547,28 @@ def simulate(folder, deck_name, text, label):
     cpu = usage.ru_utime + usage.ru_stime
     progress(f"{label}: done in {cpu / 60:.1f} CPU minutes, {(time.monotonic() - started) / 60:.1f} minutes")
     return cpu
+
+
+def same_file(previous, ours, name, skip=None):
+    """Check that a previous run folder of this bench holds the same file, but for skipped lines."""
+    theirs, mine = previous / name, ours / name
+    if not theirs.is_file():
+        raise NoiseError(f"the previous run has no {name}")
+    texts = [[line for line in path.read_text().splitlines() if not (skip and skip.match(line))]
+             for path in (theirs, mine)]
+    if texts[0] != texts[1]:
+        raise NoiseError(f"the previous run simulated another {name}")
+
+
+def previous_cpu(previous, label):
+    """CPU time of a simulation, as the previous run's command.log gives it."""
+    log = previous / "command.log"
+    found = re.findall(rf"(?m)^noise_check: {re.escape(label)}: done in ([0-9.]+) CPU minutes",
+                       log.read_text() if log.is_file() else "")
+    if len(found) != 1:
+        raise NoiseError(f"{label}: the previous run's command.log gives no single CPU time")
+    progress(f"{label}: read from the previous run")
+    return float(found[0]) * 60
 
 
 def environment():
@@ -535,6 +597,9 @@ def arguments(argv):
                         help="a model bench run folder, holding spec/model/CORNER")
     parser.add_argument("--frames", type=int, default=FRAMES)
     parser.add_argument("--seeds", default=",".join(str(seed) for seed in SEEDS))
+    parser.add_argument("--reuse", type=Path,
+                        help="a finished run folder of this bench with the same decks, whose waves are read "
+                             "instead of simulated")
     options = parser.parse_args(argv)
     if options.frames < 2:
         parser.error("--frames must be 2 or more")
@@ -567,8 +632,16 @@ def main(argv):
     silent = source_lines(steps, np.zeros_like(sigmas), NOISY_GATE, "vcm")
 
     # Check the source alone against .noise
-    cpu = simulate(folder, "source.sp", source_deck(lines, options.seeds[0], SOURCE_RECORD), "source alone")
-    record = figures.read_wave(folder / "source.txt", ["v(vcm_noisy)"])
+    deck = source_deck(lines, options.seeds[0], SOURCE_RECORD)
+    if options.reuse:
+        (folder / "source.sp").write_text(deck)
+        same_file(options.reuse, folder, "source.sp")
+        cpu = previous_cpu(options.reuse, "source alone")
+        outputs = options.reuse
+    else:
+        cpu = simulate(folder, "source.sp", deck, "source alone")
+        outputs = folder
+    record = figures.read_wave(outputs / "source.txt", ["v(vcm_noisy)"])
     samples = slot_values(record["time"], record["v(vcm_noisy)"], BASE_STEP / SLOT_SAMPLES)
     freqs, density = welch_density(samples, BASE_STEP / SLOT_SAMPLES, SEGMENT_SLOTS * SLOT_SAMPLES)
     ratios = band_ratios(freqs, density, run.freqs, run.input_density ** 2)
@@ -584,11 +657,8 @@ def main(argv):
     netlist = files["SIGNOFF_NETLIST"].read_text(errors="replace")
     chop = float(np.sum(model.frame(run.blocks, run.vbe, run.dvbe).halves))
     bound = 60e-6 + (options.frames + 2) * 2 * chop
-    link = folder / "seq.vvp"
-    link.unlink(missing_ok=True)
     if not SEQUENCER.is_file():
         raise NoiseError("build/seq.vvp is missing (make rtl)")
-    link.symlink_to(SEQUENCER)
     cases = [("quiet", 1, silent)] + [(f"seed{seed}", seed, lines) for seed in options.seeds]
     for name, seed, chain in cases:
         (folder / name).mkdir(exist_ok=True)
@@ -602,25 +672,38 @@ def main(argv):
         name, _, _ = case
         return simulate(folder / name, "whole.sp", (folder / name / "whole.sp").read_text(), name)
 
-    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-        cpus = list(pool.map(one, cases))
+    if options.reuse:
+        header = re.compile(r"(?i)^\.include\s.*header")
+        for name, _, _ in cases:
+            same_file(options.reuse, folder, f"{name}/whole.sp", header)
+            same_file(options.reuse, folder, f"{name}/cells.spice")
+        cpus = [previous_cpu(options.reuse, name) for name, _, _ in cases]
+        outputs = options.reuse
+    else:
+        with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+            cpus = list(pool.map(one, cases))
+        outputs = folder
 
     # Temperatures of each cycle, and their departure from the noiseless run
-    groups, temps = {}, {}
+    groups, halves, temps = {}, {}, {}
     for name, _, _ in cases:
-        wave = figures.read_wave(folder / name / "wave.txt", WAVE_COLUMNS)
-        groups[name] = measured_frames(wave, vdd, options.frames)
+        wave = figures.read_wave(outputs / name / "wave.txt", WAVE_COLUMNS)
+        groups[name], halves[name] = measured_frames(wave, vdd, options.frames)
         ratios_x = frame_ratios(groups[name])
         temps[name] = model.temperature(ratios_x, constants)
         progress(f"{name}: X " + " ".join(f"{value:.6f}" for value in ratios_x))
     quiet = temps["quiet"]
     departures = {name: temps[name] - quiet for name, _, _ in cases[1:]}
+    ratio_departures = np.concatenate([frame_ratios(groups[name]) - frame_ratios(groups["quiet"])
+                                       for name, _, _ in cases[1:]])
     group_departures = np.concatenate([(groups[name] - groups["quiet"]).ravel() for name, _, _ in cases[1:]])
+
+    half_departures = np.vstack([halves[name] - halves["quiet"] for name, _, _ in cases[1:]])
 
     # Model terms for the .noise density and for the injected one
     terms = model_terms(run, constants, run.noise)
-    injected = model_terms(run, constants, injected_noise(
-        run, np.sqrt(synthesized_density(run.freqs, steps, sigmas ** 2))))
+    noise_injected = injected_noise(run, np.sqrt(synthesized_density(run.freqs, steps, sigmas ** 2)))
+    injected = model_terms(run, constants, noise_injected)
 
     values = [("frames_per_run", options.frames), ("fit_error_pct", fit_error * 100),
               ("source_cpu_s", cpu)]
@@ -630,6 +713,7 @@ def main(argv):
         sigma, low, high = rms_with_interval(departures[name])
         values += [(f"sigma_t_{name}_c", sigma), (f"sigma_t_{name}_low_c", low),
                    (f"sigma_t_{name}_high_c", high), (f"{name}_cpu_min", cpu_time / 60)]
+    values.append(("sigma_x_pooled", rms_with_interval(ratio_departures)[0]))
     sigma, low, high = rms_with_interval(np.concatenate(list(departures.values())))
     values += [("sigma_t_pooled_c", sigma), ("sigma_t_pooled_low_c", low), ("sigma_t_pooled_high_c", high)]
 
@@ -639,6 +723,15 @@ def main(argv):
                ("sigma_group_high_ns", group_high * 1e9)]
     values += [(f"sigma_t_groups{suffix}_c", temperature_from_groups(value, groups["quiet"], constants))
                for suffix, value in (("", group_sigma), ("_low", group_low), ("_high", group_high))]
+    # Each half on its own, T1 and T2, against the charge that the model freezes at its start
+    values += [("sigma_half_t1_ns", rms_with_interval(half_departures[:, 0::2])[0] * 1e9),
+               ("sigma_half_t2_ns", rms_with_interval(half_departures[:, 1::2])[0] * 1e9),
+               ("half_correlation", adjacent_correlation(half_departures))]
+    values += [(f"sigma_half_{index + 1}_ns", rms_with_interval(half_departures[:, index])[0] * 1e9)
+               for index in range(half_departures.shape[1])]
+    model_t1, model_t2 = model_halves(run, noise_injected)
+    values += [("model_injected_half_t1_ns", model_t1 * 1e9), ("model_injected_half_t2_ns", model_t2 * 1e9)]
+
     for label, group in (("model", terms), ("model_injected", injected)):
         values += [(f"{label}_{key}_c", value) for key, value in group.items()]
     values += [("ratio_to_model", sigma / terms["ota"]), ("ratio_to_model_injected", sigma / injected["ota"])]

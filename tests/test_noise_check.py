@@ -185,7 +185,7 @@ def square(time, edges, high_first=False):
 def frame_wave(groups, release=20 * US, stray_frame=None, drop_tout=0):
     """ph, tout, frame and rst for a run that starts at release and holds the given cycles.
 
-    Each group is four sub-cycles of equal length with ph rising in their middles. The offset
+    Each group is four sub-cycles of equal length with ph rising at RISE of each. The offset
     group of the first frame comes before E1, as in the circuit.
     """
     lead = 9.0 * US
@@ -197,7 +197,7 @@ def frame_wave(groups, release=20 * US, stray_frame=None, drop_tout=0):
     for start, stop in zip(starts[:-1], starts[1:]):
         quarter = (stop - start) / 4
         for sub in range(4):
-            ph_edges += [start + sub * quarter, start + (sub + 0.5) * quarter]
+            ph_edges += [start + sub * quarter, start + (sub + RISE) * quarter]
     ph_edges = np.round(np.array(ph_edges) / NS) * NS + 0.5 * NS
     tout_edges = starts[1:len(starts) - 1 - drop_tout]
     frame_edges = [value for pair in zip(starts[3:-1:3], starts[4::3]) for value in pair]
@@ -210,17 +210,23 @@ def frame_wave(groups, release=20 * US, stray_frame=None, drop_tout=0):
             "v(rst_pin)": square(time, [release], True)}
 
 
+RISE = 0.4
 GROUPS = np.array([[10.3, 11.1, 9.2], [10.4, 11.0, 9.3], [10.2, 11.3, 9.1]]) * US
 
 
 def test_measured_frames_known_answer():
-    groups = check.measured_frames(frame_wave(GROUPS), VDD, 3)
+    groups, halves = check.measured_frames(frame_wave(GROUPS), VDD, 3)
     assert groups == pytest.approx(GROUPS, abs=2 * NS)
+    quarters = GROUPS.ravel() / 4
+    assert halves[:, 0::2] == pytest.approx(np.outer(quarters, [RISE] * 4), abs=2 * NS)
+    assert halves[:, 1::2] == pytest.approx(np.outer(quarters, [1 - RISE] * 4), abs=2 * NS)
+    assert halves.sum(axis=1) == pytest.approx(GROUPS.ravel(), abs=2 * NS)
 
 
 def test_measured_frames_reads_the_first_cycles_only():
-    groups = check.measured_frames(frame_wave(GROUPS), VDD, 2)
+    groups, halves = check.measured_frames(frame_wave(GROUPS), VDD, 2)
     assert groups == pytest.approx(GROUPS[:2], abs=2 * NS)
+    assert halves.shape == (6, 8)
 
 
 def test_measured_frames_needs_every_edge():
@@ -407,3 +413,123 @@ def test_temperature_from_groups_known_answer():
 def test_temperature_from_groups_refuses_an_empty_span():
     with pytest.raises(check.NoiseError):
         check.temperature_from_groups(10 * NS, np.array([[5.0, 6.0, 5.0]]), CONSTANTS)
+
+
+def test_model_halves_known_answer():
+    run = model_run()
+    c = run.blocks.capacitors
+    t2 = c.offset2 + c.sampling + c.vbe
+    current = 170e-9
+    t1_half, t2_half = check.model_halves(run, run.noise)
+    for leaving, found in ((t2, t1_half), (c.offset1, t2_half)):
+        corner = c.integrating / (c.integrating + leaving + c.summing) * 8.5e6
+        held = model.summing_noise(run.noise, corner)
+        assert found == pytest.approx((t2 - c.offset1) * held / current)
+    assert t2_half > t1_half
+
+
+def test_adjacent_correlation_known_answers():
+    assert check.adjacent_correlation([[1.0, -1.0, 1.0, -1.0]]) == pytest.approx(-1.0)
+    assert check.adjacent_correlation([[2.0, 2.0], [-1.0, -1.0]]) == pytest.approx(1.0)
+    assert check.adjacent_correlation([[1.0, 0.0], [0.0, 1.0]]) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("rows", [[[0.0, 0.0]], [[1.0]], [1.0, 2.0]])
+def test_adjacent_correlation_refuses(rows):
+    with pytest.raises(check.NoiseError):
+        check.adjacent_correlation(rows)
+
+
+def test_previous_run_must_match(tmp_path):
+    previous, ours = tmp_path / "previous", tmp_path / "ours"
+    for folder, header in ((previous, "/a/header.spice"), (ours, "/b/header.spice")):
+        (folder / "quiet").mkdir(parents=True)
+        (folder / "quiet" / "whole.sp").write_text(f"title\n.include {header}\nR1 a 0 1k\n")
+    (previous / "command.log").write_text("noise_check: quiet: done in 31.4 CPU minutes, 33.0 minutes\n")
+    skip = check.re.compile(r"^\.include\s.*header")
+    check.same_file(previous, ours, "quiet/whole.sp", skip)
+    assert check.previous_cpu(previous, "quiet") == pytest.approx(31.4 * 60)
+
+    with pytest.raises(check.NoiseError, match="another"):
+        check.same_file(previous, ours, "quiet/whole.sp")
+    (ours / "quiet" / "whole.sp").write_text("title\n.include /b/header.spice\nR1 a 0 2k\n")
+    with pytest.raises(check.NoiseError, match="another"):
+        check.same_file(previous, ours, "quiet/whole.sp", skip)
+    with pytest.raises(check.NoiseError, match="no seed1"):
+        check.same_file(previous, ours, "seed1/whole.sp")
+    with pytest.raises(check.NoiseError, match="CPU time"):
+        check.previous_cpu(previous, "seed1")
+
+
+# Whole bench on earlier waves
+
+def write_wave(path, wave):
+    names = ["time"] + check.WAVE_COLUMNS
+    np.savetxt(path, np.column_stack([wave[name] for name in names]), header=" ".join(names), comments="",
+               fmt="%.12g")
+
+
+def test_bench_on_reused_waves(tmp_path):
+    model_folder = tmp_path / "model"
+    write_model_run(model_folder / "spec" / "model" / "tt")
+    run = tmp_path / "run"
+    run.mkdir()
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text(COMPARATOR + INTEGRATOR)
+
+    # White noise at the .noise density of the model run, four samples to a 40 ns slot
+    step = check.BASE_STEP / check.SLOT_SAMPLES
+    count = int(check.SOURCE_RECORD / step)
+    sigma = math.sqrt(5e-7 ** 2 / (2 * step))
+    values = np.random.default_rng(1).normal(0, sigma, count)
+    np.savetxt(run / "source.txt", np.column_stack(((np.arange(count) + 0.5) * step, values)),
+               header="time v(vcm_noisy)", comments="", fmt="%.10g")
+
+    # Cycles without noise, and each seed's departures from them
+    quiet = np.tile([[10.3, 11.1, 9.2]], (4, 1)) * US
+    shifts = {1: [20, -10, 0], 2: [-30, 0, 10], 3: [0, 40, -20]}
+    cycles = {"quiet": quiet}
+    for seed, shift in shifts.items():
+        cycles[f"seed{seed}"] = quiet + np.outer([1, -1, 2, 0], shift) * NS
+    for name, groups in cycles.items():
+        (run / name).mkdir()
+        write_wave(run / name / "wave.txt", frame_wave(groups))
+    (run / "command.log").write_text("".join(f"noise_check: {name}: done in {minutes} CPU minutes, 1.0 minutes\n"
+                                             for name, minutes in (("source alone", 0.5), ("quiet", 30.0),
+                                                                   ("seed1", 31.0), ("seed2", 32.0),
+                                                                   ("seed3", 33.0))))
+
+    environment = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(run), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                   "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
+                   "SIGNOFF_CORNER": "tt", "SIGNOFF_SEED": ""}
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "noise_check.py"), "--model", str(model_folder),
+                           "--reuse", str(run)], cwd=ROOT, capture_output=True, text=True, env=environment)
+    assert done.returncode == 0, done.stderr
+    printed = dict(line.split(" = ") for line in done.stdout.splitlines())
+    figures_read = {name: float(value) for name, value in printed.items()}
+
+    # Departures: every group moves by the shifts, so the group rms is known
+    departures = np.concatenate([np.outer([1, -1, 2, 0], shift).ravel() for shift in shifts.values()])
+    assert figures_read["sigma_group_ns"] == pytest.approx(math.sqrt(np.mean(departures ** 2)), rel=1e-3)
+    assert figures_read["quiet_cpu_min"] == pytest.approx(30.0)
+    assert figures_read["seed3_cpu_min"] == pytest.approx(33.0)
+    assert figures_read["frames_per_run"] == 4
+    for index in range(1, len(check.CHECK_BANDS) + 1):
+        assert figures_read[f"source_ratio_{index}"] == pytest.approx(1.0, abs=0.1)
+
+    # Temperatures of the seeds against the quiet run
+    temps = []
+    for seed, shift in shifts.items():
+        moved = quiet + np.outer([1, -1, 2, 0], shift) * NS
+        temps.append(model.temperature(check.frame_ratios(moved), file_constants())
+                     - model.temperature(check.frame_ratios(quiet), file_constants()))
+        assert figures_read[f"sigma_t_seed{seed}_c"] == pytest.approx(math.sqrt(np.mean(temps[-1] ** 2)), rel=1e-4)
+    assert figures_read["sigma_t_pooled_c"] == pytest.approx(math.sqrt(np.mean(np.concatenate(temps) ** 2)),
+                                                             rel=1e-4)
+    assert figures_read["ratio_to_model_injected"] == pytest.approx(
+        figures_read["sigma_t_pooled_c"] / figures_read["model_injected_ota_c"])
+
+
+def file_constants():
+    data = json.loads((ROOT / "model" / "constants.json").read_text())
+    return model.Constants(a=data["a"], b=data["b"], alpha=data["alpha"])
