@@ -31,10 +31,11 @@ FRAMES = 4
 SEEDS = (1, 2, 3)
 PARALLEL = 2
 
-# Noise source: white bands held for whole multiples of 40 ns, half an octave apart, so that
-# every band changes on the 40 ns grid. Each change is a breakpoint that restarts the solver
-# with a short step, and a 20 ns grid made the whole circuit four times slower than without
-# noise, for 3 % of the model's noise at 20 MHz and above.
+# Noise source
+# White bands held for whole multiples of 40 ns, half an octave apart, change together on the
+# 40 ns grid. Each change is a breakpoint that restarts the solver with a short step, so the
+# grid sets the run time, and 40 ns leaves out the band above about 10 MHz. The model is
+# therefore also evaluated with the injected density.
 BASE_STEP = 40e-9
 BANDS = 26
 FIT_BAND = (1e3, 10e6)
@@ -43,7 +44,7 @@ FIT_ROUNDS = 20000
 FIT_EMPHASIS = 3.0
 FIT_FLOOR = 1e-6
 
-# The source alone is simulated for this long and its density compared in these bands
+# Source check
 # The record is read four times in each 40 ns slot, so that the spectrum holds the slots' own
 # roll-off up to 50 MHz instead of folding it back below 12.5 MHz.
 SOURCE_RECORD = 8e-3
@@ -368,7 +369,7 @@ def gamma_lower(shape, x):
             if term < total * 1e-15:
                 break
         return total * math.exp(-x + shape * math.log(x) - math.lgamma(shape))
-    # Continued fraction for the upper function
+    # Sum the continued fraction for the upper function
     tiny = 1e-300
     b = x + 1 - shape
     c = 1 / tiny
@@ -684,7 +685,7 @@ def main(argv):
             cpus = list(pool.map(one, cases))
         outputs = folder
 
-    # Temperatures of each cycle, and their departure from the noiseless run
+    # Compare each cycle with the noiseless run
     groups, halves, temps = {}, {}, {}
     for name, _, _ in cases:
         wave = figures.read_wave(outputs / name / "wave.txt", WAVE_COLUMNS)
@@ -700,7 +701,7 @@ def main(argv):
 
     half_departures = np.vstack([halves[name] - halves["quiet"] for name, _, _ in cases[1:]])
 
-    # Model terms for the .noise density and for the injected one
+    # Evaluate the model for the .noise density and for the injected one
     terms = model_terms(run, constants, run.noise)
     noise_injected = injected_noise(run, np.sqrt(synthesized_density(run.freqs, steps, sigmas ** 2)))
     injected = model_terms(run, constants, noise_injected)
@@ -717,13 +718,13 @@ def main(argv):
     sigma, low, high = rms_with_interval(np.concatenate(list(departures.values())))
     values += [("sigma_t_pooled_c", sigma), ("sigma_t_pooled_low_c", low), ("sigma_t_pooled_high_c", high)]
 
-    # The same from each group on its own, with three times the samples
+    # Estimate the same from each group on its own, with three times the samples
     group_sigma, group_low, group_high = rms_with_interval(group_departures)
     values += [("sigma_group_ns", group_sigma * 1e9), ("sigma_group_low_ns", group_low * 1e9),
                ("sigma_group_high_ns", group_high * 1e9)]
     values += [(f"sigma_t_groups{suffix}_c", temperature_from_groups(value, groups["quiet"], constants))
                for suffix, value in (("", group_sigma), ("_low", group_low), ("_high", group_high))]
-    # Each half on its own, T1 and T2, against the charge that the model freezes at its start
+    # Compare each half with the charge that the model freezes at its start
     values += [("sigma_half_t1_ns", rms_with_interval(half_departures[:, 0::2])[0] * 1e9),
                ("sigma_half_t2_ns", rms_with_interval(half_departures[:, 1::2])[0] * 1e9),
                ("half_correlation", adjacent_correlation(half_departures))]
