@@ -119,16 +119,23 @@ def fit_bands(freqs, target, steps, emphasis=FIT_EMPHASIS, rounds=FIT_ROUNDS):
 
 
 def source_lines(steps, sigmas, top, bottom, name="Vnoise"):
-    """Seeded Gaussian sources in series from bottom up to top."""
+    """Seeded Gaussian sources in series from bottom up to top.
+
+    Each band after the first starts a further fraction of the shortest step late, so that no
+    two bands change at the same moment. Every source moves its next change on by its step
+    less the simulator's minimum break, and bands that meet on a common grid drift apart by a
+    few 1e-20 s, which stopped a run with a time step too small.
+    """
     if len(steps) != len(sigmas) or not len(steps):
         raise NoiseError("each band needs one step and one standard deviation")
     nets = [top] + [f"{name.lower()}_{index}" for index in range(1, len(steps))] + [bottom]
+    stagger = min(steps) / (len(steps) + 1)
     lines = []
     for index, (step, sigma) in enumerate(zip(steps, sigmas)):
         if not (step > 0 and sigma >= 0 and math.isfinite(sigma)):
             raise NoiseError(f"band {index} has step {step} and sigma {sigma}")
         lines.append(f"{name}{index} {nets[index]} {nets[index + 1]} dc 0 "
-                     f"trrandom(2 {step:.6g} 0 {sigma:.6g} 0)")
+                     f"trrandom(2 {step:.6g} {index * stagger:.6g} {sigma:.6g} 0)")
     return lines
 
 
@@ -629,8 +636,10 @@ def main(argv):
     fit_error = float(np.max(np.abs(np.sqrt(fitted / target) - 1)))
     progress(f"{len(steps)} bands from {steps[0] * 1e9:g} ns fit the .noise density within "
              f"{fit_error * 100:.1f} % from {FIT_BAND[0]:g} to {FIT_BAND[1]:g} Hz")
-    lines = source_lines(steps, sigmas, NOISY_GATE, "vcm")
-    silent = source_lines(steps, np.zeros_like(sigmas), NOISY_GATE, "vcm")
+    # Keep the bands that carry noise, each of which costs the run time points
+    active = sigmas > 0
+    lines = source_lines(steps[active], sigmas[active], NOISY_GATE, "vcm")
+    silent = source_lines(steps[active], np.zeros(np.count_nonzero(active)), NOISY_GATE, "vcm")
 
     # Check the source alone against .noise
     deck = source_deck(lines, options.seeds[0], SOURCE_RECORD)

@@ -80,7 +80,18 @@ def test_source_lines_form_one_chain():
     assert nets[0][0] == "top" and nets[-1][1] == "bottom"
     assert all(before[1] == after[0] for before, after in zip(nets, nets[1:]))
     assert "trrandom(2 4e-08 0 0.0001 0)" in lines[0]
-    assert "trrandom(2 1.2e-07 0 0.0002 0)" in lines[2]
+    assert "trrandom(2 1.2e-07 2e-08 0.0002 0)" in lines[2]
+
+
+def test_source_bands_never_change_together():
+    steps = check.band_steps(40 * NS, 10)
+    lines = check.source_lines(steps, np.ones(10), "top", "bottom")
+    moments = []
+    for line, step in zip(lines, steps):
+        delay = float(line.split("(")[1].split()[2])
+        moments.append(delay + step * np.arange(int(20 * US / step)))
+    moments = np.sort(np.concatenate(moments))
+    assert np.min(np.diff(moments)) > 3 * NS
 
 
 @pytest.mark.parametrize("steps, sigmas", [([40 * NS], [1e-4, 1e-4]), ([], []), ([40 * NS], [-1e-4]),
