@@ -544,3 +544,40 @@ def test_bench_on_reused_waves(tmp_path):
 def file_constants():
     data = json.loads((ROOT / "model" / "constants.json").read_text())
     return model.Constants(a=data["a"], b=data["b"], alpha=data["alpha"])
+
+
+# Event estimate
+
+def test_event_estimate_cancels_an_offset():
+    run = model_run()
+    freqs = np.linspace(0.01, 0.02, 20)
+    found = check.event_estimate(run, CONSTANTS, freqs, np.full(20, 100.0))
+    holds = check.event_estimate(run, CONSTANTS, freqs, np.full(20, 100.0), crossings=False)
+    assert found.sigma_t < 1e-6 * holds.sigma_t
+    assert np.max(found.halves) < 1e-6 * np.max(holds.halves)
+
+
+def test_event_estimate_holds_known_answer():
+    run = model_run()
+    c = run.blocks.capacitors
+    freqs = np.geomspace(1e3, 1e8, 4000)
+    density = np.full(freqs.shape, 4e-13)
+    found = check.event_estimate(run, CONSTANTS, freqs, density, crossings=False)
+    t2 = c.offset2 + c.sampling + c.vbe + c.summing
+    t1 = c.offset1 + c.summing
+    for half, leaving in ((0, t2), (1, t1)):
+        corner = c.integrating / (c.integrating + leaving) * 8.5e6
+        held = math.sqrt(np.trapezoid(density / (1 + (freqs / corner) ** 2), freqs))
+        assert found.halves[half] == pytest.approx((t2 - t1) * held / 170e-9, rel=1e-6)
+
+
+def test_event_estimate_scales_and_adds_the_crossings():
+    run = model_run()
+    freqs = np.geomspace(1e3, 1e8, 4000)
+    density = 4e-13 * (1 + 1e4 / freqs)
+    single = check.event_estimate(run, CONSTANTS, freqs, density)
+    double = check.event_estimate(run, CONSTANTS, freqs, 4 * density)
+    assert double.sigma_t == pytest.approx(2 * single.sigma_t, rel=1e-9)
+    holds = check.event_estimate(run, CONSTANTS, freqs, density, crossings=False)
+    assert single.sigma_t > 1.2 * holds.sigma_t
+    assert single.groups.shape == (3,) and single.halves.shape == (24,)
