@@ -553,8 +553,9 @@ def test_event_estimate_cancels_an_offset():
     freqs = np.linspace(0.01, 0.02, 20)
     found = check.event_estimate(run, CONSTANTS, freqs, np.full(20, 100.0))
     holds = check.event_estimate(run, CONSTANTS, freqs, np.full(20, 100.0), crossings=False)
-    assert found.sigma_t < 1e-6 * holds.sigma_t
     assert np.max(found.halves) < 1e-6 * np.max(holds.halves)
+    assert np.max(found.groups) < 1e-6 * np.max(holds.halves)
+    assert np.max(holds.groups) < 1e-6 * np.max(holds.halves)
 
 
 def test_event_estimate_holds_known_answer():
