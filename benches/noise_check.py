@@ -713,8 +713,8 @@ def main(argv):
     sigmas = np.sqrt(fit_bands(grid, target, steps))
     fitted = synthesized_density(grid, steps, sigmas ** 2)
     fit_error = float(np.max(np.abs(np.sqrt(fitted / target) - 1)))
-    progress(f"{len(steps)} bands from {steps[0] * 1e9:g} ns fit the .noise density within "
-             f"{fit_error * 100:.1f} % from {FIT_BAND[0]:g} to {FIT_BAND[1]:g} Hz")
+    progress(f"{np.count_nonzero(sigmas)} of {len(steps)} bands from {steps[0] * 1e9:g} ns fit the .noise "
+             f"density within {fit_error * 100:.1f} % from {FIT_BAND[0]:g} to {FIT_BAND[1]:g} Hz")
     # Keep the bands that carry noise, each of which costs the run time points
     active = sigmas > 0
     lines = source_lines(steps[active], sigmas[active], NOISY_GATE, "vcm")
