@@ -826,7 +826,11 @@ def main(argv):
     estimate_density = synthesized_density(estimate_freqs, steps, sigmas ** 2)
     full = event_estimate(run, constants, estimate_freqs, estimate_density)
     holds_only = event_estimate(run, constants, estimate_freqs, estimate_density, crossings=False)
+    noise_freqs = np.geomspace(run.freqs[0], run.freqs[-1], ESTIMATE_POINTS)
+    noise_estimate = event_estimate(run, constants, noise_freqs,
+                                    log_interpolate(noise_freqs, run.freqs, run.input_density ** 2))
     values += [("event_estimate_c", full.sigma_t), ("event_estimate_holds_c", holds_only.sigma_t),
+               ("event_estimate_noise_c", noise_estimate.sigma_t),
                ("event_estimate_group_ns", float(np.sqrt(np.mean(full.groups ** 2))) * 1e9),
                ("event_estimate_holds_group_ns", float(np.sqrt(np.mean(holds_only.groups ** 2))) * 1e9),
                ("ratio_to_event_estimate", sigma / full.sigma_t)]
