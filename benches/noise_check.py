@@ -56,8 +56,6 @@ CHECK_LIMIT = 0.25
 CONFIDENCE = 0.95
 
 # The event estimate integrates the density over this band
-ESTIMATE_BAND = (100.0, 100e6)
-ESTIMATE_POINTS = 20000
 
 # The integrator's input device on vcm, and the net that replaces vcm on its gate
 INPUT_LINE = re.compile(r"(?im)^(XM2\s+\S+\s+)vcm(\s+tail\s+tail\s.*)$")
@@ -433,8 +431,7 @@ class ModelRun:
     blocks: model.Blocks
     noise: model.Noise
     freqs: np.ndarray          # Hz, the whole .noise sweep
-    input_density: np.ndarray  # V/sqrt(Hz)
-    output_density: np.ndarray
+    input_density: np.ndarray  # V/sqrt(Hz), the OTA's and vcm's together
     vbe: float
     dvbe: float
 
@@ -469,9 +466,8 @@ def load_model_run(folder, corner, temp):
         raise NoiseError(f"{temp:g} C lies outside the PNP sweep of {path}")
     model.check(blocks)
 
-    sweep = readings.table(Path(folder) / "noise.txt", ["inoise_spectrum", "onoise_spectrum"])
-    return ModelRun(blocks, readings.noise(folder, temp), sweep["scale"], sweep["inoise_spectrum"],
-                    sweep["onoise_spectrum"], vbe, dvbe)
+    sweep = readings.table(Path(folder) / "noise.txt", ["inoise_spectrum"])
+    return ModelRun(blocks, readings.noise(folder, temp), sweep["scale"], sweep["inoise_spectrum"], vbe, dvbe)
 
 
 def load_constants():
@@ -483,123 +479,23 @@ def load_constants():
 
 
 def injected_noise(run, density):
-    """The model's noise with the injected density in place of the .noise one, from the same band."""
+    """The model's noise with the injected density as the OTA's own and no vcm noise.
+
+    The source sits between vcm and the OTA's input pair, so the circuit takes it as the
+    OTA's own noise.
+    """
     freqs, _ = run.noise.ota_density
-    gain = run.output_density / run.input_density
     injected = np.interp(freqs, run.freqs, density)
-    output = injected * np.interp(freqs, run.freqs, gain)
-    return replace(run.noise, ota_density=(freqs, injected),
-                   output_rms=math.sqrt(float(np.trapezoid(output ** 2, freqs))))
+    return replace(run.noise, ota_density=(freqs, injected), vcm_density=(freqs, np.zeros_like(injected)))
 
 
 def model_terms(run, constants, noise):
     """The model's temperature noise of one frame in C, by term, without the host counter."""
-    def one_frame(variant):
-        return model.resolution(run.blocks, constants, variant, run.vbe, run.dvbe, frames=1,
-                                counter_hz=math.inf)
+    def one_frame(terms):
+        return model.resolution(run.blocks, constants, noise, run.vbe, run.dvbe, frames=1, terms=terms)
 
-    freqs, density = noise.ota_density
-    silent = np.zeros_like(density)
-    return {
-        "ota": one_frame(replace(noise, temp_k=0.0)),
-        "held": one_frame(replace(noise, temp_k=0.0, output_rms=0.0)),
-        "vint": one_frame(replace(noise, temp_k=0.0, ota_density=(freqs, silent))),
-        "ktc": one_frame(replace(noise, output_rms=0.0, ota_density=(freqs, silent))),
-        "total": one_frame(noise),
-    }
-
-
-def model_halves(run, noise):
-    """The model's rms noise of a T1 and of a T2 half in s, from the charge that its start freezes.
-
-    A T1 starts where the T2 capacitors leave the summing node and Coff1 joins it, a T2 where
-    Coff1 leaves and the T2 capacitors join. The held noise passes the loop's pole with the
-    leaving capacitors on the node, as in the model's resolution.
-    """
-    c = run.blocks.capacitors
-    current = (run.blocks.source_current + run.blocks.sink_current) / 2
-    t2 = c.offset2 + c.sampling + c.vbe
-    result = []
-    for leaving, joining in ((t2, c.offset1), (c.offset1, t2)):
-        beta = c.integrating / (c.integrating + leaving + c.summing)
-        held = model.summing_noise(noise, beta * run.blocks.timing.unity_gain_hz)
-        result.append(abs(leaving - joining) * held / current)
-    return tuple(result)
-
-
-@dataclass
-class EventEstimate:
-    sigma_t: float          # C, one chop cycle
-    halves: np.ndarray      # s, rms of each of the 24 halves, V_BE group first
-    groups: np.ndarray      # s, rms of T_be, T_dbe and T_off
-
-
-def event_estimate(run, constants, freqs, density, crossings=True, holds=True):
-    """Temperature noise of one chop cycle from the summing node's noise at every event.
-
-    The summing node carries e, the OTA's input noise through the loop's pole with the half's
-    capacitors on the node (C_h besides C_int). A half h that ends at a crossing c_h and starts
-    after the event v_(h-1) of the half before it lasts, beyond its noiseless length,
-
-        s_h [(C_int + C_h) e(c_h) - (C_int + C_(h-1)) e(c_(h-1)) + (C_(h-1) - C_h) e(v_(h-1))] / I_h
-
-    The crossing terms hold the comparator's threshold, which the integrator meets with charge
-    (C_int + C_h) e, and cancel between halves that ramp the same way but add at a reversal.
-    The hold terms are the charge that the capacitors leaving and joining the node freeze at
-    the event, which is the model's. e is taken at every crossing and event with its covariance
-    from the density, so a constant offset cancels in every half.
-    """
-    blocks = run.blocks
-    c = blocks.capacitors
-    timing = blocks.timing
-    frame = model.frame(blocks, run.vbe, run.dvbe)
-    count = model.HALVES
-    order = np.concatenate([frame.halves[count:3 * count], frame.halves[:count]])
-    crossing_times = np.concatenate(([0.0], np.cumsum(order)))
-    positions = np.tile(np.arange(count), 3)
-    signs = np.repeat(model.SIGNS, 2)[positions]
-    on_sum = (c.offset1 + c.summing, c.offset2 + c.sampling + c.vbe + c.summing)
-    capacitance = np.array([on_sum[position % 2] for position in positions])
-    before = np.concatenate(([on_sum[1]], capacitance[:-1]))
-    event_times = crossing_times[:-1] + np.array(
-        [timing.restart_delays[(position + 1) % count] for position in np.concatenate(([count - 1], positions[:-1]))])
-
-    # Sample e at 25 crossings and 24 events, each through the pole of the half on the node then
-    times = np.concatenate((crossing_times, event_times))
-    held = np.concatenate((before[:1], capacitance, before))
-    corners = c.integrating / (c.integrating + held) * timing.unity_gain_hz
-    freqs = np.asarray(freqs, dtype=float)
-    density = np.asarray(density, dtype=float)
-    responses = 1 / (1 + 1j * freqs[None, :] / corners[:, None])
-    covariance = np.empty((len(times), len(times)))
-    for i in range(len(times)):
-        product = responses[i] * np.conj(responses[i:]) * np.exp(
-            2j * math.pi * freqs[None, :] * (times[i] - times[i:])[:, None])
-        covariance[i, i:] = np.trapezoid(density * np.real(product), freqs, axis=1)
-        covariance[i:, i] = covariance[i, i:]
-
-    # Weigh each sample into each half
-    crossing_count = len(crossing_times)
-    weights = np.zeros((len(order), len(times)))
-    for half in range(len(order)):
-        current = blocks.source_current if signs[half] > 0 else blocks.sink_current
-        scale = signs[half] / current
-        if crossings:
-            weights[half, half + 1] += scale * (c.integrating + capacitance[half])
-            weights[half, half] -= scale * (c.integrating + before[half])
-        if holds:
-            weights[half, crossing_count + half] += scale * (before[half] - capacitance[half])
-
-    # Carry the halves into the groups, X and T
-    groups = weights.reshape(3, count, -1).sum(axis=1)
-    span = frame.groups["vbe"] - frame.groups["offset"]
-    ratio = frame.ratio
-    ratio_weights = (groups[1] - groups[2] - ratio * (groups[0] - groups[2])) / span
-    slope = constants.a * constants.alpha / (1 + constants.alpha * ratio) ** 2
-    variance = float(ratio_weights @ covariance @ ratio_weights)
-    return EventEstimate(sigma_t=abs(slope) * math.sqrt(max(variance, 0.0)),
-                         halves=np.sqrt(np.maximum(np.einsum("ij,jk,ik->i", weights, covariance, weights), 0.0)),
-                         groups=np.sqrt(np.maximum(np.einsum("ij,jk,ik->i", groups, covariance, groups), 0.0)))
+    return {"ota": one_frame(("ota",)), "vcm": one_frame(("vcm",)), "ktc": one_frame(("sampling",)),
+            "total": one_frame(("ota", "vcm", "sampling"))}
 
 
 def adjacent_correlation(rows):
@@ -812,32 +708,17 @@ def main(argv):
                ("sigma_group_high_ns", group_high * 1e9)]
     values += [(f"sigma_t_groups{suffix}_c", temperature_from_groups(value, groups["quiet"], constants))
                for suffix, value in (("", group_sigma), ("_low", group_low), ("_high", group_high))]
-    # Compare each half with the charge that the model freezes at its start
+
+    # Measure each half and its correlation with the next
     values += [("sigma_half_t1_ns", rms_with_interval(half_departures[:, 0::2])[0] * 1e9),
                ("sigma_half_t2_ns", rms_with_interval(half_departures[:, 1::2])[0] * 1e9),
                ("half_correlation", adjacent_correlation(half_departures))]
     values += [(f"sigma_half_{index + 1}_ns", rms_with_interval(half_departures[:, index])[0] * 1e9)
                for index in range(half_departures.shape[1])]
-    model_t1, model_t2 = model_halves(run, noise_injected)
-    values += [("model_injected_half_t1_ns", model_t1 * 1e9), ("model_injected_half_t2_ns", model_t2 * 1e9)]
-
-    # Estimate again with the threshold's noise at every crossing, for the injected density
-    estimate_freqs = np.geomspace(ESTIMATE_BAND[0], ESTIMATE_BAND[1], ESTIMATE_POINTS)
-    estimate_density = synthesized_density(estimate_freqs, steps, sigmas ** 2)
-    full = event_estimate(run, constants, estimate_freqs, estimate_density)
-    holds_only = event_estimate(run, constants, estimate_freqs, estimate_density, crossings=False)
-    noise_freqs = np.geomspace(run.freqs[0], run.freqs[-1], ESTIMATE_POINTS)
-    noise_estimate = event_estimate(run, constants, noise_freqs,
-                                    log_interpolate(noise_freqs, run.freqs, run.input_density ** 2))
-    values += [("event_estimate_c", full.sigma_t), ("event_estimate_holds_c", holds_only.sigma_t),
-               ("event_estimate_noise_c", noise_estimate.sigma_t),
-               ("event_estimate_group_ns", float(np.sqrt(np.mean(full.groups ** 2))) * 1e9),
-               ("event_estimate_holds_group_ns", float(np.sqrt(np.mean(holds_only.groups ** 2))) * 1e9),
-               ("ratio_to_event_estimate", sigma / full.sigma_t)]
 
     for label, group in (("model", terms), ("model_injected", injected)):
         values += [(f"{label}_{key}_c", value) for key, value in group.items()]
-    values += [("ratio_to_model", sigma / terms["ota"]), ("ratio_to_model_injected", sigma / injected["ota"])]
+    values += [("ratio_to_model_injected", sigma / injected["ota"])]
 
     for name, value in values:
         if not math.isfinite(value):

@@ -293,21 +293,28 @@ class Noise:
 NOISE_TERMS = ("ota", "vcm", "sampling", "counter")
 
 
-def event_weights(blocks, vbe, dvbe):
-    """Sample instants of the summing node's noise in one frame, with each sample's weight in
-    each group time and the loop's pole at that instant.
+def event_weights(blocks, vbe, dvbe, source="ota"):
+    """Sample instants of a noise in one frame, with each sample's weight in each group time
+    and the loop's pole at that instant.
 
-    The node carries e, the OTA's input noise through the loop's pole with the half's
-    capacitors on it (C_h besides C_int). A half h that ends at a crossing c_h and starts
-    after the event v_(h-1) lasts, beyond its noiseless length,
+    source "ota" is the OTA's own input noise e, which the summing node carries through the
+    loop's pole with the half's capacitors on it (C_h besides C_int). A half h that ends at a
+    crossing c_h and starts after the event v_(h-1) lasts, beyond its noiseless length,
 
-        s_h [(C_int + C_h) e(c_h) - (C_int + C_(h-1)) e(c_(h-1)) + (C_(h-1) - C_h) e(v_(h-1))] / I_h
+        s_h [(C_int + C_h) e(c_h) - (C_int + C_(h-1)) e(c_(h-1)) + C_leave e(v_(h-1))] / I_h
 
     The comparator meets its threshold with charge (C_int + C_h) e, which cancels between
-    halves that ramp the same way and adds at each reversal, and the plates that leave and
-    join the node at the event freeze (C_(h-1) - C_h) e. The groups come V_BE, delta-V_BE,
-    offset, as in a measured chop cycle.
+    halves that ramp the same way and adds at each reversal. A plate takes its charge when it
+    leaves the node, so the event freezes C_leave e, and a plate that joins from vcm takes
+    C_join e later, which the chopping removes as it does an offset. source "vcm" is vcm's
+    own noise u, which both ends of the comparator and of every moving plate follow, so
+
+        s_h [C_h u(c_h) - C_(h-1) u(c_(h-1)) + (C_(h-1) - C_h) u(v_(h-1))] / I_h
+
+    The groups come V_BE, delta-V_BE, offset, as in a measured chop cycle.
     """
+    if source not in ("ota", "vcm"):
+        raise ModelError(f"unknown noise source {source}")
     c = blocks.capacitors
     timing = blocks.timing
     result = frame(blocks, vbe, dvbe)
@@ -324,13 +331,15 @@ def event_weights(blocks, vbe, dvbe):
     times = np.concatenate((crossings, events))
     held = np.concatenate((before[:1], during, before))
     corners = c.integrating / (c.integrating + held) * timing.unity_gain_hz
+    feedback = c.integrating if source == "ota" else 0.0
     weights = np.zeros((len(order), len(times)))
     for half in range(len(order)):
         current = blocks.source_current if signs[half] > 0 else blocks.sink_current
         scale = signs[half] / current
-        weights[half, half + 1] += scale * (c.integrating + during[half])
-        weights[half, half] -= scale * (c.integrating + before[half])
-        weights[half, len(crossings) + half] += scale * (before[half] - during[half])
+        weights[half, half + 1] += scale * (feedback + during[half])
+        weights[half, half] -= scale * (feedback + before[half])
+        frozen = before[half] - c.summing if source == "ota" else before[half] - during[half]
+        weights[half, len(crossings) + half] += scale * frozen
     return times, weights.reshape(3, HALVES, -1).sum(axis=1), corners
 
 
@@ -350,9 +359,8 @@ def group_covariance(times, weights, corners, density):
 def resolution(blocks, constants, noise, vbe, dvbe, frames=FRAMES, counter_hz=COUNTER_HZ, terms=NOISE_TERMS):
     """rms temperature noise of one conversion of frames frames, in C.
 
-    The OTA's own noise and vcm's, which reaches the OTA's input as its own does, are sampled
-    at every crossing and event of a frame with their covariance (event_weights), so an
-    offset cancels in every half. Each half also carries the sampling noise kT C of the
+    The OTA's own noise and vcm's are sampled at every crossing and event of a frame with
+    their covariance (event_weights). Each half also carries the sampling noise kT C of the
     capacitors that it transfers, and the host counter its quantisation at both ends of every
     group. Frames are taken as independent. terms picks the parts to add. ngspice cannot
     simulate the noise of a clocked circuit, so this is an estimate built on .noise.
@@ -364,13 +372,12 @@ def resolution(blocks, constants, noise, vbe, dvbe, frames=FRAMES, counter_hz=CO
         raise ModelError("the resolution needs the timing parameters")
     c = blocks.capacitors
     result = frame(blocks, vbe, dvbe)
-    times, weights, corners = event_weights(blocks, vbe, dvbe)
 
     # Group times V_BE, delta-V_BE, offset
     covariance = np.zeros((3, 3))
     for term, density in (("ota", noise.ota_density), ("vcm", noise.vcm_density)):
         if term in terms:
-            covariance += group_covariance(times, weights, corners, density)
+            covariance += group_covariance(*event_weights(blocks, vbe, dvbe, term), density)
     kt = BOLTZMANN * noise.temp_k
     for index in range(3):
         variance = 0.0

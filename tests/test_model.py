@@ -268,22 +268,42 @@ def test_counter_noise_falls_with_its_clock_and_the_frames():
     assert longer == pytest.approx(base / 2)
 
 
-def test_an_offset_cancels_in_every_half():
+def test_vcm_offset_cancels_in_every_half():
     vbe, dvbe = ideal_pnp([35.0])
-    times, weights, corners = model.event_weights(timed_blocks(), vbe[0], dvbe[0])
-    scale = np.max(np.abs(weights))
-    assert np.max(np.abs(weights.sum(axis=1))) < 1e-9 * scale
+    times, weights, corners = model.event_weights(timed_blocks(), vbe[0], dvbe[0], "vcm")
+    assert np.max(np.abs(weights.sum(axis=1))) < 1e-9 * np.max(np.abs(weights))
+
+
+def test_ota_offset_takes_the_joining_plates_and_cancels_in_the_group():
+    blocks = timed_blocks()
+    c = blocks.capacitors
+    vbe, dvbe = ideal_pnp([35.0])
+    times, weights, corners = model.event_weights(blocks, vbe[0], dvbe[0], "ota")
+    assert np.max(np.abs(weights.sum(axis=1))) < 1e-9 * np.max(np.abs(weights))
+    skewed = model.with_timing(model.Blocks(vdd=1.8, source_current=180e-9, sink_current=160e-9,
+                                            capacitors=c), blocks.timing)
+    times, weights, corners = model.event_weights(skewed, vbe[0], dvbe[0], "ota")
+    joining = c.offset1 + c.offset2 + c.sampling + c.vbe
+    expected = 2 * joining * (1 / 180e-9 - 1 / 160e-9)
+    assert weights.sum(axis=1) == pytest.approx([expected] * 3, rel=1e-9)
 
 
 def test_crossings_add_at_reversals_only():
     blocks = timed_blocks()
     c = blocks.capacitors
     vbe, dvbe = ideal_pnp([35.0])
-    times, weights, corners = model.event_weights(blocks, vbe[0], dvbe[0])
     t2 = c.offset2 + c.sampling + c.vbe + c.summing
-    # Crossing 1 joins two "+" halves, crossing 2 ends the "+" sub-cycle and turns the ramp
-    assert weights[0, 1] == pytest.approx(0.0, abs=1e-6 * np.max(np.abs(weights)))
-    assert abs(weights[0, 2]) == pytest.approx(2 * (c.integrating + t2) / blocks.source_current)
+    for source, feedback in (("ota", c.integrating), ("vcm", 0.0)):
+        times, weights, corners = model.event_weights(blocks, vbe[0], dvbe[0], source)
+        # Crossing 1 joins two "+" halves, crossing 2 ends the "+" sub-cycle and turns the ramp
+        assert weights[0, 1] == pytest.approx(0.0, abs=1e-6 * np.max(np.abs(weights)))
+        assert abs(weights[0, 2]) == pytest.approx(2 * (feedback + t2) / blocks.source_current)
+
+
+def test_unknown_noise_source_is_refused():
+    vbe, dvbe = ideal_pnp([35.0])
+    with pytest.raises(model.ModelError):
+        model.event_weights(timed_blocks(), vbe[0], dvbe[0], "shot")
 
 
 def test_event_noise_scales_with_its_density_and_frames():

@@ -285,7 +285,7 @@ def test_rms_refuses(values):
 
 # Model
 
-def model_run(density=5e-7, output_rms=5e-4):
+def model_run(density=5e-7, vcm=2e-7):
     unit = 0.25e-12
     capacitors = model.Capacitors(sampling=40 * unit, vbe=2 * unit, offset1=2 * unit, offset2=unit,
                                   integrating=16 * unit, summing=0.1e-12)
@@ -296,10 +296,9 @@ def model_run(density=5e-7, output_rms=5e-4):
                           timing=timing)
     freqs = np.geomspace(1e3, 1e8, 51)
     inputs = np.full(freqs.shape, density)
-    outputs = inputs * 1.2
-    band = freqs >= 1e5
-    noise = model.Noise(ota_density=(freqs[band], inputs[band]), output_rms=output_rms, temp_k=300.15)
-    return check.ModelRun(blocks, noise, freqs, inputs, outputs, 0.65, 0.054)
+    noise = model.Noise(ota_density=(freqs, inputs), vcm_density=(freqs, np.full(freqs.shape, vcm)),
+                        temp_k=300.15)
+    return check.ModelRun(blocks, noise, freqs, np.sqrt(inputs ** 2 + vcm ** 2), 0.65, 0.054)
 
 
 CONSTANTS = model.Constants(a=679.86, b=-290.76, alpha=0.5623)
@@ -308,27 +307,25 @@ CONSTANTS = model.Constants(a=679.86, b=-290.76, alpha=0.5623)
 def test_model_terms_add_in_quadrature():
     run = model_run()
     terms = check.model_terms(run, CONSTANTS, run.noise)
-    assert terms["ota"] ** 2 == pytest.approx(terms["held"] ** 2 + terms["vint"] ** 2, rel=1e-9)
-    assert terms["total"] ** 2 == pytest.approx(terms["ota"] ** 2 + terms["ktc"] ** 2, rel=1e-9)
+    assert terms["total"] ** 2 == pytest.approx(terms["ota"] ** 2 + terms["vcm"] ** 2 + terms["ktc"] ** 2,
+                                                rel=1e-9)
     counted = model.resolution(run.blocks, CONSTANTS, run.noise, run.vbe, run.dvbe, frames=1)
     assert counted > terms["total"]
 
 
 def test_model_terms_scale_with_the_density():
     run = model_run()
-    double = model_run(density=1e-6, output_rms=1e-3)
-    assert check.model_terms(run, CONSTANTS, double.noise)["ota"] == pytest.approx(
-        2 * check.model_terms(run, CONSTANTS, run.noise)["ota"], rel=1e-9)
+    double = model_run(density=1e-6, vcm=4e-7)
+    for term in ("ota", "vcm"):
+        assert check.model_terms(run, CONSTANTS, double.noise)[term] == pytest.approx(
+            2 * check.model_terms(run, CONSTANTS, run.noise)[term], rel=1e-9)
 
 
-def test_injected_noise_of_the_same_density():
+def test_injected_noise_is_the_otas_own():
     run = model_run()
     same = check.injected_noise(run, run.input_density)
-    freqs, density = same.ota_density
-    assert density == pytest.approx(run.noise.ota_density[1])
-    band = run.freqs >= 1e5
-    expected = math.sqrt(np.trapezoid((1.2 * run.input_density[band]) ** 2, run.freqs[band]))
-    assert same.output_rms == pytest.approx(expected)
+    assert same.ota_density[1] == pytest.approx(run.input_density)
+    assert np.all(same.vcm_density[1] == 0.0)
 
 
 def write_model_run(folder, corner="tt", temp=27.0, seed="", timing=True):
@@ -341,8 +338,10 @@ def write_model_run(folder, corner="tt", temp=27.0, seed="", timing=True):
         "corner": corner, "temp_c": temp, "seed": seed,
         "pnp": {"temps_c": [0, 35, 70], "vbe_v": [0.7, 0.63, 0.56], "dvbe_v": [0.05, 0.056, 0.062]},
         "blocks": blocks}))
-    rows = np.column_stack((run.freqs, run.input_density, run.output_density))
+    rows = np.column_stack((run.freqs, run.input_density, run.input_density))
     np.savetxt(folder / "noise.txt", rows, header="frequency inoise_spectrum onoise_spectrum", comments="")
+    rows = np.column_stack((run.freqs, run.noise.vcm_density[1]))
+    np.savetxt(folder / "noise_vcm.txt", rows, header="frequency onoise_spectrum", comments="")
     return folder
 
 
@@ -426,19 +425,6 @@ def test_temperature_from_groups_refuses_an_empty_span():
         check.temperature_from_groups(10 * NS, np.array([[5.0, 6.0, 5.0]]), CONSTANTS)
 
 
-def test_model_halves_known_answer():
-    run = model_run()
-    c = run.blocks.capacitors
-    t2 = c.offset2 + c.sampling + c.vbe
-    current = 170e-9
-    t1_half, t2_half = check.model_halves(run, run.noise)
-    for leaving, found in ((t2, t1_half), (c.offset1, t2_half)):
-        corner = c.integrating / (c.integrating + leaving + c.summing) * 8.5e6
-        held = model.summing_noise(run.noise, corner)
-        assert found == pytest.approx((t2 - c.offset1) * held / current)
-    assert t2_half > t1_half
-
-
 def test_adjacent_correlation_known_answers():
     assert check.adjacent_correlation([[1.0, -1.0, 1.0, -1.0]]) == pytest.approx(-1.0)
     assert check.adjacent_correlation([[2.0, 2.0], [-1.0, -1.0]]) == pytest.approx(1.0)
@@ -491,7 +477,7 @@ def test_bench_on_reused_waves(tmp_path):
     # White noise at the .noise density of the model run, four samples to a 40 ns slot
     step = check.BASE_STEP / check.SLOT_SAMPLES
     count = int(check.SOURCE_RECORD / step)
-    sigma = math.sqrt(5e-7 ** 2 / (2 * step))
+    sigma = math.sqrt((5e-7 ** 2 + 2e-7 ** 2) / (2 * step))
     values = np.random.default_rng(1).normal(0, sigma, count)
     np.savetxt(run / "source.txt", np.column_stack(((np.arange(count) + 0.5) * step, values)),
                header="time v(vcm_noisy)", comments="", fmt="%.10g")
@@ -544,41 +530,3 @@ def test_bench_on_reused_waves(tmp_path):
 def file_constants():
     data = json.loads((ROOT / "model" / "constants.json").read_text())
     return model.Constants(a=data["a"], b=data["b"], alpha=data["alpha"])
-
-
-# Event estimate
-
-def test_event_estimate_cancels_an_offset():
-    run = model_run()
-    freqs = np.linspace(0.01, 0.02, 20)
-    found = check.event_estimate(run, CONSTANTS, freqs, np.full(20, 100.0))
-    holds = check.event_estimate(run, CONSTANTS, freqs, np.full(20, 100.0), crossings=False)
-    assert np.max(found.halves) < 1e-6 * np.max(holds.halves)
-    assert np.max(found.groups) < 1e-6 * np.max(holds.halves)
-    assert np.max(holds.groups) < 1e-6 * np.max(holds.halves)
-
-
-def test_event_estimate_holds_known_answer():
-    run = model_run()
-    c = run.blocks.capacitors
-    freqs = np.geomspace(1e3, 1e8, 4000)
-    density = np.full(freqs.shape, 4e-13)
-    found = check.event_estimate(run, CONSTANTS, freqs, density, crossings=False)
-    t2 = c.offset2 + c.sampling + c.vbe + c.summing
-    t1 = c.offset1 + c.summing
-    for half, leaving in ((0, t2), (1, t1)):
-        corner = c.integrating / (c.integrating + leaving) * 8.5e6
-        held = math.sqrt(np.trapezoid(density / (1 + (freqs / corner) ** 2), freqs))
-        assert found.halves[half] == pytest.approx((t2 - t1) * held / 170e-9, rel=1e-6)
-
-
-def test_event_estimate_scales_and_adds_the_crossings():
-    run = model_run()
-    freqs = np.geomspace(1e3, 1e8, 4000)
-    density = 4e-13 * (1 + 1e4 / freqs)
-    single = check.event_estimate(run, CONSTANTS, freqs, density)
-    double = check.event_estimate(run, CONSTANTS, freqs, 4 * density)
-    assert double.sigma_t == pytest.approx(2 * single.sigma_t, rel=1e-9)
-    holds = check.event_estimate(run, CONSTANTS, freqs, density, crossings=False)
-    assert single.sigma_t > 1.2 * holds.sigma_t
-    assert single.groups.shape == (3,) and single.halves.shape == (24,)
