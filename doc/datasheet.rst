@@ -50,6 +50,9 @@ between the sequencer and the macro only.
    * - zero_test
      - input
      - selects the test frame (offset, zero, delta-V_BE) for production test
+   * - dem
+     - input
+     - rotates the unit current source on Q1 one step a frame; taken at the start of each frame
    * - tout
      - output
      - toggles at the first comparator event of each group
@@ -75,10 +78,21 @@ stays low through it.
 
 To read a conversion, count your fast clock between tout edges. frame rises at the start of an
 offset group, and the next three tout edges end the offset, V_BE and delta-V_BE groups. Add the
-counts of each group over 32 frames to get N_off, N_BE and N_dBE. The conversion then takes 32
-frames, 4.5 ms at tt and 6.5 ms at the slowest corner. With a 32 MHz counter the counts at tt
-are 37,000 to 58,000. If you lower oe, tout makes one last edge to close the delta-V_BE group
-that is running, and then holds.
+counts of each group over 126 frames to get N_off, N_BE and N_dBE. The conversion then takes
+17.8 ms at tt and 25.5 ms at the slowest corner (ss, 1.98 V, 0 C). With a 32 MHz counter the
+sums at tt are 162,000 to 213,000 and reach 298,000 at the slowest corner, so each needs
+19 bits. If you lower oe, tout makes one last edge to close the delta-V_BE group that is
+running, and then holds.
+
+Raise dem to rotate the unit current sources of the PNP pair. Q1 is fed by one of nine equal
+1 uA sources and Q2 by the other eight. With dem low, unit 0 always feeds Q1, and the 1:8 ratio
+carries that unit's mismatch. With dem high, the unit on Q1 moves on by one at every frame
+(0, 1, ..., 8, 0, ...), so any nine consecutive frames use each unit on Q1 exactly once and a
+conversion of a multiple of nine frames, such as the 126 above, reads the mean ratio. The
+sequencer takes dem at a frame start, like oe, and moves the unit at the next event, when the
+sampling capacitor has left the emitters. A hold (en low, or the watchdog) returns Q1 to
+unit 0. Start a conversion at a frame pulse and restart it if a frame pulse is missing, since
+a hold inside the window would use some units more often than others.
 
 The test frame (zero_test high) replaces the V_BE group by a zero group, in which the sampling
 capacitor sees no input. Its periods give the converter's residual offset:
@@ -127,7 +141,8 @@ Worked example
 
 The whole circuit at tt (top bench at 0, 35 and 70 C, `signoff sim signoff/tsense.toml top
 --corner tt --at temp=0,35,70`, PNP core extracted) gives these group times for one frame. The
-counts are those of 32 frames at 32 MHz.
+counts are those of 32 frames at 32 MHz, a shorter sum than a conversion, which keeps the
+numbers short.
 
 .. list-table::
    :header-rows: 1
@@ -326,9 +341,10 @@ Hold before the plates move
    the summing node has settled from the ramp. Without the hold the OTA's lag (0.8 mV at tt)
    would be frozen into every capacitor that leaves the summing node.
 
-No dynamic element matching yet
-   The original rotated its current sources to cancel their mismatch. tsense keeps unit 0 on
-   Q1 and units 1 to 8 on Q2; the select lines are there for matching in a later revision.
+Dynamic element matching as a mode
+   The original rotated its current sources to cancel their mismatch. tsense does so when dem
+   is high, one step a frame, and keeps unit 0 on Q1 when it is low. The rotation shares the
+   frame with the chop cycle, so a conversion of the rotation takes a multiple of nine frames.
 
 One-point digital trim
    The original trimmed V_BE by switching emitter area in a 6-bit network. tsense stores one
@@ -337,4 +353,4 @@ One-point digital trim
 
 Host counter instead of an on-chip divider
    The original divided the oscillator's output on chip. tsense puts out the group edges, and
-   your counter sums 32 frames.
+   your counter sums 126 frames.

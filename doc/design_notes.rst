@@ -139,6 +139,41 @@ Whole-circuit harness
    31.2 minutes and 199.4 CPU minutes, so the CPU time of a whole run varies by about 10 %
    between runs on this machine and CI sits at the edge of its budget (signoff/pending).
 
+   A profile of the top bench at tt (ngspice with rusage and perf, core extracted) counted
+   47,839 time points, 24 % of them rejected, and 178,350 Newton iterations. Device loading
+   took 70 % of the CPU, factoring 13 %, and the Icarus co-simulation 0.1 %. 71 % of the time
+   goes to the measured cycle and 21 % to the first offset group, and 65 % of the measured
+   cycle's points fall within 50 ns of a ph edge or 1.0 to 1.5 us after it, in bursts of 40 to
+   200 steps of 6 to 20 ps while the sampler's gate drivers, breaks and latches switch. The
+   kit's transistor models carry three body-network nodes each (rbodymod=1), 2,049 of the 3,938
+   equations. A run now stops 50 ns after the last ph_d edge that the figures read, which
+   leaves every figure unchanged and saves 0.5 % of the points. The trials below, on copies of
+   the tt run folder, cut nothing that the figures allow.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 66
+
+      * - Trial
+        - Result against the present settings
+      * - itl4=30
+        - figures bit-identical, since no point needed 10 iterations
+      * - method=gear
+        - 22 % more iterations, 31 % more points, ratio moved by 0.009 %
+      * - chgtol=1e-13
+        - 43 % fewer points (3.6 against 6.7 CPU minutes at ss_cold_high_vdd), but every half
+          0.3 to 2 ns shorter and single halves up to 3.5 ns off, against about 12 uV of
+          residual offset for each ns of the zero group
+      * - default tolerances until four halves before the measured cycle
+        - no saving, ratio moved by 0.0085 %
+      * - reltol 5e-5, trtol 0.5
+        - 37 % more iterations, chop cycle 0.012 % longer, which is the present settings' own
+          error
+
+   Pausing and resuming a run at the same settings moved the ratio at tt by 0.017 %, so the
+   whole-circuit figures repeat to about 0.02 % of the ratio between runs that differ only in
+   their stops, well inside the 0.1 % row.
+
 Design failures
 ---------------
 
@@ -522,7 +557,28 @@ extracted, comparator still on vbn). With the comparator on its local bias
 and the core extracted it reads -13.1 uV at tt without mismatch. In the sign-off run the 8
 samples read 4.9 to 71.3 uV at tt, 0.9 to 86.7 uV at ss_cold and 0.9 to 47.7 uV at ff_hot. The
 fourth sample is the worst at all three corners (-71.3, -86.7 and -47.7 uV), so the margin to
-100 uV is set by one mismatch draw, and its cause is not yet known.
+100 uV is set by one mismatch draw.
+
+The cause is the OTA's offset V_os together with unequal integration currents. A plate that
+joins the summing node from vcm takes C V_os, and this charge keeps its sign when the chop
+reverses the ramp, so over + - - + it adds 2 C V_os (1/I+ - 1/I-) to a group and cancels only
+if the source and the sink match. The zero group transfers C_S in all four sub-cycles and the
+parked offset group in two, so V_res carries a part of V_os (I- - I+)/I. Sample 4 combines
+V_os = -2.97, -3.05 and -2.86 mV with a sink 6.4, 8.8 and 3.5 % stronger than the source (tt,
+ss_cold, ff_hot; V_os from an op of the block deck with the reset switch closed, the currents
+from the model bench with its timing analyses forced on, on a scratch copy of commit c05e5f5).
+Its products (-190, -268 and -100 uV) order the three corners as the residuals do, and two
+other samples lie on the same side of the value without mismatch as their products: ss_cold sample 1 (-3.12 mV, source 2.6 % stronger)
+reads +4.0 uV and sample 3 (+1.61 mV, sink 0.8 % stronger) -9.8 uV, against about -10 uV
+without mismatch. Two pairs of runs on scratch copies without mismatch showed it directly
+(`signoff sim signoff/tsense.toml offset --corner tt --samples 0`, reference filter in). The
+sink made 9.5 % wider, then 8.6 % narrower, moved V_res from -16.0 to -23.4 and -13.0 uV with
+the nominal V_os of -0.09 mV. With XM1 made 8 % wider as well (V_os of about 3 mV), the same two
+read +49.0 and -164.0 uV: the change flips with the sign of the current difference and scales
+with its size (72 against 151 uV for 6 against 13 %). A matched source and sink, or a smaller
+V_os (a larger input pair, or a chopped OTA), would widen the margin. Neither is built. The
+samples of the present circuit are other draws than those above, because the reference
+filter's 12 transistors come first in the netlist and take their own draws.
 
 Error model
 -----------
@@ -662,35 +718,38 @@ Long sweep
 Resolution
    The model estimates the noise of a conversion (126 frames, 14 rotations of the unit sources,
    read by a 32 MHz counter) from .noise, because ngspice has no periodic noise analysis and its
-   devices are silent in transient. The summing node carries e, the OTA's input noise through the
-   loop's pole with the half's capacitors on the node. A half h lasts, beyond its noiseless
-   length,
+   devices are silent in transient. The OTA's own input noise e reaches the summing node
+   through the loop's pole with the half's capacitors on the node (C_h besides C_int), and a
+   half h lasts, beyond its noiseless length,
 
-      s_h [(C_int + C_h) e(c_h) - (C_int + C_(h-1)) e(c_(h-1)) + (C_(h-1) - C_h) e(v_(h-1))] / I_h
+      s_h [(C_int + C_h) e(c_h) - (C_int + C_(h-1)) e(c_(h-1)) + C_leave e(v_(h-1))] / I_h
 
    where c_h is the crossing that ends it and v_(h-1) the event after the hold that starts it.
    The first two terms are the comparator's threshold, which the integrator meets with charge
    (C_int + C_h) e. They cancel between halves that ramp the same way and add at each reversal,
    two in every + - - + group, and they carry the 10.75 pF that hangs on the node in T2. The last
-   term is the charge that the plates leaving and joining the node freeze at the event.
-   tsense_model.event_weights() takes e at the 25 crossings and 24 events of a frame with their
-   covariance from the density, so an offset cancels in every half. kT/C of each transfer and
-   the counter's quantisation at both ends of every group are added, and frames are taken as
-   independent.
+   term is the charge that the plates take when they leave the node. A plate that joins from vcm
+   takes C_join e later, which the chopping removes as it removes an offset (with unequal
+   source and sink currents it leaves the residual offset of the section above). vcm's own
+   noise u moves both ends of the comparator and of every plate that moves between vcm and the
+   node, so its terms are C_h u at the crossings and (C_(h-1) - C_h) u at the event.
+   tsense_model.event_weights() takes e and u at the 25 crossings and 24 events of a frame with
+   their covariance from each density, from 1 kHz. kT/C of each transfer and the counter's
+   quantisation at both ends of every group are added, and frames are taken as independent.
 
    The first estimate took the capacitors leaving the node at each event alone and the noise at
    vint only at the two group edges, and read 0.42 C rms for 32 frames at tt. The transient
-   check below showed that it missed the threshold terms at the reversals by a factor of 2.
+   check below read twice its figure, because it missed the threshold terms at the reversals.
    It also blamed the OTA's 1/f noise. A breakdown of the .noise run by device showed that 90 %
    of the input-referred density from 10 kHz to 1 MHz (580 of 631 nV/rtHz at 100 kHz) was vcm's
-   own noise, from the bias core through the vcm reference, which reaches the OTA's input as its
-   own noise does. The bench now takes vcm's density from a second .noise run and subtracts it,
-   so the resolution prints both parts.
+   own noise, from the bias core through the vcm reference, which reaches the OTA's input as
+   its own noise does. The bench now takes vcm's density from a second .noise run and
+   subtracts it, so the resolution prints both parts.
 
    The estimate for the 126-frame conversion, from `signoff sim signoff/tsense.toml model
-   --corner tt,ss_cold,ff_hot,ss_cold_high_vdd --samples 0` on commit 4b9b71a (PNP core
-   extracted, other blocks on their schematics, model figures), misses the stretch row's 0.1 C
-   rms at every corner. Each part below is alone, and the parts add as squares.
+   --corner tt,ss_cold,ff_hot,ss_cold_high_vdd --samples 0` with the model of commit 001f6c1
+   (PNP core extracted, other blocks on their schematics, model figures), misses the stretch
+   row's 0.1 C rms at every corner. Each part below is alone, and the parts add as squares.
 
    .. list-table::
       :header-rows: 1
@@ -702,25 +761,25 @@ Resolution
         - ff_hot
         - ss_cold_high_vdd
       * - One conversion, 126 frames
-        - 0.178 C
-        - 0.173 C
-        - 0.218 C
-        - 0.142 C
+        - 0.120 C
+        - 0.124 C
+        - 0.150 C
+        - 0.121 C
       * - One frame
-        - 1.99 C
-        - 1.95 C
-        - 2.44 C
-        - 1.59 C
+        - 1.35 C
+        - 1.39 C
+        - 1.69 C
+        - 1.35 C
       * - OTA's own noise
-        - 0.147 C
-        - 0.147 C
-        - 0.178 C
-        - 0.098 C
-      * - vcm's noise
-        - 0.095 C
+        - 0.092 C
+        - 0.102 C
+        - 0.112 C
         - 0.089 C
-        - 0.117 C
-        - 0.100 C
+      * - vcm's noise
+        - 0.072 C
+        - 0.067 C
+        - 0.091 C
+        - 0.078 C
       * - Counter at 32 MHz
         - 0.030 C
         - 0.023 C
@@ -734,22 +793,23 @@ Resolution
 
    Three attempts were made, and the row stands in signoff/pending with the best figure.
 
-   1. The vcm reference now has 12 nfet_01v8 gate capacitors (about 9.6 pF) on its 0.5 Mohm,
-      a corner near 30 kHz. The input-referred density at 160 kHz fell from 610 to 176 nV/rtHz,
-      and at tt the frame's estimate from 4.03 to 1.80 C (the same bias runs, both read with the
-      event estimate). The reference settles with a time constant of about 4.5 us after en, and
+   1. The vcm reference now has 12 nfet_01v8 gate capacitors (0.70 pF each at the reference's
+      0.7 V, 8.4 pF in all) on its 0.5 Mohm, a corner near 38 kHz. The input-referred density at
+      160 kHz fell from 610 to 176 nV/rtHz, and at tt the frame's estimate from 3.14 to 1.35 C
+      (the bias of both versions in the same deck at tt, read with the estimate above). The
+      reference settles with a time constant of about 4.5 us after en, and
       e2 still reads 3 uV high at the end of the top bench's DC window, 31 us after en, which
       moved ratio_typical from 0.0068 to 0.0196 %. The first frame, which the host discards,
-      covers it. A filter of 6 capacitors would settle twice as fast and left 0.114 C of vcm's
-      noise where 12 leave 0.087 C.
+      covers it. A filter of 6 capacitors would settle twice as fast, and left the frame's
+      estimate 12 % higher in an earlier form of the estimate.
    2. The OTA's mirror load was lengthened (M3 and M4 w=5 l=2 to w=2.5 l=5 with M6 w=8 l=5,
       then w=4 l=4 with M6 w=12.8 l=4), on a scratch copy. The phase margin at ff_hot fell to
-      45.6 and 54.6 degrees against 55, and the second size took the frame's estimate only from
-      1.80 to 1.78 C, because the part that counts lies above 1 MHz, where the first stage's
-      noise is referred through a falling gain. Reverted.
+      45.6 and 54.6 degrees against 55, and the second size lowered the frame's estimate by
+      1 % only, because the part that counts lies above 1 MHz, where the first stage's noise is
+      referred through a falling gain. Reverted.
    3. The conversion was lengthened from 32 to 126 frames (18 ms at tt, 26 ms at
-      ss_cold_high_vdd), a multiple of the nine-frame rotation. The row would need about 400
-      frames at tt and 600 at ff_hot, and the OTA's own noise above 1 MHz is the next target.
+      ss_cold_high_vdd), a multiple of the nine-frame rotation. The row would need about 180
+      frames at tt and 290 at ff_hot, and the OTA's own noise above 1 MHz is the next target.
 
 Transient check of the estimate
    benches/noise_check.py (`make noise_check`, outside CI) runs the whole circuit at tt with a
@@ -759,9 +819,10 @@ Transient check of the estimate
    with the source at zero. On the circuit before the reference filter, with its whole density
    injected, three seeds of four measured frames each read 3.57, 2.30 and 5.45 C per frame,
    3.99 C pooled (95 % interval 2.86 to 6.58 C), and 3.70 C (3.01 to 4.81 C) from the 36 group
-   times. The first model estimate gave 2.00 C for the same density, and the event estimate
-   above gives 4.02 C. Each run took about 22 CPU minutes. The check was not repeated on the
-   filtered reference.
+   times. The first model estimate gave 2.00 C for the same density. The estimate above, with
+   the injected density as the OTA's own noise (which it is, since the source sits between vcm
+   and the input pair), gives 3.92 C. Each run took about 22 CPU minutes. The check was not
+   repeated on the filtered reference.
 
 Model fault
    tests/faults/pnp_unit8_on_e1.patch draws unit 8's e2 switch onto the e1 rail, so Q1

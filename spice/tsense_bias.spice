@@ -70,10 +70,10 @@ XRB2 res1 res2 vss sky130_fd_pr__res_high_po w=0.35 l=338
 XRB3 res2 res3 vss sky130_fd_pr__res_high_po w=0.35 l=338
 XRB4 res3 res4 vss sky130_fd_pr__res_high_po w=0.35 l=338
 XRB5 res4 vss vss sky130_fd_pr__res_high_po w=0.35 l=338
-* Filter the reference with about 10 pF on its 0.5 Mohm (corner near 30 kHz, tau 5 us).
+* Filter the reference with about 8.4 pF on its 0.5 Mohm (corner near 38 kHz, tau 4.2 us).
 * Without it the core's noise reaches vcm up to 1 MHz, and every event exchanges 10 pF of
 * top plates between vcm and the summing node, which freezes that noise into the integrator.
-XCR1 vss reference vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate capacitor, about 0.8 pF, inverted at the 0.75 V reference
+XCR1 vss reference vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate capacitor, about 0.7 pF, inverted at the 0.7 V reference
 XCR2 vss reference vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCR3 vss reference vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCR4 vss reference vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
