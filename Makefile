@@ -81,6 +81,12 @@ crossings: rtl layout
 	signoff sim benches/crossings/tsense_crossings.toml startup ota top --corner $(CROSSINGS) \
 		-j $(JOBS) --out build/crossings
 
+# Run nine chop cycles with the unit on e1 rotating, outside sign-off
+# signoff takes no single sample, so the two mismatch samples (SIGNOFF_SEED 1 and 2) run side by side.
+.PHONY: dem
+dem: rtl layout
+	signoff sim benches/dem/tsense_dem.toml dem --corner tt --samples 2 -j 2 --out build/dem
+
 # Sign off every configuration in signoff/, side by side
 CONFIGS := $(basename $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 

@@ -404,3 +404,110 @@ def main(compute):
               file=sys.stderr)
         return 1
     return 0
+
+
+# Several chop cycles in a row
+
+SELECT_PINS = 9
+
+
+def check_frames(wave, level, release, edges):
+    """Check frame over consecutive chop cycles: low from release to the first E3, then high
+    from each cycle's E3 to its E4 and low from each E4 to the next E3."""
+    time = wave["time"]
+    values = wave["v(frame_pin)"]
+    if value_at(time, values, release) > level:
+        fail(f"frame is high at reset release, {us(release)} us")
+
+    # Match every frame edge after release to a cycle's E3 or E4
+    rises, falls = crossings(time, values, level)
+    for verb, found, expected in (("rises", rises, edges[2::3]), ("falls", falls, edges[3::3])):
+        found = found[(found > release) & (found <= edges[-1] + EDGE_TOLERANCE)]
+        for move in found:
+            if not np.any(np.abs(expected - move) <= EDGE_TOLERANCE):
+                fail(f"frame {verb} at {us(move)} us, on no tout edge where a cycle's offset group "
+                     f"{'starts' if verb == 'rises' else 'ends'}")
+        for edge in expected:
+            if not np.any(np.abs(found - edge) <= EDGE_TOLERANCE):
+                fail(f"no frame {verb[:-1]} within 5 ns of the tout edge at {us(edge)} us")
+
+
+def measured_cycles(wave, vdd, count):
+    """count chop cycles in a row from E1, each a Cycle, where the E4 of one is the E1 of the next."""
+    time = wave["time"]
+    level = vdd / 2
+    if count < 1:
+        fail(f"cannot measure {count} chop cycles")
+
+    # Find reset release, and reject a restart once tout has started
+    reset_rises, reset_falls = crossings(time, wave["v(rst_pin)"], level)
+    if not len(reset_falls):
+        fail("rst_pin never falls, so reset is never released")
+    release = reset_falls[-1]
+    tout = np.sort(np.concatenate(crossings(time, wave["v(tout_pin)"], level)))
+    started = tout[tout > reset_falls[0]]
+    if len(started) and np.any(reset_rises > started[0]):
+        restart = reset_rises[reset_rises > started[0]][0]
+        fail(f"rst_pin rises again at {us(restart)} us, after the first tout edge at {us(started[0])} us")
+
+    # Take three tout edges a cycle and the last E4
+    needed = 3 * count + 1
+    edges = tout[tout > release]
+    progress(f"reset released at {us(release)} us, {len(edges)} tout edges after it")
+    if len(edges) < needed:
+        fail(f"too few tout edges after reset: {len(edges)} of {needed}")
+    edges = edges[:needed]
+    check_frames(wave, level, release, edges)
+
+    # Split the ph edges into cycles
+    ph_rises, ph_falls = crossings(time, wave["v(ph_pin)"], level)
+    cycles = []
+    for index in range(count):
+        cycle_edges = edges[3 * index:3 * index + CYCLE_EDGES]
+        cycles.append(cycle_of(release, cycle_edges, ph_rises, ph_falls, index + 1))
+    progress(f"measured {count} chop cycles from {us(edges[0])} to {us(edges[-1])} us")
+    return cycles
+
+
+def cycle_of(release, edges, ph_rises, ph_falls, number):
+    """One chop cycle from its four tout edges, with 13 ph falls and a ph rise in every sub-cycle."""
+    falls = ph_falls[(ph_falls >= edges[0] - EDGE_TOLERANCE) & (ph_falls <= edges[3] + EDGE_TOLERANCE)]
+    if len(falls) != SUBCYCLES + 1:
+        fail(f"{len(falls)} ph falls in chop cycle {number}, where 13 are expected")
+    for index, edge in enumerate(edges):
+        fall = falls[index * GROUP_SUBCYCLES]
+        if abs(fall - edge) > EDGE_TOLERANCE:
+            fail(f"ph falls at {us(fall)} us, off the tout edge at {us(edge)} us in chop cycle {number}")
+
+    rises = np.empty(SUBCYCLES)
+    for index in range(SUBCYCLES):
+        found = ph_rises[(ph_rises > falls[index]) & (ph_rises < falls[index + 1])]
+        if len(found) != 1:
+            fail(f"{len(found)} ph rises in sub-cycle {index + 1} of chop cycle {number}, "
+                 f"which starts at {us(falls[index])} us")
+        rises[index] = found[0]
+    return Cycle(release, np.asarray(edges), falls, rises)
+
+
+def unit_on_e1(wave, vdd, start, stop):
+    """The one unit whose select pin stays low from start to stop, while the others stay high."""
+    time = wave["time"]
+    level = vdd / 2
+    if not stop > start:
+        fail(f"empty select window at {us(start)} us")
+    inside = (time > start) & (time < stop)
+
+    low = []
+    for unit in range(SELECT_PINS):
+        name = f"v(sel{unit}_pin)"
+        if name not in wave:
+            fail(f"the wave has no column {name}")
+        values = np.concatenate(([value_at(time, wave[name], start)], wave[name][inside],
+                                 [value_at(time, wave[name], stop)]))
+        if values.max() > level and values.min() < level:
+            fail(f"sel{unit}_pin crosses {level:.3g} V between {us(start)} and {us(stop)} us")
+        if values.max() < level:
+            low.append(unit)
+    if len(low) != 1:
+        fail(f"{len(low)} select pins are low from {us(start)} to {us(stop)} us, where one is expected")
+    return low[0]

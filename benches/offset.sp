@@ -7,5 +7,6 @@ Xdut vdd 0 en ph_pin chop_pin chop1_pin grp0_pin grp1_pin park_pin rst_pin
 
 * Test frames from the start
 .param test_frames=1
+.param dem_frames=0
 .include whole_circuit.inc
 .end

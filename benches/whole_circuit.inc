@@ -3,7 +3,8 @@
 * Supply and host inputs
 * Every source enters through a series resistance. The supply ramps in 5 us, en and the
 * power-on reset follow it with 2 ns edges, and the output is enabled from the start.
-* zero_test follows the supply when the deck sets test_frames to 1.
+* zero_test follows the supply when the deck sets test_frames to 1, and dem when it sets
+* dem_frames to 1.
 Vsup vsup 0 pwl 0 0 5u {vdd}
 Rsup vsup vdd 2
 Vrstn rstn_src 0 pwl 0 0 6u 0 6.002u {vdd}
@@ -14,6 +15,8 @@ Voe oe_src 0 pwl 0 0 5u {vdd}
 Roe oe_src oe 200
 Vzero zero_src 0 pwl 0 0 5u {vdd * test_frames}
 Rzero zero_src zero_test 200
+Vdem dem_src 0 pwl 0 0 5u {vdd * dem_frames}
+Rdem dem_src dem 200
 * The clock is the sine of a 1 MHz crystal oscillator ahead of its buffer, which the logic's
 * input bridge squares. The four corners of a pulse source cost the run a fifth of its time
 * points, and the clock reaches nothing but the logic.
@@ -23,14 +26,15 @@ Cl_rst_n rst_n 0 5f
 Cl_en en 0 5f
 Cl_oe oe 0 5f
 Cl_zero zero_test 0 5f
+Cl_dem dem 0 5f
 Cl_clk clk 0 5f
 
 * Sequencer in Icarus
 * The input bridge stands for the logic's input buffer (0.5 ns), the output bridge for its
 * output drivers (1 ns edges). Outputs reach the analog pins through 200 ohm of wiring.
-aseq_in [clk rst_n en oe zero_test cmp] [d_clk d_rst_n d_en d_oe d_zero d_cmp] seq_in
+aseq_in [clk rst_n en oe zero_test dem cmp] [d_clk d_rst_n d_en d_oe d_zero d_dem d_cmp] seq_in
 .model seq_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=0.5n fall_delay=0.5n
-aseq [d_clk d_rst_n d_en d_oe d_zero d_cmp]
+aseq [d_clk d_rst_n d_en d_oe d_zero d_dem d_cmp]
 + [d_ph d_chop d_chop1 d_grp1 d_grp0 d_park d_sel8 d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_rst d_tout d_frame] seq
 .model seq d_cosim simulation="ivlng" delay=3n sim_args=["$ROOT/build/seq.vvp"]
 aseq_out [d_ph d_chop d_chop1 d_grp1 d_grp0 d_park d_sel8 d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_rst d_tout d_frame]
@@ -61,23 +65,46 @@ Cl_cmp cmp 0 3f
 * Circuit
 * The deck that includes this harness instantiates the circuit as Xdut on these pins.
 
-* Run to the end of the measured chop cycle
-* frame is high during the offset group of the second frame, so its fall is the last tout
-* edge that the figures use. The run stops 3 us after it, which leaves the hold that follows
-* the last event, and 400 us only bounds a run that never gets there.
-.tran 20n 400u
+* Run to the end of the measured chop cycles
+* frame is high during the offset group of every frame after the first, so its fall ends a
+* measured chop cycle. The run stops 3 us after the fall that ends cycle measured_frames,
+* which leaves the hold that follows the last event, and the time limit only bounds a run
+* that never gets there. A deck that measures more than one cycle sets measured_frames after
+* including this file, because the last .param of a name wins throughout the deck.
+.param measured_frames=1
+.csparam measured_frames={measured_frames}
+.csparam dem_frames={dem_frames}
+.tran 20n {250u + 150u * measured_frames}
 .control
-save v(tout_pin) v(frame_pin) v(ph_pin) v(rst_pin) v(xdut.e1) v(xdut.e2) v(xdut.xsamp.ph_d) i(vsup)
-stop when v(frame_pin) > 0.9
-run
-delete all
-stop when v(frame_pin) < 0.9
-resume
+set columns = ( v(tout_pin) v(frame_pin) v(ph_pin) v(rst_pin) v(xdut.e1) v(xdut.e2) v(xdut.xsamp.ph_d) i(vsup) )
+
+* Add the unit selects when they rotate
+if dem_frames > 0
+  set columns = ( $columns v(sel0_pin) v(sel1_pin) v(sel2_pin) v(sel3_pin) v(sel4_pin) v(sel5_pin) v(sel6_pin) v(sel7_pin) v(sel8_pin) )
+end
+save $columns
+
+* Stop at each fall of frame
+let falls = 0
+while falls < measured_frames
+  stop when v(frame_pin) > 0.9
+  if falls = 0
+    run
+  else
+    resume
+  end
+  delete all
+  stop when v(frame_pin) < 0.9
+  resume
+  delete all
+  let falls = falls + 1
+end
+
+* Run 3 us more
 let stop_time = time[length(time) - 1] + 3u
-delete all
 stop when time > $&stop_time
 resume
 set wr_singlescale
 set wr_vecnames
-wrdata wave.txt v(tout_pin) v(frame_pin) v(ph_pin) v(rst_pin) v(xdut.e1) v(xdut.e2) v(xdut.xsamp.ph_d) i(vsup)
+wrdata wave.txt $columns
 .endc

@@ -8,12 +8,13 @@ set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
 # The domains meet at the synchronisers on ph, at hold and reset_sync, which reset the event register, and at
-# the quasi-static test_sync, oe_sync, type_held and oe_held, which settle before the event register reads them.
+# the quasi-static test_sync, oe_sync, dem_sync, type_held and oe_held, which settle before the event register
+# reads them.
 set_clock_groups -asynchronous -group clk -group cmp
 
 # Drivers and loads
-set inputs [get_ports {rst_n en oe zero_test}]
-set cmp_outputs [get_ports {ph chop chop1 grp[*] park tout frame}]
+set inputs [get_ports {rst_n en oe zero_test dem}]
+set cmp_outputs [get_ports {ph chop chop1 grp[*] park sel[*] tout frame}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 

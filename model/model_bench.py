@@ -98,6 +98,7 @@ def whole_deck(folder):
         "Xdut vdd 0 en ph_pin chop_pin chop1_pin grp0_pin grp1_pin park_pin rst_pin",
         "+ sel0_pin sel1_pin sel2_pin sel3_pin sel4_pin sel5_pin sel6_pin sel7_pin sel8_pin cmp tsense",
         ".param test_frames=0",
+        ".param dem_frames=0",
         harness,
         ".end",
     ]) + "\n"

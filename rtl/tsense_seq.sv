@@ -2,12 +2,14 @@
 `timescale 1ns/1ps
 
 // Clock crossings
-// en, oe and zero_test pass two-flop synchronisers in the clk domain. The
+// en, oe, zero_test and dem pass two-flop synchronisers in the clk domain. The
 // event domain reads the synchronised oe and zero_test only during a hold and
-// at a frame start (the event entering half-period 0). Both are quasi-static,
-// so a change is taken at the first frame start after it has settled, and a
-// change that meets a frame start may be taken one frame late. ph returns to
-// the clk domain through its own synchroniser for the watchdog. The event
+// at a frame start (the event entering half-period 0). It takes the
+// synchronised dem into one flop at every event, and sel reads that flop only
+// at a frame start. All are quasi-static, so a change is taken at the first
+// frame start after it has settled, and a change that meets a frame start (for
+// dem, the last half-period of a frame) may be taken one frame late. ph returns
+// to the clk domain through its own synchroniser for the watchdog. The event
 // register is reset by clk-domain flops with asynchronous assertion, and leaves
 // reset one clock after rst_int falls. By then the Coff1 dump has pulled cmp
 // low, so no cmp edge is near the release.
@@ -18,6 +20,7 @@ module tsense_seq (
     input  logic       en,
     input  logic       oe,
     input  logic       zero_test,
+    input  logic       dem,
     input  logic       cmp,
     output logic       ph,
     output logic       chop,
@@ -39,7 +42,7 @@ module tsense_seq (
     localparam logic [4:0] LAST_CLOCK = 5'd31;
 
     // Unit 0 on e1, units 1 to 8 on e2
-    assign sel = 9'b111111110;
+    localparam logic [8:0] SEL_FIXED = 9'b111111110;
 
     // Chop sign of a sub-cycle from its slot in the + - - + group
     function automatic logic minus(input logic [1:0] slot);
@@ -52,6 +55,7 @@ module tsense_seq (
     logic       en_meta, en_sync;
     logic       oe_meta, oe_sync;
     logic       test_meta, test_sync;
+    logic       dem_meta, dem_sync;
     logic       ph_meta, ph_sync, ph_last;
     logic [4:0] timer;
     logic       hold, type_held, oe_held;
@@ -76,6 +80,8 @@ module tsense_seq (
             oe_sync   <= 1'b0;
             test_meta <= 1'b0;
             test_sync <= 1'b0;
+            dem_meta  <= 1'b0;
+            dem_sync  <= 1'b0;
             ph_meta   <= 1'b0;
             ph_sync   <= 1'b0;
             ph_last   <= 1'b0;
@@ -86,6 +92,8 @@ module tsense_seq (
             oe_sync   <= oe_meta;
             test_meta <= zero_test;
             test_sync <= test_meta;
+            dem_meta  <= dem;
+            dem_sync  <= dem_meta;
             ph_meta   <= ph;
             ph_sync   <= ph_meta;
             ph_last   <= ph_sync;
@@ -137,6 +145,7 @@ module tsense_seq (
     logic       test_frame, test_next, test_set, test_cleared;
     logic       park_next;
     logic       output_on, output_next, output_set, output_cleared;
+    logic       dem_event;
     logic       group_start;
 
     assign half_next   = (half == LAST_HALF) ? 5'd0 : half + 5'd1;
@@ -222,6 +231,26 @@ module tsense_seq (
             frame <= output_next;
         else
             frame <= frame && half_next[4:3] == 2'd0;
+
+    // Take dem at every event
+    // The nine sel flops read this one flop, which has a half-period to settle.
+    // Reading dem_sync directly, they could split on a dem change that meets a
+    // frame start, and the rotation would keep two units or none on e1. The
+    // hold forces unit 0 whatever dem is, and 23 events refresh this flop
+    // before the first frame start after the release, so unlike oe, dem needs
+    // no copy taken during the hold.
+    always_ff @(posedge cmp or posedge hold)
+        if (hold)
+            dem_event <= 1'b0;
+        else
+            dem_event <= dem_sync;
+
+    // Move the unit on e1 one step a frame with dem
+    always_ff @(posedge cmp or posedge hold)
+        if (hold)
+            sel <= SEL_FIXED;
+        else if (half_next == 5'd0)
+            sel <= dem_event ? {sel[7:0], sel[8]} : SEL_FIXED;
 
     // Period output. It keeps its level through a hold, and toggles once more
     // at the frame start that disables it, to close the last delta-V_BE period.

@@ -592,3 +592,242 @@ def test_refuses_without_environment(tmp_path):
                             text=True, timeout=60,
                             env={key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")})
     assert_fails(result, "SIGNOFF_DIR")
+
+
+# Dynamic element matching
+
+CYCLES = 9
+DEM_COLUMNS = ["v(tout_pin)", "v(frame_pin)", "v(ph_pin)", "v(rst_pin)", "v(xdut.e1)", "v(xdut.e2)",
+               *(f"v(sel{unit}_pin)" for unit in range(9))]
+DEM_LAG = 2 * NS
+DEM_T1 = 1.1 * US
+SUBCYCLE_SHARES = np.array([0.24, 0.27, 0.25, 0.24])
+
+# Ratio error of each cycle in percent, with the largest and smallest in the middle
+ERRORS_PCT = [0.30, -0.20, 0.10, 0.45, -0.50, 0.20, -0.10, 0.05, -0.25]
+
+
+@dataclass
+class DemDesign:
+    """Ratio error and unit on e1 of each measured cycle, the unit of the frame after the last,
+    and the DC emitters in V. A unit may be None for no select pin low, or a tuple for several."""
+
+    errors_pct: list
+    units: list
+    e1: float = 0.64
+    e2: float = 0.70
+    cs_units: int = 30
+    cbe_units: int = 2
+
+
+def dem_x_dc(design):
+    return design.cs_units / design.cbe_units * (design.e2 - design.e1) / design.e2
+
+
+class DemBench:
+    """Edges of a synthetic run of consecutive chop cycles, to be changed by a test before writing."""
+
+    def __init__(self, design):
+        self.design = design
+        x_dc = dem_x_dc(design)
+
+        # Place the groups of each cycle, V_BE, delta-V_BE and offset
+        groups = []
+        for number, error in enumerate(design.errors_pct):
+            t_off = 20.0 + 0.7 * number
+            span = 12.0 + 0.3 * number
+            groups += [t_off + span, t_off + x_dc * (1 + error / 100) * span, t_off]
+        self.groups = np.array(groups) * US
+        self.tout = E1 + np.concatenate(([0.0], np.cumsum(self.groups)))
+
+        # Four sub-cycles a group, ph leading tout at every group start
+        falls = []
+        for start, length in zip(self.tout[:-1], self.groups):
+            falls += list(start - DEM_LAG + np.concatenate(([0.0], np.cumsum(SUBCYCLE_SHARES[:3]))) * length)
+        falls.append(self.tout[-1] - DEM_LAG)
+        self.falls = np.array(falls)
+        self.rises = self.falls[:-1] + DEM_T1
+        self.ph = np.sort(np.concatenate((WARMUP, self.falls, self.rises, self.falls[-1] + AFTER)))
+
+        # frame is high in each cycle's offset group, and sel moves at every frame start
+        self.frame = sorted([edge + 1 * NS for edge in self.tout[2::3]] + [edge + 1 * NS for edge in self.tout[3::3]])
+        self.frame_starts = list(self.tout[2::3] + 2 * NS)
+        self.reset = [RELEASE]
+        self.sel_glitches = []
+        self.end = self.falls[-1] + TAIL
+
+    def ratios(self):
+        t_be, t_dbe, t_off = self.groups[0::3], self.groups[1::3], self.groups[2::3]
+        return (t_dbe - t_off) / (t_be - t_off)
+
+    def select(self, unit):
+        """Breakpoints of one select pin, low in the frames that put its unit on e1."""
+        levels = [0.0 if unit in (frame_unit if isinstance(frame_unit, tuple) else (frame_unit,)) else VDD
+                  for frame_unit in self.design.units]
+        points = [(0.0, 0.0), (RAMP_END, levels[0])]
+        for start, before, after in zip(self.frame_starts, levels[:-1], levels[1:]):
+            points += [(start - EDGE / 2, before), (start + EDGE / 2, after)]
+        for glitch_unit, time in self.sel_glitches:
+            if glitch_unit == unit:
+                level = value_of(points, time)
+                points += [(time, level), (time + 10 * NS, VDD - level), (time + 30 * NS, VDD - level),
+                           (time + 40 * NS, level)]
+        return sorted(points)
+
+
+def value_of(points, time):
+    ordered = sorted(points)
+    return float(np.interp(time, [t for t, _ in ordered], [v for _, v in ordered]))
+
+
+def dc_emitter(dc, step):
+    """A ramp across the DC window whose mean is dc, then a small drift."""
+    return [(0.0, 0.0), (8 * US, dc - step), (RELEASE - 4.5 * US, dc - step), (RELEASE - 0.5 * US, dc + step),
+            (RELEASE, dc + step), (RELEASE + 2 * US, dc + 300e-6), (E1, dc)]
+
+
+def write_dem_wave(path, bench, columns):
+    design = bench.design
+    signals = {
+        "v(tout_pin)": digital(bench.tout),
+        "v(frame_pin)": digital(bench.frame),
+        "v(ph_pin)": digital(bench.ph),
+        "v(rst_pin)": [(0.0, 0.0), (RAMP_END, VDD)] + digital(bench.reset, VDD)[1:],
+        "v(xdut.e1)": dc_emitter(design.e1, -0.2e-3),
+        "v(xdut.e2)": dc_emitter(design.e2, 0.5e-3),
+    }
+    for unit in range(9):
+        signals[f"v(sel{unit}_pin)"] = bench.select(unit)
+
+    random = np.random.default_rng(1729)
+    times = [random.uniform(0, bench.end, 2000), random.uniform(RELEASE - 4.5 * US, RELEASE - 2.5 * US, 400),
+             [bench.end]]
+    for name in columns:
+        times.append(np.array([time for time, _ in signals[name]]))
+    grid = np.unique(np.concatenate(times))
+    grid = np.concatenate(([0.0], grid[grid <= bench.end]))
+
+    table = [grid]
+    for name in columns:
+        points = np.array(signals[name])
+        assert np.all(np.diff(points[:, 0]) > 0), name
+        table.append(np.interp(grid, points[:, 0], points[:, 1]))
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write(" " + "".join(f"{name:<24}" for name in ["time"] + columns).rstrip() + "\n")
+        for row in np.array(table).T:
+            handle.write(" " + "  ".join(f"{value:.16e}" for value in row) + "\n")
+
+
+def dem_case(folder, design, change=None, columns=DEM_COLUMNS):
+    bench = DemBench(design)
+    if change:
+        change(bench)
+    write_dem_wave(folder / "wave.txt", bench, columns)
+    write_netlist(folder, design.cs_units, design.cbe_units)
+    return bench
+
+
+IN_ORDER = DemDesign(ERRORS_PCT, list(range(9)) + [0])
+FROM_FOUR = DemDesign(ERRORS_PCT[::-1], [4, 5, 6, 7, 8, 0, 1, 2, 3, 4], e1=0.638, e2=0.692, cs_units=40)
+
+
+@pytest.mark.parametrize("design", [IN_ORDER, FROM_FOUR], ids=["in_order", "from_unit_4"])
+def test_dem_figures(tmp_path, design):
+    bench = dem_case(tmp_path, design)
+    figures = figures_of(run_script("dem_figures.py", tmp_path))
+
+    x_dc = dem_x_dc(design)
+    ratios = bench.ratios()
+    mean_error = float(np.mean(design.errors_pct))
+    expected = {
+        "x_mean": x_dc * (1 + mean_error / 100),
+        "x_dc": x_dc,
+        "ratio_error_mean_pct": mean_error,
+        "x_spread_pct": 0.95,
+        "cs_units": design.cs_units,
+        "cbe_units": design.cbe_units,
+        "vbe_v": design.e2,
+        "dvbe_mv": (design.e2 - design.e1) * 1e3,
+    }
+    for number in range(1, CYCLES + 1):
+        expected[f"unit_{number:02d}"] = design.units[number - 1]
+        expected[f"x_{number:02d}"] = x_dc * (1 + design.errors_pct[number - 1] / 100)
+        expected[f"ratio_error_{number:02d}_pct"] = design.errors_pct[number - 1]
+        assert ratios[number - 1] == pytest.approx(expected[f"x_{number:02d}"], rel=1e-12)
+
+    assert set(figures) == set(expected)
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=1e-8, abs=1e-7), name
+
+
+def test_one_of_the_cycles_is_the_top_cycle(tmp_path):
+    top_case(tmp_path, TOP_LAST)
+    sys.path.insert(0, str(ROOT / "benches"))
+    try:
+        import figures
+    finally:
+        sys.path.pop(0)
+    wave = figures.read_wave(tmp_path / "wave.txt", TOP_COLUMNS)
+    single = figures.measured_cycle(wave, VDD)
+    (first,) = figures.measured_cycles(wave, VDD, 1)
+    for name in ("tout", "falls", "rises"):
+        assert np.array_equal(getattr(first, name), getattr(single, name)), name
+    assert first.release == single.release
+
+
+def cut_cycles(count):
+    def change(folder, file):
+        bench = DemBench(IN_ORDER)
+        cut_after(bench.tout[3 * count] + 4 * US)(folder, file)
+    return change
+
+
+def dem_units(units):
+    def change(bench):
+        bench.design = replace(bench.design, units=units)
+    return change
+
+
+def sel_glitch(unit, cycle):
+    def change(bench):
+        bench.sel_glitches.append((unit, bench.tout[3 * (cycle - 1)] + 5 * US))
+    return change
+
+
+def dem_frame_glitch(bench):
+    start = bench.tout[3 * 4] + 3 * US
+    bench.frame = sorted(bench.frame + [start, start + 0.2 * US])
+
+
+def dem_frame_missing(bench):
+    bench.frame = [edge for edge in bench.frame if abs(edge - bench.tout[8] - 1 * NS) > 1 * NS
+                   and abs(edge - bench.tout[9] - 1 * NS) > 1 * NS]
+
+
+def dem_ph_glitch(bench):
+    glitch = bench.rises[4 * 12 + 5] + 0.3 * US
+    bench.ph = np.sort(np.concatenate((bench.ph, [glitch, glitch + 50 * NS])))
+
+
+DEM_REFUSALS = {
+    "missing_wave": (None, remove("wave.txt"), "missing wave.txt"),
+    "missing_select_column": (None, drop_column("v(sel8_pin)"), "no column v(sel8_pin)"),
+    "garbled_number": (None, edit_line(400, lambda line: line.replace("e", "x", 2)), "garbled line"),
+    "eight_cycles": (None, cut_cycles(8), "too few tout edges after reset: 25 of 28"),
+    "unit_8_skipped": (dem_units([0, 1, 2, 3, 4, 5, 6, 7, 0, 1]), None, "not each unit once"),
+    "no_unit_on_e1": (dem_units([0, 1, 2, 3, 4, None, 6, 7, 8, 0]), None, "0 select pins are low"),
+    "two_units_on_e1": (dem_units([0, 1, 2, (3, 5), 4, 5, 6, 7, 8, 0]), None, "2 select pins are low"),
+    "select_glitch": (sel_glitch(3, 4), None, "sel3_pin crosses"),
+    "frame_glitch": (dem_frame_glitch, None, "on no tout edge where a cycle's offset group starts"),
+    "frame_missing": (dem_frame_missing, None, "no frame rise within 5 ns"),
+    "ph_glitch": (dem_ph_glitch, None, "ph falls in chop cycle 5"),
+}
+
+
+@pytest.mark.parametrize("name", list(DEM_REFUSALS))
+def test_dem_refuses(tmp_path, name):
+    before, after, words = DEM_REFUSALS[name]
+    dem_case(tmp_path, IN_ORDER, before)
+    if after:
+        after(tmp_path, "wave.txt")
+    assert_fails(run_script("dem_figures.py", tmp_path), words)

@@ -10,7 +10,7 @@ from cocotb.triggers import Event, FallingEdge, First, ReadOnly, RisingEdge, Tim
 from cocotb.utils import get_sim_time
 
 from seq_loop import Sampler, charge_sign, expected_dump_signs, half_period_s
-from seq_model import HALVES, OUTPUTS, SEL_CODE, SequencerModel
+from seq_model import HALVES, OUTPUTS, SEL_CODE, UNITS, SequencerModel
 
 CASES = (
     "reset_values",
@@ -19,6 +19,9 @@ CASES = (
     "startup_and_watchdog",
     "output_enable",
     "first_frame_output",
+    "dem_rotation",
+    "dem_toggle",
+    "dem_hold",
 )
 
 SEED = 1729
@@ -34,6 +37,13 @@ RESET_OUTPUTS = {
     "ph": "0", "chop": "0", "chop1": "0", "grp": "00", "park": "0",
     "sel": SEL_CODE, "rst_int": "1", "tout": "0", "frame": "0",
 }
+
+
+def unit_on_e1(code):
+    """The one unit that sel puts on e1, or None for any other code."""
+    if len(code) != UNITS or code.count("0") != 1 or code.count("1") != UNITS - 1:
+        return None
+    return UNITS - 1 - code.index("0")
 
 
 def now_ps():
@@ -63,7 +73,7 @@ class Bench:
         self.notes = 0
         self.compared = 0
         self.dump_checks = 0
-        self.inputs = {"rst_n": 0, "en": 0, "oe": 0, "zero_test": 0}
+        self.inputs = {"rst_n": 0, "en": 0, "oe": 0, "zero_test": 0, "dem": 0}
 
         # Loop settings
         self.reset_level = 0
@@ -81,6 +91,7 @@ class Bench:
         self.event_flag = Event()
         self.tout_edges = []
         self.frame_rises = []
+        self.frame_units = []
         self.rst_int_rises = []
         self.releases = []
         self.edge_phases = []
@@ -124,6 +135,7 @@ class Bench:
         Clock(dut.clk, 1, unit="us").start()
         cocotb.start_soon(self.watch_clock())
         cocotb.start_soon(self.watch_period_output())
+        cocotb.start_soon(self.watch_sel())
         cocotb.start_soon(self.watch_rst_int())
         cocotb.start_soon(self.run_loop())
         await self.settle(2)
@@ -220,6 +232,24 @@ class Bench:
                           "away from the last cmp rising edge"):
                 self.edge_phases.append(time_ps % CLOCK_PS)
 
+    async def watch_sel(self):
+        while True:
+            await self.dut.sel.value_change
+            time_ps = now_ps()
+            await ReadOnly()
+            code = str(self.dut.sel.value)
+
+            # Allow a change away from a frame start only in a reset or hold
+            if self.inputs["rst_n"] == 0 or self.model.hold:
+                continue
+            self.check(time_ps == self.last_rise_ps and self.model.half == 0,
+                       f"sel changes to {code} away from a frame start")
+            self.check(unit_on_e1(code) is not None, f"sel is {code}, not one unit on e1")
+
+    def record_unit(self, time_ps):
+        """Note the unit on e1 at a frame start or a hold release."""
+        self.frame_units.append((time_ps, unit_on_e1(str(self.dut.sel.value))))
+
     # Analog loop
 
     async def set_cmp(self, level):
@@ -274,6 +304,7 @@ class Bench:
             # Dump Coff1 at the release and start the first ramp
             release_ps = now_ps()
             self.releases.append(release_ps)
+            self.record_unit(release_ps)
             outputs = self.read_outputs()
             dumps = sampler.apply(outputs)
             self.check_dumps(dumps)
@@ -306,6 +337,8 @@ class Bench:
                 await self.set_cmp(1)
                 await ReadOnly()
                 self.compare("cmp")
+                if not self.model.hold and self.model.half == 0:
+                    self.record_unit(now_ps())
                 outputs = self.read_outputs()
                 dumps = sampler.apply(outputs)
                 self.check_dumps(dumps)
@@ -344,7 +377,7 @@ async def reset_values(dut):
     """Reset values at power-on and in the middle of a frame, with no X."""
     bench = Bench(dut, "reset_values")
     dut.cmp.value = 0
-    for name in ("en", "oe", "zero_test"):
+    for name in ("en", "oe", "zero_test", "dem"):
         getattr(dut, name).value = 0
     dut.rst_n.value = 0
     bench.set_input("rst_n", 0)
@@ -650,4 +683,152 @@ async def first_frame_output(dut):
     checks += 1
     if bench.check(await stall_until_restart(bench), "the watchdog did not restart with oe low"):
         checks += await first_frame(bench, 0, "watchdog restart with oe low")
+    bench.finish(checks)
+
+
+# Dynamic element matching
+
+
+async def wait_frame_starts(bench, count):
+    """Wait for count more frame starts or hold releases; a stalled loop counts as a miss."""
+    target = len(bench.frame_units) + count
+    for _ in range((count + 2) * HALVES):
+        if len(bench.frame_units) >= target:
+            return True
+        if not await bench.wait_events(1):
+            return False
+    return bench.check(False, f"{count} frame starts did not come within {(count + 2) * HALVES} events")
+
+
+async def wait_half(bench, half):
+    """Wait for the event that enters a half-period of a running frame."""
+    for _ in range(2 * HALVES):
+        if not bench.model.hold and bench.model.half == half:
+            return True
+        if not await bench.wait_events(1):
+            return False
+    return bench.check(False, f"half {half} did not come within {2 * HALVES} events")
+
+
+def units_from(bench, first, count):
+    return [unit for _, unit in bench.frame_units[first:first + count]]
+
+
+def release_index(bench):
+    """Index of the unit noted at the last hold release."""
+    for index in reversed(range(len(bench.frame_units))):
+        if bench.frame_units[index][0] == bench.releases[-1]:
+            return index
+    bench.miss("no unit was noted at the last hold release")
+    return len(bench.frame_units)
+
+
+@cocotb.test(timeout_time=40, timeout_unit="ms")
+async def dem_rotation(dut):
+    """Every unit on e1 once in every nine frames, in order, with dem high from the start."""
+    bench = Bench(dut, "dem_rotation", 6)
+    await bench.start()
+    await bench.drive("dem", 1)
+    await bench.drive("oe", 1)
+    await bench.drive("en", 1)
+    await bench.wait_running()
+    first = release_index(bench)
+    frames = 2 * UNITS + 3
+    await wait_frame_starts(bench, frames - 1)
+
+    # Check the order, then each window of nine frames
+    units = units_from(bench, first, frames)
+    print(f"  units on e1 in {len(units)} frames: {' '.join(str(unit) for unit in units)}", flush=True)
+    checks = 1
+    bench.check(units == [frame % UNITS for frame in range(frames)],
+                f"units on e1 {units}, expected 0 to 8 in turn from the release")
+    for start in range(len(units) - UNITS + 1):
+        checks += 1
+        window = units[start:start + UNITS]
+        bench.check(set(window) == set(range(UNITS)),
+                    f"frames {start + 1} to {start + UNITS} put units {window} on e1")
+    bench.finish(checks)
+
+
+@cocotb.test(timeout_time=40, timeout_unit="ms")
+async def dem_toggle(dut):
+    """dem raised and lowered in frames, taken at the next frame start or, late in a frame, one later."""
+    bench = Bench(dut, "dem_toggle", 7)
+    await bench.start()
+    await bench.drive("oe", 1)
+    await bench.drive("en", 1)
+    await bench.wait_running()
+    first = release_index(bench)
+    await wait_frame_starts(bench, 2)
+    checks = 1
+    bench.check(units_from(bench, first, 3) == [0, 0, 0], "a unit other than 0 on e1 with dem low")
+
+    # Each step: where dem changes, its new level, frame starts to wait, units expected at them
+    steps = (
+        ("raised at half 10", [(10, 1)], 3, [1, 2, 3]),
+        ("lowered at half 10", [(10, 0)], 2, [0, 0]),
+        ("pulsed from half 4 to half 14", [(4, 1), (14, 0)], 2, [0, 0]),
+        ("raised at half 10, lowered a frame later", [(10, 1)], 1, [1]),
+        ("lowered at half 10", [(10, 0)], 1, [0]),
+        ("raised at half 23", [(23, 1)], 2, [0, 1]),
+        ("lowered at half 23", [(23, 0)], 2, [2, 0]),
+    )
+    for label, changes, count, expected in steps:
+        start = len(bench.frame_units)
+        for half, level in changes:
+            await wait_half(bench, half)
+            await bench.drive("dem", level)
+        checks += 1
+        bench.check(len(bench.frame_units) == start, f"dem {label}: a frame started while it moved")
+        await wait_frame_starts(bench, count)
+        units = units_from(bench, start, count)
+        print(f"  dem {label}: units on e1 {units} at the next frame starts", flush=True)
+        checks += 1
+        bench.check(units == expected, f"dem {label}: units on e1 {units}, expected {expected}")
+    bench.finish(checks)
+
+
+@cocotb.test(timeout_time=40, timeout_unit="ms")
+async def dem_hold(dut):
+    """A watchdog restart, en and rst_n in the middle of a rotation put unit 0 back on e1."""
+    bench = Bench(dut, "dem_hold", 8)
+    await bench.start()
+    await bench.drive("dem", 1)
+    await bench.drive("oe", 1)
+    await bench.drive("en", 1)
+    await bench.wait_running()
+    checks = 0
+    for way in ("watchdog", "en", "rst_n"):
+        # Run into the rotation
+        await wait_frame_starts(bench, 4)
+        await wait_half(bench, 6)
+        before = unit_on_e1(str(dut.sel.value))
+        checks += 1
+        bench.check(before not in (None, 0), f"{way}: unit {before} on e1 before the hold")
+
+        # Hold the event register
+        if way == "watchdog":
+            await stall_until_restart(bench)
+            await bench.settle(2)
+        elif way == "en":
+            await bench.drive("en", 0)
+            await bench.settle(4)
+        else:
+            await bench.drive("rst_n", 0)
+            await bench.settle(2)
+        checks += 1
+        bench.check(str(dut.sel.value) == SEL_CODE, f"{way}: sel is {dut.sel.value} during the hold")
+        if way == "en":
+            await bench.drive("en", 1)
+        elif way == "rst_n":
+            await bench.drive("rst_n", 1)
+
+        # Check that the rotation starts again from unit 0
+        await bench.wait_running()
+        first = release_index(bench)
+        await wait_frame_starts(bench, 3)
+        units = units_from(bench, first, 4)
+        print(f"  hold by {way} with unit {before} on e1: units {units} from the release", flush=True)
+        checks += 1
+        bench.check(units == [0, 1, 2, 3], f"{way}: units on e1 {units} from the release, expected [0, 1, 2, 3]")
     bench.finish(checks)

@@ -5,6 +5,7 @@ NORMAL_GROUPS = ("offset", "vbe", "delta")
 TEST_GROUPS = ("offset", "zero", "delta")
 GROUP_CODES = {"offset": "00", "vbe": "01", "delta": "10", "zero": "11"}
 SEL_CODE = "111111110"
+UNITS = len(SEL_CODE)
 
 HALVES = 24
 SUBCYCLES = HALVES // 2
@@ -19,6 +20,11 @@ OUTPUTS = ("ph", "chop", "chop1", "grp", "park", "sel", "rst_int", "tout", "fram
 def sign(subcycle):
     """Chop sign ('+' or '-') of a sub-cycle."""
     return CHOP_ORDER[subcycle % len(CHOP_ORDER)]
+
+
+def sel_code(unit):
+    """sel, MSB first, with the given unit on e1 and the others on e2."""
+    return "".join("0" if bit == unit else "1" for bit in reversed(range(UNITS)))
 
 
 def group_of(subcycle, test_frame):
@@ -47,6 +53,7 @@ class SequencerModel:
         self.en_sync = [0, 0]
         self.oe_sync = [0, 0]
         self.test_sync = [0, 0]
+        self.dem_sync = [0, 0]
         self.ph_sync = [0, 0, 0]
         self.rst_int = 1
         self.clocks = 0
@@ -59,10 +66,12 @@ class SequencerModel:
         self.output_on = self.oe_sync[1]
         self.frame_timed = 0
         self.test_frame = self.type_held
+        self.dem_event = 0
+        self.unit = 0
 
     # Supervisor
 
-    def clock(self, rst_n, en, oe, zero_test):
+    def clock(self, rst_n, en, oe, zero_test, dem=0):
         if not rst_n:
             self.power_on()
             return
@@ -76,6 +85,7 @@ class SequencerModel:
         self.en_sync = [en, self.en_sync[0]]
         self.oe_sync = [oe, self.oe_sync[0]]
         self.test_sync = [zero_test, self.test_sync[0]]
+        self.dem_sync = [dem, self.dem_sync[0]]
         self.ph_sync = [self.ph, self.ph_sync[0], self.ph_sync[1]]
 
         # Start sequence and watchdog
@@ -112,10 +122,12 @@ class SequencerModel:
             self.test_frame = self.test_sync[1]
             self.output_on = self.oe_sync[1]
             self.frame_timed = self.output_on
+            self.unit = (self.unit + 1) % UNITS if self.dem_event else 0
             if was_on or self.output_on:
                 self.tout ^= 1
         elif self.half % HALVES_PER_GROUP == 0 and self.output_on:
             self.tout ^= 1
+        self.dem_event = self.dem_sync[1]
 
     # Outputs
 
@@ -149,7 +161,7 @@ class SequencerModel:
             "chop1": str(int(chop1)),
             "grp": GROUP_CODES[self.group],
             "park": str(int(parked)),
-            "sel": SEL_CODE,
+            "sel": sel_code(self.unit),
             "rst_int": str(self.rst_int),
             "tout": str(self.tout),
             "frame": str(int(bool(self.frame_timed) and offset_group)),

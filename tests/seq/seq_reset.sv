@@ -21,6 +21,7 @@ module seq_reset;
     logic       en = 1'b1;
     logic       oe = 1'b0;
     logic       zero_test = 1'b0;
+    logic       dem = 1'b0;
     logic       cmp = 1'b0;
     logic       ph, chop, chop1, park, rst_int, tout, frame;
     logic [1:0] grp;
@@ -157,11 +158,14 @@ module seq_reset;
     // half picks the cmp edge that starts that half-period of a frame. Half -1
     // waits 20 clocks instead, which after a release lands in the start-up hold.
     // The offset counts from that edge, or with AT_CLK from the next clk rise.
+    // dem keeps its level into the next case, so a case that follows one with
+    // dem high resets in the middle of a rotation.
     // Each case counts the unknown bits from the end of the previous case.
     int counted = 0;
 
     task automatic reset_case(input string name, input int half, input int anchor, input realtime offset,
-                              input realtime width, input logic test, input logic enable, input int after);
+                              input realtime width, input logic test, input logic enable, input logic rotate,
+                              input int after);
         // Find the place
         if (half < 0) begin
             repeat (20) @(posedge clk);
@@ -174,11 +178,13 @@ module seq_reset;
         #(offset);
 
         // Assert, with new quasi-static inputs
-        $display("seq_reset case %s half %0d outputs %b at %0t, %0.1f ns after clk, %0.1f ns after cmp, zero_test %b, oe %b",
-                 name, half, outputs, $realtime, ($realtime - last_clk) / 1ns, ($realtime - last_cmp) / 1ns, test, enable);
+        $display("seq_reset case %s half %0d outputs %b at %0t, %0.1f ns after clk, %0.1f ns after cmp, zero_test %b, oe %b, dem %b",
+                 name, half, outputs, $realtime, ($realtime - last_clk) / 1ns, ($realtime - last_cmp) / 1ns, test, enable,
+                 rotate);
         rst_n = 1'b0;
         zero_test = test;
         oe = enable;
+        dem = rotate;
         #(width);
         rst_n = 1'b1;
 
@@ -191,14 +197,14 @@ module seq_reset;
     // Cases
     initial begin
         $timeformat(-9, 1, " ns", 0);
-        reset_case("power_up",      -1, AT_CLK,  700ns,   4000ns, 1'b0, 1'b1, FRAMES_AFTER);
-        reset_case("frame_start",    0, AT_CMP,    0ns,   2500ns, 1'b1, 1'b1, FRAMES_AFTER);
-        reset_case("offset_park",    5, AT_CLK,    0ns,   1000ns, 1'b1, 1'b0, FRAMES_AFTER);
-        reset_case("zero_short",    11, AT_CMP,  0.5ns,     20ns, 1'b1, 1'b1, FRAMES_AFTER);
-        reset_case("vbe_clk_fall",  13, AT_CLK,  500ns,   5300ns, 1'b0, 1'b0, FRAMES_AFTER);
-        reset_case("delta_long",    19, AT_CMP, 2100ns,  12000ns, 1'b0, 1'b1, 0);
-        reset_case("startup_hold",  -1, AT_CLK,  250ns,    900ns, 1'b1, 1'b0, FRAMES_AFTER);
-        reset_case("frame_end",     23, AT_CLK, 999.9ns,  3000ns, 1'b0, 1'b1, FRAMES_AFTER);
+        reset_case("power_up",      -1, AT_CLK,  700ns,   4000ns, 1'b0, 1'b1, 1'b1, FRAMES_AFTER);
+        reset_case("frame_start",    0, AT_CMP,    0ns,   2500ns, 1'b1, 1'b1, 1'b0, FRAMES_AFTER);
+        reset_case("offset_park",    5, AT_CLK,    0ns,   1000ns, 1'b1, 1'b0, 1'b1, FRAMES_AFTER);
+        reset_case("zero_short",    11, AT_CMP,  0.5ns,     20ns, 1'b1, 1'b1, 1'b1, FRAMES_AFTER);
+        reset_case("vbe_clk_fall",  13, AT_CLK,  500ns,   5300ns, 1'b0, 1'b0, 1'b0, FRAMES_AFTER);
+        reset_case("delta_long",    19, AT_CMP, 2100ns,  12000ns, 1'b0, 1'b1, 1'b1, 0);
+        reset_case("startup_hold",  -1, AT_CLK,  250ns,    900ns, 1'b1, 1'b0, 1'b1, FRAMES_AFTER);
+        reset_case("frame_end",     23, AT_CLK, 999.9ns,  3000ns, 1'b0, 1'b1, 1'b0, FRAMES_AFTER);
         $display("seq_reset end checks %0d unknown %0d stalls %0d", checks, unknown, stalls);
         $finish;
     end

@@ -2,24 +2,24 @@
 
 from run_seq_bench import count_failures
 from seq_loop import Sampler, charge_sign, expected_dump_signs, half_period_s
-from seq_model import HALVES, SequencerModel, sign
+from seq_model import HALVES, SEL_CODE, UNITS, SequencerModel, sel_code, sign
 
 
-def running_model(zero_test=0, oe=0):
+def running_model(zero_test=0, oe=0, dem=0):
     """Model after reset, with the start sequence done and the hold released."""
     model = SequencerModel()
     for _ in range(40):
-        model.clock(1, 1, oe, zero_test)
+        model.clock(1, 1, oe, zero_test, dem)
     assert model.rst_int == 0 and model.hold == 0
     return model
 
 
-def step(model, zero_test=0, oe=0):
+def step(model, zero_test=0, oe=0, dem=0):
     """One event followed by two clocks, as in a slow loop."""
     model.event()
     outputs = model.outputs()
-    model.clock(1, 1, oe, zero_test)
-    model.clock(1, 1, oe, zero_test)
+    model.clock(1, 1, oe, zero_test, dem)
+    model.clock(1, 1, oe, zero_test, dem)
     return outputs
 
 
@@ -148,3 +148,63 @@ def test_unfinished_case_counts_as_failure():
     failures, unfinished = count_failures(records, ("first", "second"))
     assert failures == 3
     assert unfinished == ["second"]
+
+
+def frame_units(model, frames, dem=1):
+    """Unit on e1 in this frame and the frames that follow, read from sel."""
+    units = [model.outputs()["sel"]]
+    while len(units) < frames:
+        outputs = step(model, dem=dem)
+        if model.half == 0:
+            units.append(outputs["sel"])
+    return [UNITS - 1 - code.index("0") for code in units]
+
+
+def test_sel_codes_put_one_unit_on_e1():
+    assert sel_code(0) == SEL_CODE == "111111110"
+    assert sel_code(3) == "111110111"
+    assert sel_code(8) == "011111111"
+
+
+def test_dem_steps_through_every_unit_and_wraps():
+    model = running_model(dem=1)
+    assert frame_units(model, 20) == [frame % UNITS for frame in range(20)]
+
+
+def test_dem_low_keeps_unit_0():
+    model = running_model(dem=0)
+    assert frame_units(model, 12, dem=0) == [0] * 12
+
+
+def test_dem_is_taken_at_the_next_frame_start():
+    model = running_model(dem=0)
+    while model.half != 10:
+        step(model)
+
+    # Raise dem in the middle of a frame, then lower it in the middle of the third
+    seen = []
+    for index in range(3 * HALVES):
+        outputs = step(model, dem=1 if index < 2 * HALVES else 0)
+        if model.half in (0, 23):
+            seen.append((model.half, UNITS - 1 - outputs["sel"].index("0")))
+    assert seen == [(23, 0), (0, 1), (23, 1), (0, 2), (23, 2), (0, 0)]
+
+
+def test_watchdog_restart_puts_unit_0_back():
+    model = running_model(dem=1)
+    assert frame_units(model, 5) == [0, 1, 2, 3, 4]
+
+    # Stall the loop until the watchdog has restarted it
+    for _ in range(80):
+        model.clock(1, 1, 0, 0, 1)
+    assert model.hold == 0 and model.half == 0
+    assert frame_units(model, 3) == [0, 1, 2]
+
+
+def test_dem_change_in_the_last_half_waits_a_frame():
+    model = running_model(dem=0)
+    while model.half != 23:
+        step(model)
+
+    # The frame start reads dem as taken at the event that entered half 23
+    assert frame_units(model, 3, dem=1) == [0, 0, 1]

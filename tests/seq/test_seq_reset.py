@@ -6,10 +6,10 @@ from run_seq_reset import parse_line, summarize
 
 RUN = """\
 VCD info: nothing dumped
-seq_reset case power_up half -1 outputs 0xxx10x11111110xxx at 21700.0 ns, 700.0 ns after clk, 4250.0 ns after cmp, zero_test 0, oe 1
+seq_reset case power_up half -1 outputs 0xxx10x11111110xxx at 21700.0 ns, 700.0 ns after clk, 4250.0 ns after cmp, zero_test 0, oe 1, dem 1
 seq_reset unknown 21702.0 ns park x reset
 seq_reset done power_up frames 3 unknown 1
-seq_reset case frame_start half 0 outputs 000000111111110001 at 765450.0 ns, 450.0 ns after clk, 0.0 ns after cmp, zero_test 1, oe 1
+seq_reset case frame_start half 0 outputs 000000111111110001 at 765450.0 ns, 450.0 ns after clk, 0.0 ns after cmp, zero_test 1, oe 1, dem 1
 seq_reset done frame_start frames 3 unknown 0
 seq_reset end checks 120 unknown 1 stalls 0
 """
