@@ -4,11 +4,10 @@
 // Clock crossings
 // en, oe, zero_test and dem pass two-flop synchronisers in the clk domain. The
 // event domain reads the synchronised oe and zero_test only during a hold and
-// at a frame start (the event entering half-period 0). It takes the
-// synchronised dem into one flop at every event, and sel reads that flop only
-// at a frame start. All are quasi-static, so a change is taken at the first
-// frame start after it has settled, and a change that meets a frame start (for
-// dem, the last half-period of a frame) may be taken one frame late. ph returns
+// at a frame start (the event entering half-period 0), and the synchronised
+// dem only at a frame start. All are quasi-static, so a change is taken at the
+// first frame start after it has settled, and a change that meets a frame
+// start may be taken one frame late. ph returns
 // to the clk domain through its own synchroniser for the watchdog. The event
 // register is reset by clk-domain flops with asynchronous assertion, and leaves
 // reset one clock after rst_int falls. By then the Coff1 dump has pulled cmp
@@ -145,7 +144,7 @@ module tsense_seq (
     logic       test_frame, test_next, test_set, test_cleared;
     logic       park_next;
     logic       output_on, output_next, output_set, output_cleared;
-    logic       dem_event;
+    logic       dem_frame;
     logic       group_start;
 
     assign half_next   = (half == LAST_HALF) ? 5'd0 : half + 5'd1;
@@ -232,25 +231,28 @@ module tsense_seq (
         else
             frame <= frame && half_next[4:3] == 2'd0;
 
-    // Take dem at every event
-    // The nine sel flops read this one flop, which has a half-period to settle.
-    // Reading dem_sync directly, they could split on a dem change that meets a
-    // frame start, and the rotation would keep two units or none on e1. The
-    // hold forces unit 0 whatever dem is, and 23 events refresh this flop
-    // before the first frame start after the release, so unlike oe, dem needs
-    // no copy taken during the hold.
+    // Take dem at the frame start
+    // The nine sel flops read this one flop a half-period later, when it has
+    // settled. Reading dem_sync directly, they could split on a dem change that
+    // meets their edge, and the rotation would keep two units or none on e1.
     always_ff @(posedge cmp or posedge hold)
         if (hold)
-            dem_event <= 1'b0;
-        else
-            dem_event <= dem_sync;
+            dem_frame <= 1'b0;
+        else if (half_next == 5'd0)
+            dem_frame <= dem_sync;
 
     // Move the unit on e1 one step a frame with dem
+    // sel moves at the event that ends the frame's first half-period and not at
+    // the frame start, because C_S still holds the last delta-V_BE transfer on
+    // the emitters through the sampler's hold after that event. A new unit steps
+    // e1 by about 1 mV, which would put C_S times that step into the integrator
+    // and move the offset group by up to 70 ns. The hold forces unit 0 whatever
+    // dem is, and dem_frame stays clear until the second frame start after it.
     always_ff @(posedge cmp or posedge hold)
         if (hold)
             sel <= SEL_FIXED;
-        else if (half_next == 5'd0)
-            sel <= dem_event ? {sel[7:0], sel[8]} : SEL_FIXED;
+        else if (half_next == 5'd1)
+            sel <= dem_frame ? {sel[7:0], sel[8]} : SEL_FIXED;
 
     // Period output. It keeps its level through a hold, and toggles once more
     // at the frame start that disables it, to close the last delta-V_BE period.

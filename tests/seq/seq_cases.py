@@ -239,15 +239,15 @@ class Bench:
             await ReadOnly()
             code = str(self.dut.sel.value)
 
-            # Allow a change away from a frame start only in a reset or hold
+            # Allow a change away from the event entering half 1 only in a reset or hold
             if self.inputs["rst_n"] == 0 or self.model.hold:
                 continue
-            self.check(time_ps == self.last_rise_ps and self.model.half == 0,
-                       f"sel changes to {code} away from a frame start")
+            self.check(time_ps == self.last_rise_ps and self.model.half == 1,
+                       f"sel changes to {code} away from the event entering half 1")
             self.check(unit_on_e1(code) is not None, f"sel is {code}, not one unit on e1")
 
     def record_unit(self, time_ps):
-        """Note the unit on e1 at a frame start or a hold release."""
+        """Note the unit on e1 of a frame, which sel takes at the event entering half 1."""
         self.frame_units.append((time_ps, unit_on_e1(str(self.dut.sel.value))))
 
     # Analog loop
@@ -304,7 +304,6 @@ class Bench:
             # Dump Coff1 at the release and start the first ramp
             release_ps = now_ps()
             self.releases.append(release_ps)
-            self.record_unit(release_ps)
             outputs = self.read_outputs()
             dumps = sampler.apply(outputs)
             self.check_dumps(dumps)
@@ -337,7 +336,7 @@ class Bench:
                 await self.set_cmp(1)
                 await ReadOnly()
                 self.compare("cmp")
-                if not self.model.hold and self.model.half == 0:
+                if not self.model.hold and self.model.half == 1:
                     self.record_unit(now_ps())
                 outputs = self.read_outputs()
                 dumps = sampler.apply(outputs)
@@ -689,15 +688,15 @@ async def first_frame_output(dut):
 # Dynamic element matching
 
 
-async def wait_frame_starts(bench, count):
-    """Wait for count more frame starts or hold releases; a stalled loop counts as a miss."""
+async def wait_frames(bench, count):
+    """Wait for the unit on e1 of count more frames; a stalled loop counts as a miss."""
     target = len(bench.frame_units) + count
     for _ in range((count + 2) * HALVES):
         if len(bench.frame_units) >= target:
             return True
         if not await bench.wait_events(1):
             return False
-    return bench.check(False, f"{count} frame starts did not come within {(count + 2) * HALVES} events")
+    return bench.check(False, f"{count} frames did not come within {(count + 2) * HALVES} events")
 
 
 async def wait_half(bench, half):
@@ -715,11 +714,10 @@ def units_from(bench, first, count):
 
 
 def release_index(bench):
-    """Index of the unit noted at the last hold release."""
-    for index in reversed(range(len(bench.frame_units))):
-        if bench.frame_units[index][0] == bench.releases[-1]:
+    """Index of the first frame after the last hold release, noted or still to come."""
+    for index, (time_ps, _) in enumerate(bench.frame_units):
+        if time_ps > bench.releases[-1]:
             return index
-    bench.miss("no unit was noted at the last hold release")
     return len(bench.frame_units)
 
 
@@ -734,7 +732,7 @@ async def dem_rotation(dut):
     await bench.wait_running()
     first = release_index(bench)
     frames = 2 * UNITS + 3
-    await wait_frame_starts(bench, frames - 1)
+    await wait_frames(bench, frames - 1)
 
     # Check the order, then each window of nine frames
     units = units_from(bench, first, frames)
@@ -752,14 +750,14 @@ async def dem_rotation(dut):
 
 @cocotb.test(timeout_time=40, timeout_unit="ms")
 async def dem_toggle(dut):
-    """dem raised and lowered in frames, taken at the next frame start or, late in a frame, one later."""
+    """dem raised and lowered within frames, taken at the next frame start."""
     bench = Bench(dut, "dem_toggle", 7)
     await bench.start()
     await bench.drive("oe", 1)
     await bench.drive("en", 1)
     await bench.wait_running()
     first = release_index(bench)
-    await wait_frame_starts(bench, 2)
+    await wait_frames(bench, 2)
     checks = 1
     bench.check(units_from(bench, first, 3) == [0, 0, 0], "a unit other than 0 on e1 with dem low")
 
@@ -770,8 +768,8 @@ async def dem_toggle(dut):
         ("pulsed from half 4 to half 14", [(4, 1), (14, 0)], 2, [0, 0]),
         ("raised at half 10, lowered a frame later", [(10, 1)], 1, [1]),
         ("lowered at half 10", [(10, 0)], 1, [0]),
-        ("raised at half 23", [(23, 1)], 2, [0, 1]),
-        ("lowered at half 23", [(23, 0)], 2, [2, 0]),
+        ("raised at half 23", [(23, 1)], 2, [1, 2]),
+        ("lowered at half 23", [(23, 0)], 1, [0]),
     )
     for label, changes, count, expected in steps:
         start = len(bench.frame_units)
@@ -779,10 +777,10 @@ async def dem_toggle(dut):
             await wait_half(bench, half)
             await bench.drive("dem", level)
         checks += 1
-        bench.check(len(bench.frame_units) == start, f"dem {label}: a frame started while it moved")
-        await wait_frame_starts(bench, count)
+        bench.check(len(bench.frame_units) == start, f"dem {label}: sel moved while dem did")
+        await wait_frames(bench, count)
         units = units_from(bench, start, count)
-        print(f"  dem {label}: units on e1 {units} at the next frame starts", flush=True)
+        print(f"  dem {label}: units on e1 {units} in the next frames", flush=True)
         checks += 1
         bench.check(units == expected, f"dem {label}: units on e1 {units}, expected {expected}")
     bench.finish(checks)
@@ -800,7 +798,7 @@ async def dem_hold(dut):
     checks = 0
     for way in ("watchdog", "en", "rst_n"):
         # Run into the rotation
-        await wait_frame_starts(bench, 4)
+        await wait_frames(bench, 4)
         await wait_half(bench, 6)
         before = unit_on_e1(str(dut.sel.value))
         checks += 1
@@ -826,7 +824,7 @@ async def dem_hold(dut):
         # Check that the rotation starts again from unit 0
         await bench.wait_running()
         first = release_index(bench)
-        await wait_frame_starts(bench, 3)
+        await wait_frames(bench, 3)
         units = units_from(bench, first, 4)
         print(f"  hold by {way} with unit {before} on e1: units {units} from the release", flush=True)
         checks += 1

@@ -66,7 +66,7 @@ class SequencerModel:
         self.output_on = self.oe_sync[1]
         self.frame_timed = 0
         self.test_frame = self.type_held
-        self.dem_event = 0
+        self.dem_frame = 0
         self.unit = 0
 
     # Supervisor
@@ -122,12 +122,15 @@ class SequencerModel:
             self.test_frame = self.test_sync[1]
             self.output_on = self.oe_sync[1]
             self.frame_timed = self.output_on
-            self.unit = (self.unit + 1) % UNITS if self.dem_event else 0
+            self.dem_frame = self.dem_sync[1]
             if was_on or self.output_on:
                 self.tout ^= 1
         elif self.half % HALVES_PER_GROUP == 0 and self.output_on:
             self.tout ^= 1
-        self.dem_event = self.dem_sync[1]
+
+        # Move the unit on e1 after the frame start, once C_S has left the emitters
+        if self.half == 1:
+            self.unit = (self.unit + 1) % UNITS if self.dem_frame else 0
 
     # Outputs
 

@@ -151,11 +151,14 @@ def test_unfinished_case_counts_as_failure():
 
 
 def frame_units(model, frames, dem=1):
-    """Unit on e1 in this frame and the frames that follow, read from sel."""
-    units = [model.outputs()["sel"]]
+    """Unit on e1 in this frame and the frames that follow, read from sel after each frame's half 1.
+
+    At half 0 sel still holds the unit of the frame before, or the hold's unit 0.
+    """
+    units = [] if model.half == 0 else [model.outputs()["sel"]]
     while len(units) < frames:
         outputs = step(model, dem=dem)
-        if model.half == 0:
+        if model.half == 1:
             units.append(outputs["sel"])
     return [UNITS - 1 - code.index("0") for code in units]
 
@@ -176,6 +179,18 @@ def test_dem_low_keeps_unit_0():
     assert frame_units(model, 12, dem=0) == [0] * 12
 
 
+def test_unit_moves_at_the_event_after_the_frame_start():
+    model = running_model(dem=1)
+    frame_units(model, 3)
+    assert model.half == 1
+    units = {}
+    for _ in range(HALVES):
+        outputs = step(model, dem=1)
+        units[model.half] = UNITS - 1 - outputs["sel"].index("0")
+    assert units[1] == 3
+    assert all(units[half] == 2 for half in range(HALVES) if half != 1)
+
+
 def test_dem_is_taken_at_the_next_frame_start():
     model = running_model(dem=0)
     while model.half != 10:
@@ -185,9 +200,20 @@ def test_dem_is_taken_at_the_next_frame_start():
     seen = []
     for index in range(3 * HALVES):
         outputs = step(model, dem=1 if index < 2 * HALVES else 0)
-        if model.half in (0, 23):
+        if model.half in (0, 1):
             seen.append((model.half, UNITS - 1 - outputs["sel"].index("0")))
-    assert seen == [(23, 0), (0, 1), (23, 1), (0, 2), (23, 2), (0, 0)]
+    assert seen == [(0, 0), (1, 1), (0, 1), (1, 2), (0, 2), (1, 0)]
+
+
+def test_dem_raised_in_the_last_half_is_taken_at_the_frame_start():
+    model = running_model(dem=0)
+    while model.half != 23:
+        step(model)
+
+    # Two clocks with dem high before the event that starts the frame
+    model.clock(1, 1, 0, 0, 1)
+    model.clock(1, 1, 0, 0, 1)
+    assert frame_units(model, 3, dem=1) == [0, 1, 2]
 
 
 def test_watchdog_restart_puts_unit_0_back():
@@ -199,12 +225,3 @@ def test_watchdog_restart_puts_unit_0_back():
         model.clock(1, 1, 0, 0, 1)
     assert model.hold == 0 and model.half == 0
     assert frame_units(model, 3) == [0, 1, 2]
-
-
-def test_dem_change_in_the_last_half_waits_a_frame():
-    model = running_model(dem=0)
-    while model.half != 23:
-        step(model)
-
-    # The frame start reads dem as taken at the event that entered half 23
-    assert frame_units(model, 3, dem=1) == [0, 0, 1]
