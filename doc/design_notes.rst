@@ -146,9 +146,10 @@ Whole-circuit harness
    cycle's points fall within 50 ns of a ph edge or 1.0 to 1.5 us after it, in bursts of 40 to
    200 steps of 6 to 20 ps while the sampler's gate drivers, breaks and latches switch. The
    kit's transistor models carry three body-network nodes each (rbodymod=1), 2,049 of the 3,938
-   equations. A run now stops 50 ns after the last ph_d edge that the figures read, which
-   leaves every figure unchanged and saves 0.5 % of the points. The trials below, on copies of
-   the tt run folder, cut nothing that the figures allow.
+   equations. Stopping 50 ns after the last ph_d edge that the figures read, in place of 3 us
+   after frame falls, leaves every figure unchanged but saves only 0.5 % of the points, and is
+   not used. The trials below, on copies of the tt run folder, cut nothing that the figures
+   allow.
 
    .. list-table::
       :header-rows: 1

@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -133,7 +134,7 @@ def test_harness_loses_its_run_control():
 
 
 @pytest.mark.parametrize("edit", [
-    lambda text: text.replace(".tran 20n 400u\n", ""),
+    lambda text: re.sub(r"(?m)^\.tran .*\n", "", text),
     lambda text: text.replace(".endc", ""),
     lambda text: text.replace('"$ROOT/build/seq.vvp"', '"seq.vvp"'),
 ])
