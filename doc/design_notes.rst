@@ -902,3 +902,90 @@ removal check of reset_sync at the fast corner), with no routing violation.
      - Each case counts from the end of the one before.
    * - Icarus 13 refused an unpacked array parameter for the cmp pattern.
      - The pattern is two case functions.
+
+Rotation of the unit sources
+----------------------------
+
+With dem high the sequencer moves the unit source that feeds Q1 on by one at every frame, so any
+nine consecutive frames use each of the nine units on Q1 once. dem passes two clk flops like oe,
+one event flop (dem_frame) takes it at the frame start, and sel, now a register in the event
+domain, loads its own rotation at the next event, which enters half 1. A hold forces unit 0.
+The cocotb bench checks 21 rotated frames (every window of nine holds each unit once), dem
+raised and lowered mid-frame and as a short pulse, and a watchdog restart, en low and rst_n
+low inside a rotation, and fails any sel change off the half-1 event and any code other than one
+unit on e1 (`make seq_bench`, 9 cases, 0 failures). The reset test resets with dem high and low,
+some resets inside a rotation (`make seq_reset`, 13,423 checks, no unknown output). The stock flow
+on the new RTL gives 797.9 ns of setup slack, 0.118 ns of hold slack and no routing violation
+(`make seq_flow`). tests/faults/seq_dem_rotation.patch turns the rotation into a shift, which
+leaves no unit on e1 after unit 8, and the bench reports 1560 failures.
+
+The model reads e1 and e2 with each unit on e1 from model/units.sp, a transient that steps the
+nine units through e1 for 2 us each, once at 0 C and once at 70 C, on the same mismatch draw as
+the block deck (the bench fails if unit 0 reads more than 2 uV away from the block deck's sweep).
+Each unit's shift from unit 0 is taken as linear in temperature between the two, and a
+conversion's group times are the sums over one frame of each unit. Over the 16 samples at each
+corner (`signoff sim signoff/tsense.toml model --corner tt,ss_cold,ff_hot --samples 16`, model of
+commit 001f6c1, PNP core extracted, model figures):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure, 16 samples
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Spread of the unit currents (one sigma of a sample's nine)
+     - 1.9 to 4.1 %
+     - 1.9 to 4.1 %
+     - 1.8 to 3.9 %
+   * - temperature_error, dem low
+     - 0.006 to 0.483 C
+     - 0.012 to 0.416 C
+     - 0.008 to 0.563 C
+   * - temperature_error_dem, dem high
+     - 0.006 to 0.253 C
+     - 0.023 to 0.213 C
+     - 0.016 to 0.341 C
+   * - Error over 30 to 45 C, worst sample, dem low and high
+     - 0.132 and 0.067 C
+     - 0.106 and 0.066 C
+     - 0.156 and 0.093 C
+   * - Trim, sigma over the samples, dem low and high
+     - 1.92 and 0.45 C
+     - 1.93 and 0.46 C
+     - 1.89 and 0.43 C
+
+The rotation takes the unit currents' mismatch out of delta-V_BE, which cuts the spread of the
+trim by four and the worst error after trim by about 40 %. What it leaves is the PNPs' own
+mismatch and the spread of V_BE, which no rotation of the currents reaches.
+
+Failures while the mode was built
+   .. list-table::
+      :header-rows: 1
+      :widths: 50 50
+
+      * - Failure and cause
+        - Fix
+      * - The first model scaled each unit's shift as PTAT, and its rotated error came out larger
+          than the plain one (0.52 against 0.46 C in a tt sample). The sources' mismatch is a
+          threshold offset in weak inversion, so V_T ln(I_k/I_0) stays nearly constant with
+          temperature, and the PTAT scaling left a slope of 0.3 mV over the range.
+        - The units are read at both ends of the range and interpolated.
+      * - Reading the nine units with dc temp sweeps took 22 s a sample, because signoff's
+          start-up file restarts every dc point with gmin stepping. The same steps inside the
+          block deck's transient would have met the sampler's walk on e1 and e2.
+        - A deck of its own, with a transient that steps the units (about 4 s).
+      * - ngspice left "$unit" unexpanded in a redirected file name of a foreach loop.
+        - Every unit appends to one file under an echoed label.
+      * - The rotation first moved sel at the frame start. The hold keeps C_S on the emitters
+          about 1 us after that event, and a new unit steps e1 by about 1.3 mV, so the offset
+          group moved by up to 70 ns a frame (`make dem`, cycle 1 read +0.29 and -0.39 % against
+          -0.017 and -0.062 % in the top bench with the same seeds).
+        - sel moves at the event that enters half 1, when C_S and C_BE rest on e2 with their
+          tops on vcm. The offset group then repeats within 2 to 3 ns.
+      * - Nine sel flops reading the synchronised dem could split on a dem change at their edge
+          and leave two units or none on e1.
+        - One flop takes dem at the frame start, and sel reads it a half-period later.
+      * - signoff sim refuses --samples 1.
+        - `make dem` runs two samples side by side.
