@@ -3,7 +3,7 @@ tsense datasheet
 
 tsense is a body-temperature sensor for SKY130 at 1.8 V. It reads 0 to 70 C and, after one
 trim at 35 C, stays within 1.5 C of the true temperature at every process corner and mismatch
-sample of the error model. Two substrate PNPs give V_BE and delta-V_BE, a charge-balancing
+sample of the error model, and within 0.35 C when it rotates its current sources (dem high). Two substrate PNPs give V_BE and delta-V_BE, a charge-balancing
 oscillator turns an offset signal, V_BE and delta-V_BE into periods in turn, and your chip's
 counter measures those periods on one pin. You compute the temperature from three counts with
 the formula below, so the sensor needs no reference voltage, no ADC and no trimming inside the
@@ -73,7 +73,7 @@ After you raise en, the sequencer holds the integrator in reset for 32 clocks wh
 starts (within 1.1 us at every corner), and then the converter runs freely. A frame has three
 groups in the order offset, V_BE and delta-V_BE. Each group has four chop sub-cycles (+ - - +)
 of two half-periods each, and lasts 31 to 74 us, so a frame (one chop cycle) takes 108 to
-203 us over the corners (141.5 us at tt). The first frame after the start is not timed: frame
+203 us over the corners (141.4 us at tt). The first frame after the start is not timed: frame
 stays low through it.
 
 To read a conversion, count your fast clock between tout edges. frame rises at the start of an
@@ -208,9 +208,9 @@ Electrical characteristics
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, R and C high), ff_hot (ff, 1.98 V,
 70 C, R and C low) and ss_cold_high_vdd (ss, 1.98 V, 0 C, R and C high). Transistor figures
-and model figures come from the sign-off run of commit b5b5a55 (`.ci/run`, PNP core
-extracted, the other blocks on their schematics with estimated wire loads), the model with the
-constants above. The limits are the specification's.
+and model figures come from the sign-off run of commit 55a78b4 (`.ci/run` on a clean clone,
+PNP core extracted, the other blocks on their schematics with estimated wire loads), the model
+with the constants above. The limits are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -223,11 +223,18 @@ constants above. The limits are the specification's.
      - ff_hot
      - ss_cold_high_vdd
      - Source
-   * - Temperature error after trim, 0 to 70 C, worst of 16 samples
+   * - Temperature error after trim, 0 to 70 C, worst of 16 samples, dem low
      - 1.5 C
-     - 0.46 C
-     - 0.54 C
-     - 0.47 C
+     - 0.48 C
+     - 0.42 C
+     - 0.56 C
+     -
+     - model
+   * - The same, dem high
+     - 1.5 C
+     - 0.25 C
+     - 0.21 C
+     - 0.34 C
      -
      - model
    * - Temperature error after trim, 30 to 45 C, no mismatch
@@ -237,54 +244,54 @@ constants above. The limits are the specification's.
      - 0.024 C
      - 0.028 C
      - model
-   * - Resolution, one conversion, estimate from .noise
+   * - Resolution, one conversion of 126 frames, estimate from .noise
      - 0.1 C rms (missed)
-     - 0.42 C
-     - 0.37 C
-     - 0.47 C
-     - 0.38 C
+     - 0.120 C
+     - 0.124 C
+     - 0.150 C
+     - 0.121 C
      - model
    * - Chop cycle (one frame)
      -
-     - 141.5 us
-     - 173.4 us
+     - 141.4 us
+     - 173.3 us
      - 108.2 us
-     - 202.7 us
+     - 202.6 us
      - transistors
    * - Model against transistors, chop cycle
      - 0.5 %
-     - 0.035 %
-     - 0.030 %
-     - 0.040 %
-     - 0.034 %
+     - 0.003 %
+     - 0.0003 %
+     - 0.016 %
+     - 0.0003 %
      - model and transistors
    * - Longest phase period
      - 20 us
-     - 13.55 us
-     - 16.34 us
-     - 10.63 us
-     - 18.80 us
+     - 13.54 us
+     - 16.33 us
+     - 10.62 us
+     - 18.79 us
      - transistors
    * - Ratio X against the DC PNP voltages
      - 0.1 % (tt), 0.3 %
-     - 0.0068 %
-     - 0.021 %
-     - 0.016 %
-     - 0.011 %
+     - 0.015 %
+     - 0.041 %
+     - 0.0035 %
+     - 0.028 %
      - transistors
    * - Residual offset, worst of 8 samples
      - 100 uV
-     - 71.3 uV
-     - 86.7 uV
-     - 47.7 uV
+     - 41.8 uV
+     - 40.0 uV
+     - 61.0 uV
      -
      - transistors
    * - Supply current, output enabled
      - 90 uA (tt)
      - 47.4 uA
-     -
-     -
-     -
+     - 38.6 uA
+     - 63.1 uA
+     - 40.6 uA
      - transistors
    * - Bias start-up after the supply ramp
      - 20 us
@@ -294,8 +301,37 @@ constants above. The limits are the specification's.
      - 0 us
      - transistors (bias alone)
 
-The resolution misses its stretch target at every corner. Nearly all of it is the integrator
-OTA's 1/f noise, held on the sampling capacitor when it leaves the summing node.
+The resolution misses its stretch target at every corner. It is set by the integrator OTA's
+own noise above 1 MHz and by vcm's noise, which the comparator and the plates that move at each
+event take up. It falls as the square root of the conversion's length, so a longer conversion
+reaches 0.1 C rms: about 180 frames at tt and 290 at ff_hot.
+
+Conversion modes
+~~~~~~~~~~~~~~~~
+
+Both modes use the same circuit and the same 126-frame conversion, so their time, energy and
+noise are the same. Only dem differs, and with it the accuracy. The figures are at tt, 1.8 V,
+with the supply current of the top bench and the model's resolution estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Mode
+     - Conversion
+     - Energy
+     - Resolution
+     - Energy x resolution^2
+   * - dem low (unit 0 on Q1)
+     - 126 frames, 17.8 ms
+     - 1.52 uJ
+     - 0.120 C rms
+     - 22 nJ K^2
+   * - dem high (rotation)
+     - 126 frames, 17.8 ms
+     - 1.52 uJ
+     - 0.120 C rms
+     - 22 nJ K^2
 
 .. image:: figures/temp_error.png
    :width: 90%
@@ -306,11 +342,14 @@ OTA's 1/f noise, held on the sampling capacitor when it leaves the summing node.
    :width: 90%
    :alt: Group times and the ratio X of the whole circuit at tt against temperature
 
-The first plot is the model's error after trim at every 1 C (`make model_sweep`, PNP voltages
-simulated every 1 C, 16 samples at each corner; thick lines without mismatch). The second is the
-whole circuit on transistors at tt (run named in the worked example): the group times on the
-left and, on the right, X from the periods against X from the DC PNP voltages, with their
-difference in percent.
+The first plot is the model's error after trim at every 1 C with dem low (`make model_sweep`,
+PNP voltages simulated every 1 C, 16 samples at each corner; thick lines without mismatch). The
+second is the whole circuit on transistors at tt (run named in the worked example): the group
+times on the left and, on the right, X from the periods against X from the DC PNP voltages,
+with their difference in percent. Both plots were drawn from runs of commit d39c894, before the
+filter on the vcm reference was added. The filter's transistors take their own mismatch draws
+and move every later draw, so the samples of the plot are other draws than those of the table,
+with errors of the same size. The plots were not redrawn.
 
 Changes from the 5 V original
 -----------------------------

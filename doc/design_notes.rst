@@ -171,6 +171,9 @@ Whole-circuit harness
         - 37 % more iterations, chop cycle 0.012 % longer, which is the present settings' own
           error
 
+   The run of commit 55a78b4, with the rotation's fault and the unit readings added, took
+   40.3 minutes and 203.8 CPU minutes on an idle 8-core machine.
+
    Pausing and resuming a run at the same settings moved the ratio at tt by 0.017 %, so the
    whole-circuit figures repeat to about 0.02 % of the ratio between runs that differ only in
    their stops, well inside the 0.1 % row.
@@ -579,7 +582,9 @@ read +49.0 and -164.0 uV: the change flips with the sign of the current differen
 with its size (72 against 151 uV for 6 against 13 %). A matched source and sink, or a smaller
 V_os (a larger input pair, or a chopped OTA), would widen the margin. Neither is built. The
 samples of the present circuit are other draws than those above, because the reference
-filter's 12 transistors come first in the netlist and take their own draws.
+filter's 12 transistors come first in the netlist and take their own draws. In the sign-off run
+of commit 55a78b4 the 8 samples read 1.8 to 41.8 uV at tt, 6.6 to 40.0 uV at ss_cold and 0.5 to
+61.0 uV at ff_hot.
 
 Error model
 -----------
@@ -644,12 +649,12 @@ settling that leaves the whole circuit's ratio 0.007 to 0.04 % below the DC valu
 typical corner). Nor does it contain the noise of I_int and of the comparator.
 
 Agreement and temperature error
-   Figures from the sign-off run of `.ci/run` on commit b5b5a55, which repeated those of the
-   `signoff sim signoff/tsense.toml model` runs made while the bench was built (PNP core
+   Figures from the sign-off run of `.ci/run` on a clean clone of commit 55a78b4 (PNP core
    extracted, other blocks on their schematics; the model's figures are model figures, the
-   chop period on transistors is the whole circuit's). The resolution estimate moved in its
-   fourth digit when it took the mean of the two ramp slopes for the noise at vint (0.4165 C
-   at tt, reread from that run's outputs).
+   chop period on transistors is the whole circuit's). The earlier run of commit b5b5a55, before
+   the filter on the vcm reference, read 0.030 to 0.040 % for model_agreement and 0.009 to
+   0.543 C for temperature_error. The filter's transistors take their own mismatch draws, so the
+   samples are other draws than before.
 
    .. list-table::
       :header-rows: 1
@@ -661,24 +666,24 @@ Agreement and temperature error
         - ff_hot
         - ss_cold_high_vdd
       * - Chop cycle, model
-        - 141.416 us
-        - 173.300 us
-        - 108.162 us
-        - 202.610 us
+        - 141.414 us
+        - 173.289 us
+        - 108.174 us
+        - 202.612 us
       * - Chop cycle, transistors
-        - 141.466 us
-        - 173.353 us
-        - 108.205 us
-        - 202.678 us
+        - 141.410 us
+        - 173.289 us
+        - 108.156 us
+        - 202.612 us
       * - model_agreement
-        - 0.035 %
-        - 0.030 %
-        - 0.040 %
-        - 0.034 %
+        - 0.003 %
+        - 0.0003 %
+        - 0.016 %
+        - 0.0003 %
       * - temperature_error, 16 samples
-        - 0.009 to 0.461 C
-        - 0.025 to 0.543 C
-        - 0.033 to 0.468 C
+        - 0.006 to 0.483 C
+        - 0.012 to 0.417 C
+        - 0.008 to 0.563 C
         -
       * - temperature_error, no mismatch
         - 0.0055 C
@@ -690,11 +695,10 @@ Agreement and temperature error
         - 0.028 C
         - 0.024 C
         - 0.028 C
-      * - resolution (estimate)
-        - 0.42 C rms
-        - 0.37 C rms
-        - 0.47 C rms
-        - 0.38 C rms
+
+   The agreement improved from about 0.035 % when the reference was filtered, because vcm no
+   longer wanders with the bias core's response to the event kicks, which the model's
+   parameters, taken from static and short readings, do not contain.
 
    The worst sample error comes from delta-V_BE. Its spread over the samples (sigma 0.57 mV at
    every corner) is an offset in millivolts and not a share of delta-V_BE: the worst sample at
@@ -959,6 +963,47 @@ commit 001f6c1, PNP core extracted, model figures):
 The rotation takes the unit currents' mismatch out of delta-V_BE, which cuts the spread of the
 trim by four and the worst error after trim by about 40 %. What it leaves is the PNPs' own
 mismatch and the spread of V_BE, which no rotation of the currents reaches.
+
+Nine-cycle run
+   `make dem` (benches/dem.sp, outside CI) runs the whole circuit at tt with dem high for nine
+   measured chop cycles, so that cycles 1 to 9 put units 0 to 8 on e1, with mismatch samples 1
+   and 2 side by side. It ran on commit b6fb998, before the reference filter (PNP core
+   extracted, other blocks on their schematics, transistor figures), in 39 CPU minutes a sample.
+   The model ran on the same circuit and the same draws (a scratch copy of that commit with the
+   model of commit 55a78b4, `signoff sim signoff/tsense.toml model --corner tt --samples 2`;
+   both read V_BE 0.698221 and 0.700663 V and delta-V_BE 54.081 and 55.458 mV).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 15 15 15 15
+
+      * - Ratio X
+        - Sample 1, transistors
+        - Sample 1, model
+        - Sample 2, transistors
+        - Sample 2, model
+      * - Unit 0 on e1 (cycle 1, and dem low)
+        - 1.548817
+        - 1.54916
+        - 1.582033
+        - 1.58234
+      * - Mean of the nine cycles, and the rotation
+        - 1.559915
+        - 1.56023
+        - 1.552047
+        - 1.55235
+      * - Spread of the nine cycles
+        - 3.55 %
+        -
+        - 5.53 %
+        -
+
+   The model reads 0.02 % above the transistors in both modes and both samples, the emitter
+   settling that the section Ratio at the typical corner describes. With unit 0 on e1 the two
+   samples read 3.6 C apart before trim (108.6 C per unit of X at this ratio), and with the
+   rotation 0.85 C apart. The bench's error column compares each cycle with the DC ratio of
+   unit 0, which the rotation is meant to leave, so it shows the units' mismatch and not a
+   fault.
 
 Failures while the mode was built
    .. list-table::

@@ -3,7 +3,8 @@ Design review
 
 The plan of tsense was read by reviewers who had no part in it and were given only the
 specification and the plan. They worked concrete cases through it and reported the faults that
-they could show. A second review of the same kind followed. The table keeps each failing case,
+they could show. A second review of the same kind followed, and a third for the rotation of
+the unit sources and the filter on the vcm reference. The table keeps each failing case,
 its severity, the fix and the test or run that covers it. Cases found later in simulation are
 in the design notes.
 
@@ -210,3 +211,70 @@ one reviewer who had no part in the plan.
      - The configuration adds the corner ss_cold_high_vdd (ss, 1.98 V, 0 C, R and C high) and
        the row phase_period_high_vdd. The other crossings run outside CI (make crossings).
      - phase_period_high_vdd row; crossing results in the design notes.
+
+Review of the rotation and the reference filter
+-----------------------------------------------
+
+The rotation of the unit sources (dem) and the filter on the vcm reference, with the model's
+new noise estimate and the 126-frame conversion, were reviewed in the same way before they were
+signed off. The reviewer read the specification, the documents, the circuit and the new
+sequencer and model, and ran short simulations on scratch copies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - sel moved at the frame start, where C_S is still on e1 through the 1.15 us hold. With
+       a unit spread of about 4 %, e1 steps by about 1.45 mV and C_S carries 14.5 fC into the
+       next offset group: 0.37 % of X per frame, and a V_res error of about 0.36 mV in a test
+       frame. Nine frames cancel it, single frames do not.
+     - high
+     - sel moves at the event that enters half 1, when C_S and C_BE rest on e2 with their tops
+       on vcm, and e2 steps by 0.18 mV and settles in 34 ns.
+     - seq_bench fails any sel change off the half-1 event; `make dem` reads the offset group
+       within 2 to 3 ns over nine cycles (design notes, Rotation of the unit sources).
+   * - 2
+     - The nine-cycle bench compares each cycle with unit 0's DC ratio, which the rotation
+       leaves by about 1.9 % of delta-V_BE in a sample, so its error column cannot show the
+       matching.
+     - low
+     - The run is compared with the model's rotation for the same draw.
+     - design notes, Nine-cycle run: 0.02 % between model and transistors in both modes.
+   * - 3
+     - The noise estimate under review dropped vcm's noise below 100 kHz and the crossings,
+       where T2's 10.75 pF puts 2.7 times vcm's noise before the comparator. With them the
+       conversion read 0.098 C at tt and 0.112 C at ff_hot.
+     - medium
+     - The estimate takes both noises at every crossing and event from 1 kHz, with their
+       covariance.
+     - tests/test_model.py (reversals, offsets, scaling); resolution row, printed at every
+       corner.
+   * - 4
+     - The event estimate that followed weighed the OTA's own noise at an event by
+       C_(h-1) - C_h, which cancels an offset in every half and contradicts the period model,
+       where a plate joining from vcm takes C V_os. It also gave vcm a C_int term at the
+       crossings, although the comparator's reference is vcm.
+     - medium
+     - C_leave for the OTA's noise at an event, and C_h without C_int for vcm's at a crossing.
+     - tests/test_model.py checks that the OTA's offset takes the joining plates and cancels
+       over a group with equal currents only, and that vcm's cancels in every half.
+   * - 5
+     - The gate capacitors of the filter are 0.70 pF each at the reference's 0.7 V, not
+       0.8 pF, so 12 make 8.4 pF, a corner near 38 kHz and a time constant of 4.2 us.
+     - low
+     - The comment and the notes give 8.4 pF.
+     - spice/tsense_bias.spice
+   * - 6
+     - A 126-frame conversion sums up to 298,000 counts at 32 MHz at ss_cold_high_vdd (19 bits)
+       and takes 1.52 uJ at tt. A hold inside the host's window uses some units more often
+       than others, and the host sees only a missing frame pulse.
+     - low
+     - The datasheet gives the counter width, the energy and the restart at a missing frame
+       pulse.
+     - doc/datasheet.rst, Operation

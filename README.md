@@ -6,7 +6,9 @@ single-point trim at 35 C. Two substrate PNPs give V_BE and delta-V_BE, a charge
 oscillator turns an offset signal, V_BE and delta-V_BE into periods in turn, and the host
 chip's counter measures them on the tout pin. The ratio of the period differences cancels the
 converter's gain and offset, and second-order chopping (+ - - +) cancels the integrator's
-offset and 1/f noise.
+offset and 1/f noise. With the dem input high the sequencer rotates the nine unit current
+sources of the PNP pair, one step a frame, so that a conversion of a multiple of nine frames
+reads the mean current ratio.
 
 ```
             vbp, vbpc           e1, e2
@@ -47,35 +49,35 @@ through the stock OpenROAD flow (sky130hd) at the slow and fast corners.
 nine unit sources with their switches and select inverters below](doc/figures/tsense_pnp_layout.png)
 
 The limits are the specification's. Every figure comes from the sign-off run of `.ci/run` on
-a clean clone of commit b5b5a55 (`signoff run` on signoff/tsense.toml and
-signoff/tsense_pnp.toml, side by side, both SIGNOFF PASS); the run of commit 57940f4 repeated
-every figure but the resolution estimate, which moved in its fourth digit. Its transistor figures are those of
-the runs of commits 3a13d04 and 70f0808, and its model figures those of the `signoff sim` runs
-that the design notes name. The PNP core is drawn
-and simulated extracted (capacitance only) in both configurations; the bias, sampler, integrator and comparator are simulated from their
-schematics with estimated wire loads. The ota and startup benches do not contain the PNP core,
-so their figures are schematic figures.
+a clean clone of commit 55a78b4 (`signoff run` on signoff/tsense.toml and
+signoff/tsense_pnp.toml, side by side, both SIGNOFF PASS). The PNP core is drawn and simulated
+extracted (capacitance only) in both configurations; the bias, sampler, integrator and
+comparator are simulated from their schematics with estimated wire loads. The ota and startup
+benches do not contain the PNP core, so their figures are schematic figures. Model figures are
+model figures, with block parameters from the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_high_vdd | Bench | PNP core |
 |---|---|---|---|---|---|---|---|
-| ratio_typical | at most 0.1 % (tt) | 0.0068 % | | | | top | extracted |
-| ratio_typical (tsense_pnp) | at most 0.1 % (tt) | 0.0068 % | | | | top | extracted |
-| ratio | at most 0.3 % | 0.0068 % | 0.021 % | 0.016 % | 0.011 % | top | extracted |
-| phase_period | at most 20 us | 13.55 us | 16.34 us | 10.63 us | 18.80 us | top | extracted |
-| phase_period_high_vdd | at most 20 us | | | | 18.80 us | top | extracted |
+| ratio_typical | at most 0.1 % (tt) | 0.015 % | | | | top | extracted |
+| ratio_typical (tsense_pnp) | at most 0.1 % (tt) | 0.015 % | | | | top | extracted |
+| ratio | at most 0.3 % | 0.015 % | 0.041 % | 0.0035 % | 0.028 % | top | extracted |
+| phase_period | at most 20 us | 13.54 us | 16.33 us | 10.62 us | 18.79 us | top | extracted |
+| phase_period_high_vdd | at most 20 us | | | | 18.79 us | top | extracted |
 | supply_current | at most 90 uA (tt) | 47.4 uA | | | | top | extracted |
-| residual_offset | under 100 uV, 8 samples | 4.9 to 71.3 uV | 0.9 to 86.7 uV | 0.9 to 47.7 uV | | offset | extracted |
+| residual_offset | under 100 uV, 8 samples | 1.8 to 41.8 uV | 6.6 to 40.0 uV | 0.5 to 61.0 uV | | offset | extracted |
 | ota_gain | at least 60 dB | 78.8 dB | 79.0 dB | 76.8 dB | 78.6 dB | ota | not simulated |
 | ota_phase_margin | at least 55 deg | 79.6 deg | 85.0 deg | 71.6 deg | 85.1 deg | ota | not simulated |
 | startup | at most 20 us | 0.3 us | 1.1 us | 0.1 us | 0 us | startup | not simulated |
 | sequencer_bench | 0 failures | 0 | | | | seq_bench (cocotb) | |
-| temperature_error | at most 1.5 C, 16 samples | 0.009 to 0.461 C | 0.025 to 0.543 C | 0.033 to 0.468 C | | model | extracted |
+| temperature_error | at most 1.5 C, 16 samples | 0.006 to 0.483 C | 0.012 to 0.417 C | 0.008 to 0.563 C | | model | extracted |
+| temperature_error_dem (dem high) | at most 1.5 C, 16 samples | 0.006 to 0.253 C | 0.023 to 0.213 C | 0.016 to 0.341 C | | model | extracted |
 | temperature_error_body (stretch) | at most 0.5 C | 0.0022 C | 0.028 C | 0.024 C | 0.028 C | model | extracted |
-| resolution (stretch) | at most 0.1 C rms | 0.42 C (missed) | 0.37 C (missed) | 0.47 C (missed) | 0.38 C (missed) | model, estimate from .noise | extracted |
-| model_agreement | at most 0.5 % | 0.035 % | 0.030 % | 0.040 % | 0.034 % | model and whole circuit | extracted |
+| temperature_error_body_dem (stretch) | at most 0.5 C | 0.0022 C | 0.028 C | 0.024 C | 0.028 C | model | extracted |
+| resolution (stretch), 126 frames | at most 0.1 C rms | 0.120 C (missed) | 0.124 C (missed) | 0.150 C (missed) | 0.121 C (missed) | model, estimate from .noise | extracted |
+| model_agreement | at most 0.5 % | 0.003 % | 0.0003 % | 0.016 % | 0.0003 % | model and whole circuit | extracted |
 | sequencer_reset | 0 unknown outputs | 0 | | | | seq_reset (Icarus) | |
 | sequencer_setup | slack at least 0 | 797.9 ns | | | | seq_flow (slow and fast, 5 % derate) | |
-| sequencer_hold | slack at least 0 | 0.107 ns | | | | seq_flow | |
+| sequencer_hold | slack at least 0 | 0.118 ns | | | | seq_flow | |
 | sequencer_routing | 0 violations | 0 | | | | seq_flow | |
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, R and C high), ff_hot (ff,
@@ -83,15 +85,19 @@ The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, R and C high), ff_ho
 offset charge from the supply makes the phase periods longest. The chop cycle (one frame of
 twelve sub-cycles) lasts 141.5 us at tt. The drawn core (57.0 x 37.2 um, 2121.5 um^2) has no
 DRC error in KLayout's deck or Magic's, matches its schematic in netgen, and carries 134 fF of
-extracted wiring. The residual offset is the worst of the 8 mismatch samples at each corner; the
-same sample (the fourth) is the worst at all three corners.
+extracted wiring. The residual offset is the worst of the 8 mismatch samples at each corner. It
+comes from the OTA's offset times the difference of the integration currents, which the design
+notes trace. The rows named dem are the model with the unit sources rotated (dem high), which
+the table's temperature_error row leaves at unit 0.
 
 Every binding row of the specification is met at every corner, and the crossings of the
 ranges (`make crossings`, outside CI) meet the transistor rows too; the design notes keep those
-results. The stretch row resolution is missed at every corner (0.37 to 0.47 C rms against
-0.1 C, an estimate from .noise) and stands in signoff/pending; the design notes give its cause.
+results. The stretch row resolution is missed at every corner (0.120 to 0.150 C rms for a
+126-frame conversion against 0.1 C, an estimate from .noise) after three recorded attempts, and
+stands in signoff/pending; the design notes give its cause.
 The planted faults are caught: a start-up slip in the bias by the startup row, a chop order of
-+ - + - by seq_bench, a park register without its reset by seq_reset, a unit switch drawn onto
++ - + - by seq_bench, a rotation of the unit sources that runs out after unit 8 by seq_bench,
+a park register without its reset by seq_reset, a unit switch drawn onto
 the wrong emitter by LVS, and one unit source drawn onto e1 by the model's temperature_error
 (3.2 to 4.0 C).
 
@@ -139,11 +145,13 @@ make test
 | `make model_sweep` | simulates the PNP voltages every 1 C for the 16 samples of tt, ss_cold and ff_hot (about 80 CPU minutes) |
 | `make figures` | draws the datasheet's plots from the sweep and from the top bench at 0, 35 and 70 C (needs requirements-figures.txt) |
 | `make seq_reset`, `make seq_flow` | the sequencer's reset test and its stock flow |
+| `make dem` | runs the whole circuit for nine chop cycles with the unit sources rotating, two mismatch samples (about 80 CPU minutes) |
+| `make noise_check` | runs the whole circuit at tt with seeded noise at the OTA's input against the model's resolution estimate (about 90 CPU minutes) |
 | `make signoff` | runs `signoff run` on both configurations side by side |
 
 `.ci/run` does all of it on a clean clone and prints its elapsed time and CPU time. For commit
-57940f4 it took 26.8 minutes and 179.9 CPU minutes on an otherwise idle 8-core machine, but
-runs of b5b5a55 and d39c894 with the same benches took 31.2 and 32.7 minutes (199.4 and 220.7
-CPU minutes), past the specification's aim of 30 minutes, which signoff/pending lists. CI runs 33 whole-circuit transients of about 5.5 CPU
-minutes each (29 for the transistor rows and four for model_agreement) and 96 seeded model runs
-of about 12 s (48 of them for the model fault).
+55a78b4 it took 40.3 minutes and 203.8 CPU minutes on an otherwise idle 8-core machine, and
+earlier runs with fewer benches took 26.8 to 32.7 minutes and 180 to 221 CPU minutes, past the
+specification's aim of 30 minutes, which signoff/pending lists. CI runs 33 whole-circuit
+transients of about 5.5 CPU minutes each (29 for the transistor rows and four for
+model_agreement) and 96 seeded model runs of about 20 s (48 of them for the model fault).
