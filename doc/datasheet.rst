@@ -311,7 +311,8 @@ Conversion modes
 
 Both modes use the same circuit and the same 126-frame conversion, so their time, energy and
 noise are the same. Only dem differs, and with it the accuracy. The figures are at tt, 1.8 V,
-with the supply current of the top bench and the model's resolution estimate.
+from the sign-off run of commit 55a78b4: the supply current and chop cycle of the top bench
+(transistors, PNP core extracted) and the model's resolution estimate.
 
 .. list-table::
    :header-rows: 1

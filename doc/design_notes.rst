@@ -829,6 +829,24 @@ Transient check of the estimate
    and the input pair), gives 3.92 C. Each run took about 22 CPU minutes. The check was not
    repeated on the filtered reference.
 
+   .. list-table::
+      :header-rows: 1
+      :widths: 50 50
+
+      * - Failure of the noise check and cause
+        - Fix
+      * - The run without noise stopped with "Timestep too small" at 8.64 and 11.52 us. Each
+          trrandom source schedules its next change one minimum break early, and bands meant to
+          change together on the 40 ns grid drifted 1e-20 s apart.
+        - The bands' start delays are staggered by 40 ns/(bands + 1).
+      * - Octave bands fitted 0.3 to 1 MHz up to 20 % low, where most of the held noise lies.
+        - Half-octave steps, with the fit weighted by frequency times density.
+      * - The source check read 1.02 in the 3 to 10 MHz band against 0.91 expected, because
+          reading once per slot folded the staircase's roll-off below 12.5 MHz.
+        - The record is read four times per slot.
+      * - A 20 ns base step made every band change a breakpoint and slowed the run.
+        - A 40 ns base step, which leaves out the band above about 10 MHz.
+
 Model fault
    tests/faults/pnp_unit8_on_e1.patch draws unit 8's e2 switch onto the e1 rail, so Q1
    carries 2 uA and Q2 7 uA. With two samples at each corner (`signoff sim
@@ -1034,3 +1052,13 @@ Failures while the mode was built
         - One flop takes dem at the frame start, and sel reads it a half-period later.
       * - signoff sim refuses --samples 1.
         - `make dem` runs two samples side by side.
+      * - With dem low the top bench's ratio at tt moved from 0.0068 to 0.0137 % (chop cycle and
+          longest phase period unchanged). sel, now a register, is unknown for about 0.25 us of
+          the supply ramp until the first clk edge resets the sequencer, as the other outputs
+          were already. A copy of the old RTL read 0.0068 % with the new harness, and the new RTL
+          with sel set at time 0 read 0.0068 % too.
+        - None. The only RTL cure is an initial statement, which the flow would drop, and the
+          ratio stays far inside its row (0.015 % in the sign-off run of commit 55a78b4).
+      * - benches/converter.sp includes the harness but set no dem_frames, so it stopped on an
+          undefined parameter.
+        - It sets dem_frames to 0, as top and offset do.
