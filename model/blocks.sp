@@ -105,19 +105,14 @@ Rblank_c blankc_src blank_c 200
 .control
 set wr_singlescale
 set wr_vecnames
-* Seeded runs read the PNP, currents and capacitors alone
+* Seeded runs read the currents and capacitors alone
 let timing = 1
-let temp_step = 10
 
 * Keep the supply level in variables, since a vector belongs to its plot
 let supply = @vsup[dc]
 let reset_off = -supply
 set supply_level = $&supply
 set reset_level = $&reset_off
-
-* Read the PNP voltages from 0 to 70 C
-dc temp 0 70 $&temp_step
-wrdata pnp.txt v(e1) v(e2)
 
 * Read each integration current into the held summing node
 alter vrst_dc dc = $reset_level

@@ -30,8 +30,10 @@ SEQUENCER = ROOT / "build" / "seq.vvp"
 TEMP_STEP = float(os.environ.get("MODEL_TEMP_STEP", "10"))
 FIT_DEGREE = 4
 FIT_LIMIT = 10e-6
-# Unit 0 of the unit deck must read as the block deck's sweep, or the two drew different mismatch
+# Unit 0 of the unit deck's transients must read as its sweep
 UNIT_MATCH = 2e-6
+# The block deck's emitters must read as the sweep, or the two decks drew different mismatch
+DRAW_MATCH = 10e-6
 GRID_STEP = 1.0
 
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|"
@@ -77,9 +79,12 @@ def simulate(folder, deck_name, text, label):
 
 def block_deck(timing):
     text = BLOCK_DECK.read_text()
-    text = re.sub(r"(?m)^let timing = 1$", f"let timing = {int(timing)}", text, count=1)
-    text = re.sub(r"(?m)^let temp_step = 10$", f"let temp_step = {TEMP_STEP:g}", text, count=1)
-    return text
+    return re.sub(r"(?m)^let timing = 1$", f"let timing = {int(timing)}", text, count=1)
+
+
+def unit_deck():
+    text = UNIT_DECK.read_text()
+    return re.sub(r"(?m)^let temp_step = 10$", f"let temp_step = {TEMP_STEP:g}", text, count=1)
 
 
 def whole_deck(folder):
@@ -141,8 +146,24 @@ def pnp_curves(temps, vbe, dvbe, grid):
     return fits
 
 
+def check_draw(folder, temp, vbe_fit, dvbe_fit):
+    """Fail unless the block deck's emitters read as the unit deck's sweep at the run's temperature.
+
+    Both decks lead with the bias and the PNP core, so a seeded run draws the same mismatch for
+    them in both. A different draw would move e1 by about a millivolt.
+    """
+    e2 = readings.printed(folder / "levels.txt", "v(e2)")
+    e1 = readings.printed(folder / "levels.txt", "v(e1)")
+    expected_e2 = float(vbe_fit(temp))
+    expected_e1 = expected_e2 - float(dvbe_fit(temp))
+    miss = max(abs(e1 - expected_e1), abs(e2 - expected_e2))
+    if miss > DRAW_MATCH:
+        raise BenchError(f"the block deck's emitters read {miss * 1e6:.2f} uV away from the unit deck's sweep "
+                         f"at {temp:g} C")
+
+
 def check_units(emitters, temps, vbe, dvbe):
-    """Fail unless unit 0 of the unit deck reads as the block deck's sweep at both ends."""
+    """Fail unless unit 0 of the unit deck's transients reads as its sweep at both ends."""
     for column, at in enumerate(readings.UNIT_TEMPS):
         found = np.flatnonzero(np.isclose(temps, at))
         if len(found) != 1:
@@ -160,8 +181,9 @@ def main():
     progress(f"corner {corner or '-'}, {temp:g} C, {vdd} V, seed {seed or '-'}, "
              f"{'with' if timing else 'without'} the timing analyses")
 
-    # Simulate the blocks
+    # Simulate the blocks, then the PNP core over temperature
     simulate(folder, "blocks.sp", block_deck(timing), "blocks")
+    simulate(folder, "units.sp", unit_deck(), "units")
     counts = readings.unit_counts(folder / "cells.spice")
     temps, vbe, dvbe = readings.pnp(folder)
     if temps[0] > model.RANGE_C[0] or temps[-1] < model.RANGE_C[1]:
@@ -193,6 +215,7 @@ def main():
     # Evaluate the model over 0 to 70 C
     grid = np.arange(model.RANGE_C[0], model.RANGE_C[1] + GRID_STEP / 2, GRID_STEP)
     (vbe_fit, vbe_residual), (dvbe_fit, dvbe_residual) = pnp_curves(temps, vbe, dvbe, grid)
+    check_draw(folder, temp, vbe_fit, dvbe_fit)
     constants = load_constants()
     curve = model.error_curve(blocks, constants, grid, vbe_fit(grid), dvbe_fit(grid))
     worst, worst_at = curve.worst()
@@ -201,7 +224,6 @@ def main():
     progress(f"worst error {worst:.4f} C at {worst_at:g} C, trim {curve.trim:+.4f} C")
 
     # Evaluate a conversion that rotates every unit onto e1
-    simulate(folder, "units.sp", UNIT_DECK.read_text(), "units")
     emitters = readings.units(folder)
     check_units(emitters, temps, vbe, dvbe)
     vbe_units, dvbe_units = model.rotated_emitters(grid, vbe_fit(grid), dvbe_fit(grid), emitters,
@@ -246,8 +268,18 @@ def main():
     if timing:
         t = blocks.timing
         body_vbe, body_dvbe = float(vbe_fit(model.TRIM_C)), float(dvbe_fit(model.TRIM_C))
+        standard = model.conversion(here, model.FRAMES)
+        short = model.conversion(here, model.SHORT_FRAMES)
         values += [
             ("resolution_c", model.resolution(blocks, constants, noise, body_vbe, body_dvbe)),
+            ("conversion_frames", standard.frames),
+            ("conversion_ms", standard.time * 1e3),
+            ("counter_bits", standard.counter_bits),
+            ("resolution_short_c", model.resolution(blocks, constants, noise, body_vbe, body_dvbe,
+                                                    frames=model.SHORT_FRAMES)),
+            ("conversion_short_frames", short.frames),
+            ("conversion_short_ms", short.time * 1e3),
+            ("counter_short_bits", short.counter_bits),
             ("resolution_frame_c", model.resolution(blocks, constants, noise, body_vbe, body_dvbe, frames=1)),
             *((f"resolution_{term}_c", model.resolution(blocks, constants, noise, body_vbe, body_dvbe,
                                                         terms=(term,)))

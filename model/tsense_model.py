@@ -18,8 +18,10 @@ TRIM_C = 35.0
 RANGE_C = (0.0, 70.0)
 BODY_C = (30.0, 45.0)
 
-# A conversion is 126 frames, 14 full rotations of the unit sources, read by a 32 MHz counter
-FRAMES = 126
+# Conversion lengths in frames, whole rotations of the unit sources, read by a 32 MHz counter
+FRAMES = 324
+SHORT_FRAMES = 126
+ROTATION_FRAMES = 9
 COUNTER_HZ = 32e6
 
 # Unit sources of the PNP core, one on e1 and the others on e2
@@ -395,6 +397,27 @@ def resolution(blocks, constants, noise, vbe, dvbe, frames=FRAMES, counter_hz=CO
     ratio_variance = float(gradient @ covariance @ gradient) / frames
     slope_mu = constants.alpha / (1 + constants.alpha * ratio) ** 2
     return abs(constants.a) * slope_mu * math.sqrt(max(ratio_variance, 0.0))
+
+
+@dataclass(frozen=True)
+class Conversion:
+    frames: int
+    time: float          # s
+    largest_count: int   # counts of the longest group summed over the conversion
+    counter_bits: int
+
+
+def conversion(result, frames=FRAMES, counter_hz=COUNTER_HZ):
+    """Length of a conversion of frames frames, and the host counter that it needs.
+
+    The host sums each group's counts over the conversion, so its counters must hold the
+    longest group's sum.
+    """
+    if frames < 1 or frames % ROTATION_FRAMES:
+        raise ModelError(f"a conversion of {frames} frames is no whole number of rotations")
+    largest = math.ceil(max(result.groups.values()) * frames * counter_hz)
+    return Conversion(frames=frames, time=result.chop_period * frames, largest_count=largest,
+                      counter_bits=largest.bit_length())
 
 
 def with_timing(blocks, timing):

@@ -45,12 +45,19 @@ Cw_e1 e1 0 70f
 Cw_e2 e2 0 70f
 Cs e2 0 10p
 
-* Step the units through e1 at both ends of the range
-* A transient reads all nine in one operating point, where a dc sweep would start each
-* point again with gmin stepping.
+* Read the PNP voltages from 0 to 70 C
+* The sweep runs here rather than in the block deck, because signoff's start-up file restarts
+* every point of a dc sweep with gmin stepping, which the five blocks make ten times slower.
 .control
 set wr_singlescale
 set wr_vecnames
+let temp_step = 10
+dc temp 0 70 $&temp_step
+wrdata pnp.txt v(e1) v(e2)
+
+* Step the units through e1 at both ends of the range
+* A transient reads all nine in one operating point, where a dc sweep would start each
+* point again with gmin stepping.
 option temp=0
 tran 10n 18u
 wrdata units_cold.txt v(e1) v(e2)

@@ -241,6 +241,36 @@ def test_unit_deck_must_match_the_sweep():
 
 
 
+def write_levels(folder, e1, e2):
+    (folder / "levels.txt").write_text(f"v(vdd) = 1.8\nv(vcm) = 0.7\nv(e1) = {e1!r}\nv(e2) = {e2!r}\n")
+
+
+def test_block_deck_must_draw_as_the_unit_deck(tmp_path):
+    def vbe_fit(temp):
+        return 0.75 - 0.002 * temp
+
+    def dvbe_fit(temp):
+        return 0.050 + 0.0002 * temp
+
+    # At 27 C the sweep gives e2 0.696 V and e1 0.6406 V
+    write_levels(tmp_path, 0.6406 + 3e-6, 0.696 - 3e-6)
+    model_bench.check_draw(tmp_path, 27.0, vbe_fit, dvbe_fit)
+    for e1, e2 in ((0.6406 + 20e-6, 0.696), (0.6406, 0.696 - 20e-6)):
+        write_levels(tmp_path, e1, e2)
+        with pytest.raises(model_bench.BenchError, match="27 C"):
+            model_bench.check_draw(tmp_path, 27.0, vbe_fit, dvbe_fit)
+    (tmp_path / "levels.txt").write_text("v(vdd) = 1.8\n")
+    with pytest.raises(readings.ReadingError):
+        model_bench.check_draw(tmp_path, 27.0, vbe_fit, dvbe_fit)
+
+
+def test_unit_deck_takes_the_sweep_step(monkeypatch):
+    monkeypatch.setattr(model_bench, "TEMP_STEP", 1.0)
+    assert "dc temp 0 70 $&temp_step" in model_bench.unit_deck()
+    assert "let temp_step = 1\n" in model_bench.unit_deck()
+    assert "dc temp" not in model_bench.block_deck(True)
+
+
 # Resolution estimate
 
 def flat_noise(ota=50e-9, vcm=100e-9):
@@ -266,6 +296,25 @@ def test_counter_noise_falls_with_its_clock_and_the_frames():
                               terms=("counter",))
     assert faster == pytest.approx(base / 2)
     assert longer == pytest.approx(base / 2)
+
+
+def test_conversion_time_and_counter_width():
+    result = model.Frame(np.full(24, 5e-6), {"offset": 30e-6, "vbe": 40e-6, "dvbe": 50e-6})
+    long = model.conversion(result, frames=324, counter_hz=32e6)
+    short = model.conversion(result, frames=126, counter_hz=32e6)
+    assert long.time == pytest.approx(324 * 120e-6)
+    assert short.time == pytest.approx(126 * 120e-6)
+    # 50 us at 32 MHz is 1600 counts a frame, 518,400 over 324 frames, which needs 19 bits
+    assert long.largest_count == 518400
+    assert long.counter_bits == 19
+    assert short.counter_bits == 18
+
+
+def test_conversion_of_part_of_a_rotation_is_refused():
+    result = model.Frame(np.full(24, 5e-6), {"offset": 30e-6, "vbe": 40e-6, "dvbe": 50e-6})
+    for frames in (0, 32, 325):
+        with pytest.raises(model.ModelError):
+            model.conversion(result, frames=frames)
 
 
 def test_vcm_offset_cancels_in_every_half():
