@@ -10,7 +10,10 @@ tsense converter on bench emitters, one measured chop cycle
 * Converter without the PNP core
 .subckt tsense_converter vdd vss en ph chop chop1 grp0 grp1 park rst_int sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 cmp
 Xbias vdd vss en vbp vbpc vbn vcm tsense_bias
-Xsamp vdd vss vbp vbn e1 e2 vcm sum ph chop chop1 grp0 grp1 park rst_int isrc isnk blank tsense_sampler
+Xtim vdd vss vbp vbn ph chop chop1 grp0 grp1 park rst_int vbp_l vbn_l ph_l ph_lb chop_l chop1_l
++ grp0_l grp0_lb grp1_l grp1_lb park_l rst_1 rst_2 brk_top brk_bot isrc isnk blank tsense_timing
+Xsamp vdd vss vbp_l vbn_l e1 e2 vcm sum ph_l ph_lb chop_l chop1_l grp0_l grp0_lb grp1_l grp1_lb park_l
++ rst_1 rst_2 brk_top brk_bot tsense_sampler
 Xint vdd vss vbp vbpc vbn vcm sum vint isrc isnk rst_int tsense_integrator
 Xcmp vdd vss vbp vint vcm chop blank cmp tsense_cmp
 Ve2 e2_source vss {vbe}
@@ -48,6 +51,21 @@ Cw_sel5 sel5 vss 20f
 Cw_sel6 sel6 vss 20f
 Cw_sel7 sel7 vss 20f
 Cw_sel8 sel8 vss 20f
+Cw_vbp_l vbp_l vss 10f
+Cw_vbn_l vbn_l vss 10f
+Cw_ph_l ph_l vss 5f
+Cw_ph_lb ph_lb vss 5f
+Cw_chop_l chop_l vss 5f
+Cw_chop1_l chop1_l vss 5f
+Cw_park_l park_l vss 5f
+Cw_rst_1 rst_1 vss 5f
+Cw_rst_2 rst_2 vss 5f
+Cw_grp0_l grp0_l vss 10f
+Cw_grp0_lb grp0_lb vss 10f
+Cw_grp1_l grp1_l vss 10f
+Cw_grp1_lb grp1_lb vss 10f
+Cw_brk_top brk_top vss 15f
+Cw_brk_bot brk_bot vss 15f
 .ends tsense_converter
 
 * Circuit

@@ -9,7 +9,7 @@ import figures
 from figures import fail, progress, us
 
 COLUMNS = ["v(tout_pin)", "v(frame_pin)", "v(ph_pin)", "v(rst_pin)", "v(xdut.e1)", "v(xdut.e2)",
-           "v(xdut.xsamp.ph_d)", "i(vsup)"]
+           "v(xdut.xtim.ph_d)", "i(vsup)"]
 
 # The emitters are read this long before the plates move
 SETTLE = 20e-9
@@ -23,7 +23,7 @@ CONNECTED = {"e1": range(9, 17), "e2": range(1, 17)}
 def emitter_errors(wave, cycle, vdd, dc):
     """Error of e1 and e2 at the end of every sampling window, in volts."""
     time = wave["time"]
-    hold_rises, hold_falls = figures.crossings(time, wave["v(xdut.xsamp.ph_d)"], vdd / 2)
+    hold_rises, hold_falls = figures.crossings(time, wave["v(xdut.xtim.ph_d)"], vdd / 2)
     hold_edges = np.concatenate((hold_rises, hold_falls))
     hold_rising = np.concatenate((np.ones(len(hold_rises), bool), np.zeros(len(hold_falls), bool)))
     order = np.argsort(hold_edges)

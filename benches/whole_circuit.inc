@@ -76,7 +76,7 @@ Cl_cmp cmp 0 3f
 .csparam dem_frames={dem_frames}
 .tran 20n {250u + 150u * measured_frames}
 .control
-set columns = ( v(tout_pin) v(frame_pin) v(ph_pin) v(rst_pin) v(xdut.e1) v(xdut.e2) v(xdut.xsamp.ph_d) i(vsup) )
+set columns = ( v(tout_pin) v(frame_pin) v(ph_pin) v(rst_pin) v(xdut.e1) v(xdut.e2) v(xdut.xtim.ph_d) i(vsup) )
 
 * Add the unit selects when they rotate
 if dem_frames > 0

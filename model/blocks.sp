@@ -24,7 +24,10 @@ Rsel8 high_src sel8 200
 * Blocks
 Xbias vdd 0 en vbp vbpc vbn vcm tsense_bias
 Xpnp vdd 0 vbp vbpc sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 e1 e2 tsense_pnp
-Xsamp vdd 0 vbp vbn e1 e2_s vcm_s sum_s ph chop chop1 grp0 grp1 park rst_s isrc_s isnk_s blank_s tsense_sampler
+Xtim vdd 0 vbp vbn ph chop chop1 grp0 grp1 park rst_s vbp_l vbn_l ph_l ph_lb chop_l chop1_l
++ grp0_l grp0_lb grp1_l grp1_lb park_l rst_1 rst_2 brk_top brk_bot isrc_s isnk_s blank_s tsense_timing
+Xsamp vdd 0 vbp_l vbn_l e1 e2_s vcm_s sum_s ph_l ph_lb chop_l chop1_l grp0_l grp0_lb grp1_l grp1_lb park_l
++ rst_1 rst_2 brk_top brk_bot tsense_sampler
 Xint vdd 0 vbp vbpc vbn vcm_n sum_i vint isrc_i isnk_i rst_i tsense_integrator
 Xcmp vdd 0 vbp vint vcm chop_c blank_c cmp tsense_cmp
 
@@ -41,6 +44,21 @@ Cw_cmp cmp 0 23f
 Cw_isrc isrc_s 0 13f
 Cw_isnk isnk_s 0 13f
 Cw_blank blank_s 0 15f
+Cw_vbp_l vbp_l 0 10f
+Cw_vbn_l vbn_l 0 10f
+Cw_ph_l ph_l 0 5f
+Cw_ph_lb ph_lb 0 5f
+Cw_chop_l chop_l 0 5f
+Cw_chop1_l chop1_l 0 5f
+Cw_park_l park_l 0 5f
+Cw_rst_1 rst_1 0 5f
+Cw_rst_2 rst_2 0 5f
+Cw_grp0_l grp0_l 0 10f
+Cw_grp0_lb grp0_lb 0 10f
+Cw_grp1_l grp1_l 0 10f
+Cw_grp1_lb grp1_lb 0 10f
+Cw_brk_top brk_top 0 15f
+Cw_brk_bot brk_bot 0 15f
 
 * Sampler capacitance
 * Ve2 drives the emitter side of the sampling capacitors for .ac, and passes e2 otherwise.

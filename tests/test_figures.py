@@ -37,8 +37,8 @@ SPIKE = 170 * UA
 SPIKE_HALF_WIDTH = 100 * NS
 
 TOP_COLUMNS = ["v(tout_pin)", "v(frame_pin)", "v(ph_pin)", "v(rst_pin)", "v(xdut.e1)", "v(xdut.e2)",
-               "v(xdut.xsamp.ph_d)", "i(vsup)"]
-OFFSET_COLUMNS = ["v(xdut.e2)", "v(ph_pin)", "v(xdut.xsamp.ph_d)", "v(frame_pin)", "v(rst_pin)",
+               "v(xdut.xtim.ph_d)", "i(vsup)"]
+OFFSET_COLUMNS = ["v(xdut.e2)", "v(ph_pin)", "v(xdut.xtim.ph_d)", "v(frame_pin)", "v(rst_pin)",
                   "v(tout_pin)", "v(xdut.e1)"]
 
 FIGURE_LINE = re.compile(r"([a-z0-9_]+) = (-?\d+(\.\d*)?([eE][-+]?\d+)?)")
@@ -185,7 +185,7 @@ def write_wave(path, bench, columns):
         "v(rst_pin)": reset,
         "v(xdut.e1)": emitter(bench, design.e1, -0.2e-3, design.e1_errors),
         "v(xdut.e2)": emitter(bench, design.e2, 0.5e-3, design.e2_errors),
-        "v(xdut.xsamp.ph_d)": digital(bench.hold),
+        "v(xdut.xtim.ph_d)": digital(bench.hold),
         "i(vsup)": supply(bench),
     }
 
@@ -211,8 +211,9 @@ def write_wave(path, bench, columns):
 
 
 def sampler_lines(cs_units, cbe_units):
-    lines = [".subckt tsense_sampler vdd vss e1 e2 vcm sum ph chop chop1 grp0 grp1 park rst_int",
-             "XBph1 ph_b ph vdd vss tsense_sampler_inv"]
+    lines = [".subckt tsense_sampler vdd vss vbp_l vbn_l e1 e2 vcm sum ph_l ph_lb chop_l chop1_l grp0_l",
+             "+ grp0_lb grp1_l grp1_lb park_l rst_1 rst_2 brk_top brk_bot",
+             "XTB t1_off t1_on vdd vss tsense_sampler_inv"]
     for unit in range(1, cs_units + 1):
         name = f"XCS{unit}" if unit % 2 else f"xcs{unit}"
         lines += [f"{name} cs_top cs_bot sky130_fd_pr__cap_mim_m3_1 w=11.03", "+ l=11.03"]
@@ -527,7 +528,7 @@ TOP_REFUSALS = {
     "missing_cells": (None, remove("cells.spice"), "missing cells.spice"),
     "missing_deck": (None, remove("run.sp"), "missing run.sp"),
     "missing_column": (None, drop_column("i(vsup)"), "no column i(vsup)"),
-    "missing_hold_column": (None, drop_column("v(xdut.xsamp.ph_d)"), "no column v(xdut.xsamp.ph_d)"),
+    "missing_hold_column": (None, drop_column("v(xdut.xtim.ph_d)"), "no column v(xdut.xtim.ph_d)"),
     "garbled_number": (None, edit_line(300, lambda line: line.replace("e", "x", 3)), "garbled line"),
     "short_row": (None, edit_line(301, lambda line: line.rsplit(maxsplit=1)[0]), "garbled line"),
     "time_backwards": (None, edit_line(900, time_backwards), "time steps back"),
