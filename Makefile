@@ -43,7 +43,7 @@ test: rtl unit docs seq_bench seq_reset
 
 unit:
 	$(PYTHON) -m pytest -q tests/test_figures.py tests/test_model.py tests/seq/test_seq_model.py \
-		tests/seq/test_seq_reset.py tests/test_noise_check.py
+		tests/seq/test_seq_reset.py tests/test_noise_check.py tests/test_run_times.py
 
 docs:
 	$(PYTHON) tests/parse_docs.py

@@ -19,10 +19,13 @@ DC_GUARD = 0.5e-6
 
 SUBCYCLES = 12
 GROUP_SUBCYCLES = 4
+# Ramp direction of the sub-cycles of a group, + - - +
+SUBCYCLE_SIGNS = (1, -1, -1, 1)
 CYCLE_EDGES = 4
 
 CS_UNIT = re.compile(r"xcs\d+", re.IGNORECASE)
 CBE_UNIT = re.compile(r"xcbe\d+", re.IGNORECASE)
+CINT_UNIT = re.compile(r"xci\d+", re.IGNORECASE)
 
 # ngspice may name a source current by its branch instead
 ALIASES = {"i(vsup)": "vsup#branch"}
@@ -147,30 +150,40 @@ def count_units(directory):
     A drawn block's configuration writes only that block into cells.spice, and the deck then
     carries the sampler's schematic itself, so both files are read.
     """
+    counts = cell_units(directory, "tsense_sampler", {"C_S": ("XCS", CS_UNIT), "C_BE": ("XCBE", CBE_UNIT)})
+    return counts["C_S"], counts["C_BE"]
+
+
+def count_integrating_units(directory):
+    """Number of C_int units in the one tsense_integrator of the simulated netlist."""
+    return cell_units(directory, "tsense_integrator", {"C_int": ("XCI", CINT_UNIT)})["C_int"]
+
+
+def cell_units(directory, cell, kinds):
+    """Unit instances of each kind, {name: (prefix, pattern)}, in the one body of cell."""
     bodies = []
     for name in NETLIST_FILES:
         path = directory / name
         if not path.is_file():
             fail(f"missing {name}")
-        bodies += [(name, units) for units in sampler_bodies(path)]
+        bodies += [(name, units) for units in cell_bodies(path, cell, kinds)]
 
     if not bodies:
-        fail(f"{' and '.join(NETLIST_FILES)} hold no tsense_sampler subcircuit")
+        fail(f"{' and '.join(NETLIST_FILES)} hold no {cell} subcircuit")
     if len(bodies) > 1:
         holders = ", ".join(name for name, _ in bodies)
-        fail(f"the simulated netlist defines tsense_sampler {len(bodies)} times ({holders})")
-    holder, (cs_units, cbe_units) = bodies[0]
-    if not cs_units:
-        fail(f"tsense_sampler in {holder} holds no C_S unit (XCS)")
-    if not cbe_units:
-        fail(f"tsense_sampler in {holder} holds no C_BE unit (XCBE)")
+        fail(f"the simulated netlist defines {cell} {len(bodies)} times ({holders})")
+    holder, units = bodies[0]
+    for kind, (prefix, _) in kinds.items():
+        if not units[kind]:
+            fail(f"{cell} in {holder} holds no {kind} unit ({prefix})")
 
-    progress(f"read {holder}: {len(cs_units)} C_S units, {len(cbe_units)} C_BE units")
-    return len(cs_units), len(cbe_units)
+    progress(f"read {holder}: " + ", ".join(f"{len(units[kind])} {kind} units" for kind in kinds))
+    return {kind: len(names) for kind, names in units.items()}
 
 
-def sampler_bodies(path):
-    """The C_S and C_BE instance names of each tsense_sampler body in a file."""
+def cell_bodies(path, cell, kinds):
+    """The unit instance names of each kind in each body of cell in a file."""
     bodies = []
     depth = 0
     inside = False
@@ -181,11 +194,11 @@ def sampler_bodies(path):
                 continue
             keyword = words[0].lower()
 
-            # Track the sampler's own body, skipping any nested definition
+            # Track the cell's own body, skipping any nested definition
             if keyword == ".subckt":
-                if depth == 0 and len(words) > 1 and words[1].lower() == "tsense_sampler":
+                if depth == 0 and len(words) > 1 and words[1].lower() == cell:
                     inside = True
-                    bodies.append((set(), set()))
+                    bodies.append({kind: set() for kind in kinds})
                 depth += 1
                 continue
             if keyword == ".ends":
@@ -198,16 +211,16 @@ def sampler_bodies(path):
 
             # Count the unit instances by name
             name = words[0].lower()
-            cs_units, cbe_units = bodies[-1]
-            units = cs_units if CS_UNIT.fullmatch(name) else cbe_units if CBE_UNIT.fullmatch(name) else None
-            if units is None:
+            kind = next((kind for kind, (_, pattern) in kinds.items() if pattern.fullmatch(name)), None)
+            if kind is None:
                 continue
+            units = bodies[-1][kind]
             if name in units:
-                fail(f"{path.name} repeats the instance {words[0]} in tsense_sampler")
+                fail(f"{path.name} repeats the instance {words[0]} in {cell}")
             units.add(name)
 
     if inside:
-        fail(f"tsense_sampler has no .ends in {path.name}")
+        fail(f"{cell} has no .ends in {path.name}")
     return bodies
 
 
@@ -302,30 +315,31 @@ def check_frame(wave, level, release, edges):
             fail(f"no frame {name} within 5 ns of the tout edge at {us(edge)} us")
 
 
-def measured_cycle(wave, vdd):
-    """The chop cycle from E1, the tout edge that starts group 2 of the first frame, to E4."""
+def release_edges(wave, level, needed):
+    """Reset release and the first needed tout edges after it, refusing a restart once tout has started."""
     time = wave["time"]
-    level = vdd / 2
-
-    # Find reset release
     reset_rises, reset_falls = crossings(time, wave["v(rst_pin)"], level)
     if not len(reset_falls):
         fail("rst_pin never falls, so reset is never released")
     release = reset_falls[-1]
-
-    # Reject a restart once tout has started
     tout = np.sort(np.concatenate(crossings(time, wave["v(tout_pin)"], level)))
     started = tout[tout > reset_falls[0]]
     if len(started) and np.any(reset_rises > started[0]):
         restart = reset_rises[reset_rises > started[0]][0]
         fail(f"rst_pin rises again at {us(restart)} us, after the first tout edge at {us(started[0])} us")
 
-    # Take the first four tout edges after release
     edges = tout[tout > release]
     progress(f"reset released at {us(release)} us, {len(edges)} tout edges after it")
-    if len(edges) < CYCLE_EDGES:
-        fail(f"too few tout edges after reset: {len(edges)} of {CYCLE_EDGES}")
-    edges = edges[:CYCLE_EDGES]
+    if len(edges) < needed:
+        fail(f"too few tout edges after reset: {len(edges)} of {needed}")
+    return release, edges[:needed]
+
+
+def measured_cycle(wave, vdd):
+    """The chop cycle from E1, the tout edge that starts group 2 of the first frame, to E4."""
+    time = wave["time"]
+    level = vdd / 2
+    release, edges = release_edges(wave, level, CYCLE_EDGES)
 
     # Check frame, which stays low through the first frame after release
     check_frame(wave, level, release, edges)
@@ -353,6 +367,126 @@ def measured_cycle(wave, vdd):
     progress(f"measured chop cycle {us(edges[0])} to {us(edges[3])} us: 13 ph falls, 12 ph rises, "
              f"frame high from E3 to E4")
     return Cycle(release, edges, falls, rises)
+
+
+# Test frame
+# The residual offset compares the first offset group after release, from reset release to E1,
+# with the zero group, from E1 to E2. The two groups switch C_S alike in their first two
+# sub-cycles and differ only in the last two, where the offset group holds C_S parked on sum, so
+# they are compared over sub-cycles 3 and 4. That leaves out the start of the offset group,
+# which follows the release rather than an event, and the start of each group, which still
+# carries the settling of the group before.
+
+TEST_EDGES = 2
+TEST_HALVES = 16
+
+# A ramp is fitted in T1, where only Coff1 moves, from this long after ph_d to this long before
+# the next event, over at least RAMP_MIN. The plates and the OTA settle within about 1 us of
+# ph_d, and the fit must not see them.
+RAMP_START = 1.5e-6
+RAMP_GUARD = 0.1e-6
+RAMP_MIN = 1.0e-6
+RAMP_POINTS = 8
+# Ramps of one direction must agree this closely, or a plate was still moving
+RAMP_SPREAD = 0.01
+
+
+@dataclass
+class ZeroGroups:
+    release: float
+    tout: np.ndarray     # E1 and E2
+    events: np.ndarray   # the 16 ph edges that end the halves from release to E2, a rise first
+
+    def tails(self):
+        """Times of sub-cycles 3 and 4 of the first offset group and of the zero group."""
+        return float(self.events[7] - self.events[3]), float(self.events[15] - self.events[11])
+
+    def subcycles(self):
+        """The sub-cycles that start on a ph fall, the last three of the offset group and the zero group's four."""
+        falls = self.events[1::2]
+        return np.diff(falls)
+
+
+def zero_groups(wave, vdd):
+    """The first offset group and the zero group of the test frame, from reset release to E2."""
+    time = wave["time"]
+    level = vdd / 2
+    release, edges = release_edges(wave, level, TEST_EDGES)
+
+    # Check that frame stays low through both groups
+    values = wave["v(frame_pin)"]
+    if value_at(time, values, release) > level:
+        fail(f"frame is high at reset release, {us(release)} us")
+    moves = np.sort(np.concatenate(crossings(time, values, level)))
+    moves = moves[(moves > release) & (moves <= edges[-1] + EDGE_TOLERANCE)]
+    if len(moves):
+        fail(f"frame moves at {us(moves[0])} us, before the end of the zero group at {us(edges[-1])} us")
+
+    # Take the ph edges from release to E2, which must alternate from a rise
+    rises, falls = crossings(time, wave["v(ph_pin)"], level)
+    found = np.concatenate((rises, falls))
+    rising = np.concatenate((np.ones(len(rises), bool), np.zeros(len(falls), bool)))
+    order = np.argsort(found)
+    found, rising = found[order], rising[order]
+    keep = (found > release) & (found <= edges[-1] + EDGE_TOLERANCE)
+    found, rising = found[keep], rising[keep]
+    if len(found) != TEST_HALVES:
+        fail(f"{len(found)} ph edges from reset release to E2, where {TEST_HALVES} are expected")
+    if np.any(rising != (np.arange(TEST_HALVES) % 2 == 0)):
+        index = int(np.flatnonzero(rising != (np.arange(TEST_HALVES) % 2 == 0))[0])
+        fail(f"ph {'rises' if rising[index] else 'falls'} twice in a row at {us(found[index])} us")
+
+    # Check that each group ends on its tout edge
+    for edge, event in zip(edges, found[7::8]):
+        if abs(event - edge) > EDGE_TOLERANCE:
+            fail(f"ph falls at {us(event)} us, off the tout edge at {us(edge)} us")
+
+    progress(f"test frame from release at {us(release)} us to E2 at {us(edges[-1])} us: 16 ph edges")
+    return ZeroGroups(release, edges, found)
+
+
+def ramp_slopes(wave, vdd, groups):
+    """Slopes of vint in the T1 halves of "+" and of "-" sub-cycles, in V/s, each with its sign.
+
+    Each T1 after the first is fitted from RAMP_START after its ph_d edge to RAMP_GUARD before
+    the event that ends it, where I_int alone moves the integrator.
+    """
+    time = wave["time"]
+    vint = wave["v(xdut.vint)"]
+    hold_rises, hold_falls = crossings(time, wave["v(xdut.xtim.ph_d)"], vdd / 2)
+    holds = np.sort(np.concatenate((hold_rises, hold_falls)))
+    slopes = {1: [], -1: []}
+    for half in range(3, TEST_HALVES + 1, 2):
+        start, end = groups.events[half - 2], groups.events[half - 1]
+        after = holds[(holds > start) & (holds < end)]
+        if not len(after):
+            fail(f"no ph_d edge in half {half}, from {us(start)} to {us(end)} us")
+        window = (after[0] + RAMP_START, end - RAMP_GUARD)
+        if window[1] - window[0] < RAMP_MIN:
+            continue
+        inside = (time >= window[0]) & (time <= window[1])
+        if np.count_nonzero(inside) < RAMP_POINTS:
+            fail(f"fewer than {RAMP_POINTS} points on the ramp of half {half}")
+        sign = SUBCYCLE_SIGNS[((half - 1) // 2) % len(SUBCYCLE_SIGNS)]
+        slopes[sign].append(float(np.polyfit(time[inside], vint[inside], 1)[0]))
+
+    result = {}
+    for sign, found in slopes.items():
+        name = "+" if sign > 0 else "-"
+        if len(found) < 2:
+            fail(f"{len(found)} ramps long enough to fit in the {name} sub-cycles, where 2 are needed")
+        found = np.array(found)
+        if np.any(np.sign(found) != np.sign(found[0])):
+            fail(f"vint ramps both ways in the {name} sub-cycles")
+        spread = (found.max() - found.min()) / abs(np.mean(found))
+        if spread > RAMP_SPREAD:
+            fail(f"the {name} ramps differ by {spread * 100:.2f} %")
+        result[sign] = float(np.mean(found))
+    if np.sign(result[1]) == np.sign(result[-1]):
+        fail("vint ramps the same way in the + and - sub-cycles")
+    progress(f"ramps: {len(slopes[1])} in +, {len(slopes[-1])} in -, "
+             f"{result[1] * 1e-6:+.4f} and {result[-1] * 1e-6:+.4f} V/us")
+    return result
 
 
 def dc_emitters(wave, vdd, release):
@@ -439,24 +573,8 @@ def measured_cycles(wave, vdd, count):
     if count < 1:
         fail(f"cannot measure {count} chop cycles")
 
-    # Find reset release, and reject a restart once tout has started
-    reset_rises, reset_falls = crossings(time, wave["v(rst_pin)"], level)
-    if not len(reset_falls):
-        fail("rst_pin never falls, so reset is never released")
-    release = reset_falls[-1]
-    tout = np.sort(np.concatenate(crossings(time, wave["v(tout_pin)"], level)))
-    started = tout[tout > reset_falls[0]]
-    if len(started) and np.any(reset_rises > started[0]):
-        restart = reset_rises[reset_rises > started[0]][0]
-        fail(f"rst_pin rises again at {us(restart)} us, after the first tout edge at {us(started[0])} us")
-
     # Take three tout edges a cycle and the last E4
-    needed = 3 * count + 1
-    edges = tout[tout > release]
-    progress(f"reset released at {us(release)} us, {len(edges)} tout edges after it")
-    if len(edges) < needed:
-        fail(f"too few tout edges after reset: {len(edges)} of {needed}")
-    edges = edges[:needed]
+    release, edges = release_edges(wave, level, 3 * count + 1)
     check_frames(wave, level, release, edges)
 
     # Split the ph edges into cycles

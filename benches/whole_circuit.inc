@@ -65,28 +65,44 @@ Cl_cmp cmp 0 3f
 * Circuit
 * The deck that includes this harness instantiates the circuit as Xdut on these pins.
 
-* Run to the end of the measured chop cycles
-* frame is high during the offset group of every frame after the first, so its fall ends a
-* measured chop cycle. The run stops 3 us after the fall that ends cycle measured_frames,
-* which leaves the hold that follows the last event, and the time limit only bounds a run
-* that never gets there. A deck that measures more than one cycle sets measured_frames after
-* including this file, because the last .param of a name wins throughout the deck.
+* Run to the end of the measured groups
+* In normal frames, frame is high during the offset group of every frame after the first, so
+* its fall ends a measured chop cycle. The run stops 3 us after the fall that ends cycle
+* measured_frames, which leaves the hold that follows the last event. A deck that measures
+* more than one cycle sets measured_frames after including this file, because the last .param
+* of a name wins throughout the deck. The test frame's figure needs only the first offset group
+* and the zero group, so that run stops 3 us after the second tout edge, which ends the zero
+* group. The time limit only bounds a run that never gets there.
 .param measured_frames=1
 .csparam measured_frames={measured_frames}
+.csparam test_frames={test_frames}
 .csparam dem_frames={dem_frames}
 .tran 20n {250u + 150u * measured_frames}
 .control
 set columns = ( v(tout_pin) v(frame_pin) v(ph_pin) v(rst_pin) v(xdut.e1) v(xdut.e2) v(xdut.xtim.ph_d) i(vsup) )
 
-* Add the unit selects when they rotate
+* Add the unit selects when they rotate, and the integrator output in the test frame
 if dem_frames > 0
   set columns = ( $columns v(sel0_pin) v(sel1_pin) v(sel2_pin) v(sel3_pin) v(sel4_pin) v(sel5_pin) v(sel6_pin) v(sel7_pin) v(sel8_pin) )
 end
+if test_frames > 0
+  set columns = ( $columns v(xdut.vint) )
+end
 save $columns
 
-* Stop at each fall of frame
+* Stop at the second tout edge in the test frame
+if test_frames > 0
+  stop when v(tout_pin) > 0.9
+  run
+  delete all
+  stop when v(tout_pin) < 0.9
+  resume
+  delete all
+end
+
+* Stop at each fall of frame in normal frames
 let falls = 0
-while falls < measured_frames
+while falls < measured_frames * (1 - test_frames)
   stop when v(frame_pin) > 0.9
   if falls = 0
     run

@@ -39,7 +39,7 @@ SPIKE_HALF_WIDTH = 100 * NS
 TOP_COLUMNS = ["v(tout_pin)", "v(frame_pin)", "v(ph_pin)", "v(rst_pin)", "v(xdut.e1)", "v(xdut.e2)",
                "v(xdut.xtim.ph_d)", "i(vsup)"]
 OFFSET_COLUMNS = ["v(xdut.e2)", "v(ph_pin)", "v(xdut.xtim.ph_d)", "v(frame_pin)", "v(rst_pin)",
-                  "v(tout_pin)", "v(xdut.e1)"]
+                  "v(tout_pin)", "v(xdut.e1)", "v(xdut.vint)"]
 
 FIGURE_LINE = re.compile(r"([a-z0-9_]+) = (-?\d+(\.\d*)?([eE][-+]?\d+)?)")
 
@@ -98,12 +98,6 @@ def with_error(design, name, half, value):
     errors = {"e1_errors": list(design.e1_errors), "e2_errors": list(design.e2_errors)}
     errors[f"{name}_errors"][half - 1] = value
     return replace(design, **errors)
-
-
-OFFSET_LAST = Design((30.006, 78.006, 30.0), ((7.3, 7.7, 7.5), (19.1, 19.6, 19.4), (2.3, 2.6, 2.4)),
-                     tuple(1.00 + 0.03 * k for k in range(12)), 0.64, 0.70)
-OFFSET_FIRST = Design((19.998, 35.998, 20.0), ((12.5, 2.1, 2.3), (8.6, 8.8, 9.0), (4.7, 4.9, 5.1)),
-                      tuple(1.33 - 0.03 * k for k in range(12)), 0.64, 0.70)
 
 
 class Bench:
@@ -224,7 +218,7 @@ def sampler_lines(cs_units, cbe_units):
     return lines
 
 
-def write_netlist(folder, cs_units, cbe_units, sampler_in=("cells.spice",)):
+def write_netlist(folder, cs_units, cbe_units, sampler_in=("cells.spice",), cint_units=16):
     """The deck as run and the cells that signoff wrote, with the sampler in the files named.
 
     The sign-off configuration of the whole circuit lists every leaf cell, so the sampler sits in
@@ -239,6 +233,8 @@ def write_netlist(folder, cs_units, cbe_units, sampler_in=("cells.spice",)):
     deck = ["tsense whole circuit, one measured chop cycle", ".include cells.spice",
             ".subckt tsense_integrator vdd vss sum vint",
             "XCS1 sum vint sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03",
+            "XCC1 nz vint sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03",
+            *(f"XCI{unit} sum vint sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03" for unit in range(1, cint_units + 1)),
             ".ends tsense_integrator",
             "Xdut vdd 0 tsense", ".end"]
     if "cells.spice" in sampler_in:
@@ -277,10 +273,11 @@ def top_case(folder, design, change=None):
 
 
 def offset_case(folder, design, change=None):
-    bench = Bench(design)
+    bench = ZeroBench(design)
     if change:
         change(bench)
-    write_wave(folder / "wave.txt", bench, OFFSET_COLUMNS)
+    write_zero_wave(folder / "wave.txt", bench, OFFSET_COLUMNS)
+    write_netlist(folder, design.cs_units, 2, cint_units=design.cint_units)
     return bench
 
 
@@ -407,28 +404,143 @@ def test_top_restart_before_output(tmp_path):
 
 # Test frames
 
-# Groups zero, delta-V_BE, offset
-@pytest.mark.parametrize("design, residual, period_max",
-                         [(OFFSET_LAST, 7.5, 30 - 7.3 - 3e-3), (OFFSET_FIRST, -7.5, 12.5)],
-                         ids=["largest_last", "largest_first"])
-def test_offset_figures(tmp_path, design, residual, period_max):
+@dataclass
+class ZeroDesign:
+    """Halves of the first offset group and of the zero group in us, the vint ramps of the "+"
+    and "-" sub-cycles in V/us, and the unit counts."""
+
+    offset: tuple
+    zero: tuple
+    plus: float
+    minus: float
+    cs_units: int = 40
+    cint_units: int = 16
+
+
+def zero_design(difference_ns, plus, minus, cs_units=40, cint_units=16, first=4.4):
+    """Halves of both groups, with the zero group's sub-cycles 3 and 4 difference_ns longer in all.
+
+    The first two sub-cycles differ as well, which the figure must leave out.
+    """
+    offset = (first, 3.1, 5.2, 3.3, 5.0, 3.4, 5.1, 3.2)
+    zero = (5.0, 3.2, 5.21, 3.29, 5.0, 3.4 + 1e-3 * difference_ns / 2, 5.1, 3.2 + 1e-3 * difference_ns / 2)
+    return ZeroDesign(offset, zero, plus, minus, cs_units, cint_units)
+
+
+class ZeroBench:
+    """Edges and ramps of one synthetic test-frame run, to be changed by a test before writing."""
+
+    def __init__(self, design):
+        self.design = design
+        self.events = RELEASE + np.cumsum([*design.offset, *design.zero]) * US
+        self.tout = self.events[7::8] + LAGS[:2]
+        self.ph = self.events.copy()
+        self.frame = []
+        self.reset = [RELEASE]
+        self.hold = self.events[:-1] + (0.7 + 0.02 * (np.arange(15) % 5)) * US
+        self.end = self.events[-1] + 3 * US
+        self.kinks = {}
+        self.plates = self.hold.copy()
+
+    def vint(self):
+        """Level at the event, a plate kick at the hold, then the ramp of the sub-cycle's sign."""
+        points = [(0.0, 0.7), (RELEASE, 0.7)]
+        starts = np.concatenate(([RELEASE], self.events[:-1]))
+        for half, (start, end) in enumerate(zip(starts, self.events), start=1):
+            sign = (1, -1, -1, 1)[((half - 1) // 2) % 4]
+            slope = (self.design.plus if sign > 0 else self.design.minus) / US
+            kick = start + 0.75 * US if half == 1 else self.plates[half - 2] + 50 * NS
+            level = 0.7 - sign * 0.05
+            points += [(start + 10 * NS, 0.7), (kick, 0.7), (kick + 20 * NS, level)]
+            bend = self.kinks.get(half)
+            if bend:
+                middle = (kick + end) / 2
+                points.append((middle, level + slope * (middle - kick - 20 * NS)))
+                slope *= bend
+                points.append((end, points[-1][1] + slope * (end - middle)))
+            else:
+                points.append((end, level + slope * (end - kick - 20 * NS)))
+        points.append((self.end, points[-1][1]))
+        return points
+
+    def expected_residual(self):
+        design = self.design
+        t_off = self.events[7] - self.events[3]
+        t_zero = self.events[15] - self.events[11]
+        weight = 2 * (1 / abs(design.plus) + 1 / abs(design.minus)) * US
+        return (t_zero - t_off) * design.cint_units / (design.cs_units * weight)
+
+
+def write_zero_wave(path, bench, columns):
+    reset = [(0.0, 0.0), (RAMP_END, VDD)] + digital(bench.reset, VDD)[1:]
+    signals = {
+        "v(tout_pin)": digital(bench.tout),
+        "v(frame_pin)": digital(bench.frame),
+        "v(ph_pin)": digital(bench.ph),
+        "v(rst_pin)": reset,
+        "v(xdut.e1)": [(0.0, 0.0), (8 * US, 0.64), (bench.end, 0.64)],
+        "v(xdut.e2)": [(0.0, 0.0), (8 * US, 0.70), (bench.end, 0.70)],
+        "v(xdut.xtim.ph_d)": digital(bench.hold),
+        "v(xdut.vint)": bench.vint(),
+    }
+
+    # Sample every breakpoint and a fixed random grid
+    random = np.random.default_rng(1729)
+    times = [random.uniform(0, bench.end, 3000)]
+    for name in columns:
+        times.append(np.array([time for time, _ in signals[name]]))
+    grid = np.unique(np.concatenate(times))
+    grid = np.concatenate(([0.0], grid[grid <= bench.end]))
+
+    table = [grid]
+    for name in columns:
+        points = np.array(signals[name])
+        assert np.all(np.diff(points[:, 0]) > 0), name
+        table.append(np.interp(grid, points[:, 0], points[:, 1]))
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write(" " + "".join(f"{name:<24}" for name in ["time"] + columns).rstrip() + "\n")
+        for row in np.array(table).T:
+            handle.write(" " + "  ".join(f"{value:.16e}" for value in row) + "\n")
+
+
+# The zero group 10 ns longer with the "+" ramp steeper, and 6 ns shorter with the "-" ramp steeper
+ZERO_LONGER = zero_design(10.0, 0.045, -0.040)
+ZERO_SHORTER = zero_design(-6.0, 0.041, -0.046, cs_units=30, cint_units=12)
+
+
+@pytest.mark.parametrize("design, residual_uv", [(ZERO_LONGER, 10e-3 * 0.4 / (2 * (1 / 0.045 + 1 / 0.040))),
+                                                 (ZERO_SHORTER, -6e-3 * 0.4 / (2 * (1 / 0.041 + 1 / 0.046)))],
+                         ids=["zero_longer", "zero_shorter"])
+def test_offset_figures(tmp_path, design, residual_uv):
     bench = offset_case(tmp_path, design)
     figures = figures_of(run_script("offset_figures.py", tmp_path))
-    assert np.diff(bench.falls).max() / US == pytest.approx(period_max, abs=1e-9)
 
+    # 10 ns at 43 mV/us on 16 of 40 units is about 86 uV
+    residual = residual_uv * 1e6
+    assert bench.expected_residual() * 1e6 == pytest.approx(residual, rel=1e-9)
     expected = {
         "residual_uv": abs(residual),
         "residual_signed_uv": residual,
-        "t_zero_us": design.groups[0],
-        "t_dbe_us": design.groups[1],
-        "t_off_us": design.groups[2],
+        "t_off_tail_us": sum(design.offset[4:]),
+        "t_zero_tail_us": sum(design.zero[4:]),
+        "t_zero_us": sum(design.zero) + (LAGS[1] - LAGS[0]) / US,
+        "ramp_plus_v_per_us": design.plus,
+        "ramp_minus_v_per_us": design.minus,
         "dvbe_mv": 60.0,
-        "period_max_us": period_max,
-        "chop_period_us": sum(design.groups),
+        "period_max_us": max(sum(pair) for pair in zip((*design.offset, *design.zero)[2::2],
+                                                        (*design.offset, *design.zero)[3::2])),
     }
     assert set(figures) == set(expected)
     for name, value in expected.items():
-        assert figures[name] == pytest.approx(value, rel=1e-8, abs=1e-6), name
+        assert figures[name] == pytest.approx(value, rel=1e-6, abs=1e-6), name
+
+
+def test_offset_residual_follows_the_units(tmp_path):
+    offset_case(tmp_path, ZERO_LONGER)
+    base = figures_of(run_script("offset_figures.py", tmp_path))["residual_signed_uv"]
+    write_netlist(tmp_path, 20, 2, cint_units=16)
+    doubled = figures_of(run_script("offset_figures.py", tmp_path))["residual_signed_uv"]
+    assert doubled == pytest.approx(2 * base, rel=1e-9)
 
 
 # Inputs that must be refused
@@ -565,23 +677,69 @@ def test_top_refuses(tmp_path, name):
     assert_fails(run_script("top_figures.py", tmp_path), words)
 
 
+def zero_frame_at(*times):
+    def change(bench):
+        bench.frame = list(times)
+    return change
+
+
+def zero_ph_glitch(bench):
+    glitch = bench.events[4] + 0.3 * US
+    bench.ph = np.sort(np.concatenate((bench.ph, [glitch, glitch + 50 * NS])))
+
+
+def zero_tout_late(bench):
+    bench.tout[1] += 20 * NS
+
+
+def zero_missing_hold(bench):
+    bench.hold = np.delete(bench.hold, 5)
+
+
+def zero_kink(bench):
+    bench.kinks[11] = 1.05
+
+
+def zero_short_ramps(bench):
+    bench.hold = bench.events[1:] - 0.3 * US
+
+
+def drop_integrator(folder):
+    lines = (folder / "run.sp").read_text().splitlines()
+    start = lines.index(".subckt tsense_integrator vdd vss sum vint")
+    end = lines.index(".ends tsense_integrator")
+    (folder / "run.sp").write_text("\n".join(lines[:start] + lines[end + 1:]) + "\n")
+
+
+def zero_extra_reset(bench):
+    bench.reset += [bench.tout[0] + 2 * US, bench.tout[0] + 3 * US]
+
+
 OFFSET_REFUSALS = {
     "missing_wave": (None, remove("wave.txt"), "missing wave.txt"),
+    "missing_vint": (None, drop_column("v(xdut.vint)"), "no column v(xdut.vint)"),
     "missing_column": (None, drop_column("v(xdut.e2)"), "no column v(xdut.e2)"),
     "garbled_number": (None, edit_line(500, lambda line: line + " volts"), "garbled line"),
-    "too_few_edges": (None, cut_after(E1 + 120 * US), "too few tout edges after reset: 3 of 4"),
-    "frame_rises_at_e1": (frame_at(0, 1), None, "frame rises at 52.0010 us, before the tout edge E3"),
-    "frame_high_before_e3": (frame_at(1, 3), None, "frame rises at 82.0070 us, before the tout edge E3"),
-    "frame_fall_off_tout": (shift_frame(1), None, "no frame fall"),
-    "frame_start_off_ph": (shift_tout(2), None, "off the tout edge"),
-    "extra_reset": (extra_reset, None, "rst_pin rises again"),
+    "too_few_edges": (None, cut_after(RELEASE + 50 * US), "too few tout edges after reset: 1 of 2"),
+    "frame_rises": (zero_frame_at(RELEASE + 60 * US), None, "frame moves at 100.0000 us"),
+    "frame_high_at_release": (zero_frame_at(RELEASE - 5 * US), None, "frame is high at reset release"),
+    "ph_glitch": (zero_ph_glitch, None, "18 ph edges from reset release to E2"),
+    "group_end_off_tout": (zero_tout_late, None, "off the tout edge"),
+    "missing_hold_edge": (zero_missing_hold, None, "no ph_d edge in half 7"),
+    "bent_ramp": (zero_kink, None, "ramps differ by"),
+    "short_ramps": (zero_short_ramps, None, "ramps long enough to fit"),
+    "extra_reset": (zero_extra_reset, None, "rst_pin rises again"),
+    "no_integrator": (None, lambda folder, file: drop_integrator(folder), "hold no tsense_integrator"),
+    "missing_cint": (None, lambda folder, file: write_netlist(folder, 40, 2, cint_units=0),
+                     "tsense_integrator in run.sp holds no C_int unit (XCI)"),
+    "missing_cs": (None, lambda folder, file: write_netlist(folder, 0, 2), "holds no C_S unit"),
 }
 
 
 @pytest.mark.parametrize("name", list(OFFSET_REFUSALS))
 def test_offset_refuses(tmp_path, name):
     before, after, words = OFFSET_REFUSALS[name]
-    offset_case(tmp_path, OFFSET_LAST, before)
+    offset_case(tmp_path, ZERO_LONGER, before)
     if after:
         after(tmp_path, "wave.txt")
     assert_fails(run_script("offset_figures.py", tmp_path), words)
