@@ -7,7 +7,7 @@ whether the PNP core was simulated as its schematic or extracted from its layout
 figures come from the top and offset benches (benches/top.sp and benches/offset.sp, through
 `signoff sim`, or the same deck in plain ngspice with more nodes saved); block figures come from
 the block's own bench (startup, ota, integrator_ramp, vcm_kick) at the corner named, and the
-hold-delay figures from the sampler alone with bench bias and ideal sources. Until the PNP core
+hold-delay figures from the timing cell and sampler with bench bias and ideal sources. Until the PNP core
 was drawn every figure came from the schematic. Only the figures of the section Error model come
 from the model, and they say so.
 
@@ -21,13 +21,14 @@ Hold before the plates move
    with the OTA's 8.7 MHz, and a capacitor that leaves the summing node during the ramp keeps
    that error as charge. The error has the sign of the ramp, so chopping cannot remove it, and
    the test frame would read it as 0.8 mV of residual offset. The hold is the same in every
-   group, so it adds a constant to each half-period and cancels in T_x - T_off. The sampler
+   group, so it adds a constant to each half-period and cancels in T_x - T_off. The timing cell
    therefore drives the integrator's current steering (isrc, isnk) instead of chop reaching the
    integrator directly.
 
-Sampler timing
-   The sequencer's outputs change at the event. The sampler delays ph by the hold (a starved
-   ramp on a bias pair of its own, sensed by a Schmitt trigger), and an edge of the delayed ph
+Timing cell
+   The sequencer's outputs change at the event. The timing cell (tsense_timing) delays ph by
+   the hold (a starved ramp on a bias pair of its own, sensed by a Schmitt trigger), and an edge
+   of the delayed ph
    opens a bank of latches for 20 to 40 ns, which take ph, chop, chop1, grp and park. The top
    plates break on that edge and the bottom plates two gates later, top plates close 20 to
    40 ns after the latches and bottom plates as long again after that. I_int resumes as soon as
@@ -35,9 +36,20 @@ Sampler timing
    charge. The hold therefore ends on logic edges and repeats to about 1 ns. Bottom plates are
    sampled while the top plate is open, so the bottom switches' charge stays off sum.
 
+   The timing cell was first part of the sampler. It was split off before the sampling network
+   is drawn, and it holds the input buffers, the local bias, the hold delay, the latches with
+   their opening pulse, the break steps, the I_int enables and the blanking. Every plate
+   switch's decode and driver stays in tsense_sampler with the capacitors, because the coupling
+   of those gate lines to the summing node acts as signal and must be extracted with the
+   network. Between the two cells run the latched controls, the two reset steps, the two breaks
+   and the local bias of the Coff current limits. The split changed no device, and the top bench
+   at tt read the same chop cycle (141.41 us), longest phase period (13.541 us) and x_dc, with
+   the ratio error -0.0066 % against -0.0147 % before, inside the 0.02 % by which runs differ
+   (`signoff sim signoff/tsense.toml top --corner tt`, PNP core extracted, before and after).
+
 Comparator blanking
    The comparator output is forced low from the event until about 0.25 us after I_int resumes
-   (the sampler's blank output into a NOR at the comparator output). Without it, a plate step
+   (the timing cell's blank output into a NOR at the comparator output). Without it, a plate step
    drives sum, and vint with it through C_int, toward the event side for some 10 ns before the
    OTA turns it round, and the comparator fires a second event.
 
@@ -47,8 +59,8 @@ Slewed plate steps
    takes about 0.2 us and the OTA follows it, where a hard step kicked sum by up to 1 V.
 
 Local bias
-   The sampler's starved timing cells and plate current limits run from local copies of vbp
-   and vbn, and the hold ramp from a further pair of its own. Kicks from the switching at
+   The starved timing cells and the plate current limits run from local copies of vbp and vbn
+   in the timing cell, and the hold ramp from a further pair of its own. Kicks from the switching at
    every event otherwise reached the PNP currents and the vcm reference.
 
 Comparator bias
@@ -177,6 +189,44 @@ Whole-circuit harness
    Pausing and resuming a run at the same settings moved the ratio at tt by 0.017 %, so the
    whole-circuit figures repeat to about 0.02 % of the ratio between runs that differ only in
    their stops, well inside the 0.1 % row.
+
+   A second profile was taken before the remaining blocks are drawn, on a machine on which the
+   top bench at tt took 17.4 CPU minutes (1043 s in plain ngspice on a copy of the run folder).
+   The run holds 35,820 accepted time points. The 41 us before reset release take 2,800 of them
+   and about 6 % of the CPU. Each of the 32 comparator events after release costs about 30 s:
+   some 300 points within 0.1 us of the ph edge, about 700 at the end of the hold, where the
+   latches, breaks, decode, drivers and plate switches change state one gate after another, and
+   about 100 at the end of the blanking. In a run of the block deck's sampler walk with every
+   node saved, each logic edge took 5 to 8 steps of 10 to 15 ps, and the gates of a chain switch
+   one after another, so the points follow the number of gates that switch at an event and not
+   the length of the run. The trials below were made on copies of the run folder.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 66
+
+      * - Trial
+        - Result against the present settings
+      * - trtol=7
+        - bit-identical, because ngspice sets trtol back to 1 whenever the deck holds XSPICE
+          devices ("Reducing trtol to 1 for xspice 'A' devices")
+      * - maximum step 40 ns
+        - 13 % fewer points but only 2.5 % less CPU, since the long steps fall where each
+          point converges at once, and the ratio moved from -0.0147 to -0.0138 %
+      * - sampler walk without XSPICE: trtol=7, reltol=1e-3, chgtol=1e-12
+        - 29, 37 and 55 % less CPU. The looser tolerances move single half-periods by
+          nanoseconds (chgtol=1e-13 above), and trtol cannot be raised in the whole circuit.
+      * - sampler walk: method=gear, xmu=0.4, newtrunc
+        - 18 % more CPU, and no change for the other two
+
+   The cuts that were kept shorten the runs and count them. The test frame's run now stops
+   3 us after its second tout edge, at the end of the zero group (see Residual offset), which
+   took the offset bench at tt from about 17 to 9.3 CPU minutes with the same circuit. The
+   model's PNP sweep moved from the block deck to the unit deck, which holds only the bias and
+   the PNP core, so a seeded model run takes about 27 CPU s instead of about 50 (the same
+   sample read 0.0600 C of temperature error either way, and its V_BE points agree within
+   20 nV). .ci/run gives every configuration its share of the cores, so no more simulations
+   run at once than the machine has cores.
 
 Design failures
 ---------------
@@ -585,6 +635,55 @@ samples of the present circuit are other draws than those above, because the ref
 filter's 12 transistors come first in the netlist and take their own draws. In the sign-off run
 of commit 55a78b4 the 8 samples read 1.8 to 41.8 uV at tt, 6.6 to 40.0 uV at ss_cold and 0.5 to
 61.0 uV at ff_hot.
+
+Shorter test frame
+   The figure first came from a whole chop cycle: V_res = delta-V_BE (T_zero - T_off)/(T_dBE -
+   T_zero), with the zero and delta-V_BE groups of the first frame and the offset group of the
+   second, so each run went through four groups after release. The offset group and the zero
+   group differ only in their last two sub-cycles, where the offset group keeps C_S parked on sum
+   and the zero group transfers it. The run now stops after the zero group and compares
+   sub-cycles 3 and 4 of the first offset group after release (which starts at the release
+   rather than on an event) with those of the zero group. The excess is referred to C_S through
+   the integrator's own ramps: a DC input V on C_S adds C_S V (2/I+ + 2/I-) to a group, and
+   I = C_int times the slope of vint, fitted in T1 from 1.5 us after ph_d to 0.1 us before the
+   next event, so V_res = (T_zero,34 - T_off,34) (C_int/C_S) / (2/s+ + 2/s-), with C_int/C_S
+   from the unit counts (16/40).
+
+   The three runs below went through the whole chop cycle with vint saved, on a scratch copy,
+   and give both figures from the same waves (`signoff sim signoff/tsense.toml offset`, PNP core
+   extracted, the other blocks on their schematics, before the change of the integration
+   currents).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 22 22 22
+
+      * - Figure
+        - tt, no mismatch
+        - ff_hot, sample 1
+        - ff_hot, sample 2
+      * - Whole cycle, previous definition
+        - -13.5 uV
+        - -60.1 uV
+        - -29.1 uV
+      * - Sub-cycles 3 and 4
+        - -7.0 uV
+        - -49.6 uV
+        - -18.5 uV
+      * - Sub-cycles 3 and 4, with the second frame's offset group instead of the first
+        - -7.1 uV
+        - -51.6 uV
+        - -16.7 uV
+
+   The two definitions differ by a constant 6.5 to 10.6 uV, which is the first two sub-cycles.
+   The previous definition took T_off from an offset group that follows a delta-V_BE group, and
+   e1's settling after that group lengthens the offset group's first T1 by about 2.9 ns (Ratio at
+   the typical corner, What is left). The zero group follows the offset group and lacks it, so
+   the previous figure carried about -8 uV of group order, which is part of the ratio and not of
+   the chopped offset. Over sub-cycles 3 and 4 the first offset group after release and the
+   second frame's agree within 0.03 ns at tt and 0.3 ns at ff_hot (2 uV), so the start-up does
+   not reach them. The same run at tt without mismatch on the shortened deck read -7.0031 uV,
+   as the whole-cycle wave did, in 9.3 CPU minutes.
 
 Error model
 -----------
