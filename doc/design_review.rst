@@ -3,8 +3,9 @@ Design review
 
 The plan of tsense was read by reviewers who had no part in it and were given only the
 specification and the plan. They worked concrete cases through it and reported the faults that
-they could show. A second review of the same kind followed, and a third for the rotation of
-the unit sources and the filter on the vcm reference. The table keeps each failing case,
+they could show. A second review of the same kind followed, a third for the rotation of
+the unit sources and the filter on the vcm reference, and a fourth before the remaining blocks
+are drawn. The table keeps each failing case,
 its severity, the fix and the test or run that covers it. Cases found later in simulation are
 in the design notes.
 
@@ -278,3 +279,76 @@ sequencer and model, and ran short simulations on scratch copies.
      - The datasheet gives the counter width, the energy and the restart at a missing frame
        pulse.
      - doc/datasheet.rst, Operation
+
+Review of the drawing work
+--------------------------
+
+The netlists, the drawn PNP core's script, the design notes and the plan for drawing the other
+four blocks were reviewed for faults between the blocks once layout parasitics are real. The
+review ran no simulation, and its figures are estimates from the netlists and the measured
+cases of the design notes. Cases 17 and 19 set coupling budgets, which are sized with two
+scratch runs when the sampling network is drawn, and until then stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - Full-swing event nets (cmp, blank, isrc, isnk, their buffered copies, ph) couple onto
+       vbn, vbpc and vbp. About 0.45 pF of drain overlap on vbn once moved the ratio from
+       -0.022 to -0.119 %, so each fF from an event net to vbn is worth about 0.1 % of the
+       ratio.
+     - high
+     - A coupling budget of 0.2 fF from any event net to vbn or vbpc and 1 fF to vbp, bias and
+       vcm in a channel that event lines cross only at right angles, and a locally decoupled
+       copy of vbn where a block switches beside it. tsense.spice keeps the loads between
+       blocks until the top level is drawn.
+     - Not yet run: a scratch top run at tt with 1 fF from cmp to vbn, and the extracted
+       coupling from event nets to bias nets of each drawn block, when the sampling network is
+       drawn (signoff/pending).
+   * - 18
+     - C_BE carries 325 fC a sub-cycle, so 0.1 % of the ratio is 0.33 fC. Coupling from C_BE's
+       bottom-plate nets, unbalanced gate pairs and the latched group bits to sum-side nets acts
+       as signal, and a split that moved the plate decode into the timing cell would leave
+       those gate lines as unextracted wire loads.
+     - high
+     - tsense_timing holds only the input buffers, local bias, hold delay, latches, break steps,
+       I_int enables and blanking. Every plate switch's decode and driver stays in
+       tsense_sampler, to be drawn and extracted with the capacitors.
+     - The split, with the top bench at tt before and after (design notes, Timing cell). The
+       coupling list and the ratio with the network extracted come with its layout
+       (signoff/pending).
+   * - 19
+     - In the test frame the parked C_S keeps its top plate on sum in the offset group and on
+       vcm in the zero group, so an imbalance in the coupling of the Coff bottom plates to C_S's
+       top plate reaches sum in one group only: about 10 uV of residual offset per 0.1 fF at
+       1.98 V.
+     - high
+     - Coff units outside the C_S and C_BE centroid behind a dummy row, with no C_S top-plate
+       strap over a Coff bottom plate.
+     - Not yet run: the offset bench at ss_cold_high_vdd with the network extracted, and a
+       scratch run with 0.5 fF from Coff1's bottom plate to C_S's top plate, when the sampling
+       network is drawn (signoff/pending).
+   * - 20
+     - Four more configurations and five extracted blocks grow CI, whose whole-circuit runs
+       took 13 to 17 CPU minutes each on a slower machine. Configurations started side by side
+       oversubscribed the cores, and signoff timed runs out after 30 minutes.
+     - high
+     - .ci/run shares the cores among the configurations, the test frame stops after the zero
+       group, the model's seeded runs sweep the PNP core in the small unit deck, and each run's
+       time is printed.
+     - .ci/run's elapsed, CPU and run times (README, signoff/pending).
+   * - 21
+     - Halving the OTA's bandwidth for noise would leave about 120 uV of hold settling at ff,
+       1.62 V, 70 C and break the 20 us phase period, and would only move ff_hot's resolution
+       from 0.150 to about 0.128 C.
+     - medium
+     - The OTA keeps its bandwidth. The standard conversion is 324 frames (36 rotations), and
+       126 frames remain as a short mode.
+     - The resolution row prints the frames, the conversion time and the counter width at
+       every corner; the datasheet gives both modes.
