@@ -66,7 +66,7 @@ def main(argv=None):
     for (config, phase, bench), (runs, total, longest) in rows.items():
         print(f"{config:<20} {phase:<28} {bench:<12} {runs:>5} {total / 60:>9.1f} {longest / 60:>9.1f}")
     print(f"run_times: {len(rows)} benches, {sum(row[0] for row in rows.values())} runs, "
-          f"{sum(row[1] for row in rows.values()) / 60:.1f} run minutes", file=sys.stderr)
+          f"{sum(row[1] for row in rows.values()) / 60:.1f} run minutes")
     return 0
 
 
