@@ -60,36 +60,58 @@ XCI16 sum vint sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XSR sum rst_t vint vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * integration current source
-* six in series give about 0.17 uA, widened over the unit to match the sink
+* six in series give 0.176 uA at tt
 XP1 sp1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.3 l=2 ad=1.247 as=1.247 pd=9.18 ps=9.18
 XP2 sp2 vbp sp1 vdd sky130_fd_pr__pfet_01v8 w=4.3 l=2 ad=1.247 as=1.247 pd=9.18 ps=9.18
 XP3 sp3 vbp sp2 vdd sky130_fd_pr__pfet_01v8 w=4.3 l=2 ad=1.247 as=1.247 pd=9.18 ps=9.18
 XP4 sp4 vbp sp3 vdd sky130_fd_pr__pfet_01v8 w=4.3 l=2 ad=1.247 as=1.247 pd=9.18 ps=9.18
 XP5 sp5 vbp sp4 vdd sky130_fd_pr__pfet_01v8 w=4.3 l=2 ad=1.247 as=1.247 pd=9.18 ps=9.18
 XP6 sp6 vbp sp5 vdd sky130_fd_pr__pfet_01v8 w=4.3 l=2 ad=1.247 as=1.247 pd=9.18 ps=9.18
-* unit cascode from vbpc
+* unit cascode from vbpc, keeps the current while the output moves from sum to the mirror input
 XPC srcout vbpc sp6 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * integration current sink
-* six in series give about 0.17 uA, widened over the unit to match the source
-XN1 snkout vbn sn5 vss sky130_fd_pr__nfet_01v8 w=2.22 l=2 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
-XN2 sn5 vbn sn4 vss sky130_fd_pr__nfet_01v8 w=2.22 l=2 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
-XN3 sn4 vbn sn3 vss sky130_fd_pr__nfet_01v8 w=2.22 l=2 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
-XN4 sn3 vbn sn2 vss sky130_fd_pr__nfet_01v8 w=2.22 l=2 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
-XN5 sn2 vbn sn1 vss sky130_fd_pr__nfet_01v8 w=2.22 l=2 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
-XN6 sn1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2.22 l=2 ad=0.6438 as=0.6438 pd=5.02 ps=5.02
+* The sink mirrors the source, so that the two differ by one mirror ratio. A plate that joins
+* sum from vcm leaves V_os times their difference in every + - - + group, and chopping does
+* not remove it.
+* three long devices in series, V_ov near 0.3 V, about 0.6 % sigma for the pair
+XMI1 mi1 mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI2 mi2 mirror mi1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI3 mi3 mirror mi2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* wide lvt device on top, holds the drains of both long stacks at the same voltage
+XMI4 mirror mirror mi3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* output copy
+XMO1 mo1 mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMO2 mo2 mirror mo1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMO3 mo3 mirror mo2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMO4 snkout mirror mo3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* mirror keeper
+* The keeper feeds the mirror input while the source is on sum. It copies the source, so the
+* mirror moves only by their mismatch, and the source returns one hold before each sink run.
+* What the mirror has not settled by then (tau about 0.6 us) falls in the first sink run of
+* each group, the same in every group, and the later sink runs see none of it.
+XK1 kp1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.3 l=2 ad=1.247 as=1.247 pd=9.18 ps=9.18
+XK2 kp2 vbp kp1 vdd sky130_fd_pr__pfet_01v8 w=4.3 l=2 ad=1.247 as=1.247 pd=9.18 ps=9.18
+XK3 kp3 vbp kp2 vdd sky130_fd_pr__pfet_01v8 w=4.3 l=2 ad=1.247 as=1.247 pd=9.18 ps=9.18
+XK4 kp4 vbp kp3 vdd sky130_fd_pr__pfet_01v8 w=4.3 l=2 ad=1.247 as=1.247 pd=9.18 ps=9.18
+XK5 kp5 vbp kp4 vdd sky130_fd_pr__pfet_01v8 w=4.3 l=2 ad=1.247 as=1.247 pd=9.18 ps=9.18
+XK6 kp6 vbp kp5 vdd sky130_fd_pr__pfet_01v8 w=4.3 l=2 ad=1.247 as=1.247 pd=9.18 ps=9.18
+XKC keeper vbpc kp6 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * steering switches
 * Use lvt switches because the regular ones stay off with vcm at 0.8 V and a 1.62 V supply.
-* The source switches sit in their own well on srcout, to avoid body effect.
+* The PMOS switches sit in their own wells, on srcout and keeper, to avoid body effect.
 * Minimum size keeps their charge off the summing node.
 XSS1 sum src_b srcout srcout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSS2 dummy src_t srcout srcout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSS2 mirror src_t srcout srcout sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSM1 mirror src_b keeper keeper sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSM2 dummy src_t keeper keeper sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSK1 sum snk_t snkout vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSK2 dummy snk_b snkout vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * dummy node follower
-* Hold the parked source and sink at vcm from vdd and vss so that vcm carries no current.
+* Hold the parked keeper and sink at vcm from vdd and vss so that vcm carries no current.
 * 0.5 uA tail, two unit sources in series
 XDT1 dt1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDT2 dtail vbp dt1 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -137,12 +159,21 @@ Cw_sp4 sp4 vss 1f
 Cw_sp5 sp5 vss 1f
 Cw_sp6 sp6 vss 1f
 Cw_srcout srcout vss 3f
-Cw_sn1 sn1 vss 1f
-Cw_sn2 sn2 vss 1f
-Cw_sn3 sn3 vss 1f
-Cw_sn4 sn4 vss 1f
-Cw_sn5 sn5 vss 1f
+Cw_mirror mirror vss 5f
+Cw_mi1 mi1 vss 1f
+Cw_mi2 mi2 vss 1f
+Cw_mi3 mi3 vss 1f
+Cw_mo1 mo1 vss 1f
+Cw_mo2 mo2 vss 1f
+Cw_mo3 mo3 vss 1f
 Cw_snkout snkout vss 3f
+Cw_kp1 kp1 vss 1f
+Cw_kp2 kp2 vss 1f
+Cw_kp3 kp3 vss 1f
+Cw_kp4 kp4 vss 1f
+Cw_kp5 kp5 vss 1f
+Cw_kp6 kp6 vss 1f
+Cw_keeper keeper vss 3f
 Cw_dummy dummy vss 5f
 Cw_dt1 dt1 vss 1f
 Cw_dtail dtail vss 2f
