@@ -354,7 +354,8 @@ Design failures
      - lvt switches.
    * - integrator
      - The I_int source and sink differed by 6 %.
-     - Widened stack devices: 171 nA each at tt, within 2.6 % at every corner.
+     - Widened stack devices: 171 nA each at tt, within 2.6 % at every corner. The sink was
+       later made a mirror of the source (Residual offset).
    * - integrator
      - DC gain at the low swing end was 67.9 dB at ff_hot.
      - Longer driver and mirror.
@@ -629,12 +630,79 @@ without mismatch. Two pairs of runs on scratch copies without mismatch showed it
 sink made 9.5 % wider, then 8.6 % narrower, moved V_res from -16.0 to -23.4 and -13.0 uV with
 the nominal V_os of -0.09 mV. With XM1 made 8 % wider as well (V_os of about 3 mV), the same two
 read +49.0 and -164.0 uV: the change flips with the sign of the current difference and scales
-with its size (72 against 151 uV for 6 against 13 %). A matched source and sink, or a smaller
-V_os (a larger input pair, or a chopped OTA), would widen the margin. Neither is built. The
-samples of the present circuit are other draws than those above, because the reference
-filter's 12 transistors come first in the netlist and take their own draws. In the sign-off run
-of commit 55a78b4 the 8 samples read 1.8 to 41.8 uV at tt, 6.6 to 40.0 uV at ss_cold and 0.5 to
-61.0 uV at ff_hot.
+with its size (72 against 151 uV for 6 against 13 %). The samples of that circuit are other
+draws than those above, because the reference filter's 12 transistors come first in the netlist
+and take their own draws. In the sign-off run of commit 55a78b4 the 8 samples read 1.8 to
+41.8 uV at tt, 6.6 to 40.0 uV at ss_cold and 0.5 to 61.0 uV at ff_hot.
+
+Integration currents from one source
+   The sink is now a mirror of the source, so the two differ by one mirror ratio and no longer
+   by a PMOS stack against an NMOS stack. The source (six pfet_01v8 4.3/2 on vbp under a vbpc
+   cascode, 0.176 uA at tt) feeds sum while isrc is high and the mirror's input otherwise. Each
+   side of the mirror is three nfet_01v8 1/20 in series (V_ov about 0.3 V) under an lvt nfet 4/1
+   on the common gate, which holds both long stacks at the same drain voltage: a plain mirror
+   drifted 0.12 % for 0.1 V between its drains, and this one 0.005 %. The mirror's output feeds
+   sum while isnk is high and the dummy node otherwise. A keeper, an exact copy of the source,
+   feeds the mirror's input while the source is on sum, so the mirror stays biased. The
+   mirror's time constant is 0.60 to 0.64 us at every corner, longer than a hold, and what it
+   has not relearned by the first sink run of a group is the same in every group. The zero
+   group's residual lies in its third and fourth sub-cycles, which each follow a half of the same
+   direction, so the mirror has held the source for at least 5 us there.
+
+   Matching and settling trade against each other at a fixed product: over 60 simulated pairs
+   at tt, 2, 3 and 4 long devices a side gave a sigma of 0.64, 0.50 and 0.38 % with a time
+   constant of 339, 611 and 902 ns. Three were kept. The kit's Vt matching constant is
+   3.36 mV um for nfet_01v8 against 5.86 for pfet_01v8, which is why the mirror is NMOS.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 20 20 20
+
+      * - Source against sink (source/sink - 1), 16 samples, model bench
+        - tt
+        - ss_cold
+        - ff_hot
+      * - PMOS and NMOS stacks, sigma
+        - 4.56 %
+        - 4.99 %
+        - 3.98 %
+      * - PMOS and NMOS stacks, range
+        - -9.73 to +10.17 %
+        - -12.21 to +9.62 %
+        - -6.58 to +10.69 %
+      * - Mirrored sink, sigma
+        - 0.62 %
+        - 0.69 %
+        - 0.53 %
+      * - Mirrored sink, range
+        - -1.47 to +1.12 %
+        - -1.63 to +1.26 %
+        - -1.29 to +0.95 %
+      * - Mirrored sink, without mismatch
+        - +0.009 %
+        - +0.009 %
+        - +0.011 %
+
+   The scratch test of the section above, with about 3 mV of OTA offset planted (XM1 8 % wider)
+   and the source 9.5 % wider or 8.6 % narrower (the reference of the new circuit, so the keeper
+   was 9 % off as well), read -21.9 and -16.8 uV against -23.1 uV without the plants (offset
+   bench at tt without mismatch, whole-cycle definition), where the stacks had read +49 and
+   -164 uV. The product of V_os and the current difference no longer survives chopping. The
+   OTA rows did not move (78.8 dB and 79.6 deg at tt, 76.8 dB and 71.6 deg at ff_hot), the
+   keeper adds 0.2 uA, and vbn now reaches the integrator only as its wire load.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 50 50
+
+      * - Failure while the mirror was built and cause
+        - Fix
+      * - The first keeper, three devices in series under a cascode, ran 27 % above the
+          source (224 against 176.5 nA), because a stack of three runs above a stack of six of
+          the same width to length. The first sink run of each group then carried 0.46 % more
+          charge than the second.
+        - The keeper is an exact copy of the source. It reads within 0.05 % of it at tt,
+          ss_cold and ff_hot, and the first sink run differs from the second by 0.04 %.
 
 Shorter test frame
    The figure first came from a whole chop cycle: V_res = delta-V_BE (T_zero - T_off)/(T_dBE -
