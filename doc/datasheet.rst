@@ -9,7 +9,7 @@ counter measures those periods on one pin. You compute the temperature from thre
 the formula below, so the sensor needs no reference voltage, no ADC and no trimming inside the
 macro.
 
-The IP has two parts: the analog macro tsense (spice/tsense.spice, five blocks at transistor
+The IP has two parts: the analog macro tsense (spice/tsense.spice, six blocks at transistor
 level) and its phase sequencer tsense_seq (rtl/tsense_seq.sv), which you synthesise with your
 logic. The PNP core is drawn in common centroid (layout/tsense_pnp.py), and every whole-circuit
 figure below was simulated with that core extracted.

@@ -14,12 +14,15 @@ reads the mean current ratio.
             vbp, vbpc           e1, e2
   bias  ---------------> pnp  ---------------+
   (PTAT reference,                           v
-   vcm buffer)  ---vbp, vbn, vcm-------> sampler --- sum ---> integrator --- vint ---> cmp --- cmp --+
-                                        (C_S, C_BE, Coff1,   (Miller OTA,             (2 stages,    |
-                                         Coff2, hold and      C_int, I_int             inputs        |
-                                         plate timing)        steering)                chopped)      |
-       ^ sel[8:0]           ^ ph chop chop1 grp park rst_int     ^ isrc isnk  blank -> cmp           v
-       +----------- tsense_seq: event domain on cmp, 1 MHz supervisor <----------------------------+
+   vcm buffer)  ---vbp, vcm------------> sampler --- sum ---> integrator --- vint ---> cmp --- cmp --+
+                   |                    (C_S, C_BE, Coff1,   (Miller OTA,             (2 stages,    |
+                   |                     Coff2, switches,     C_int, I_int             inputs        |
+                   |                     decode, drivers)     source, mirrored sink)   chopped)      |
+                   +---vbp, vbn---> timing --latched controls, breaks--^                             |
+                                   (hold, latches,  --isrc, isnk------------------^   blank -> cmp   |
+                                    break steps)                                                     |
+       ^ sel[8:0]                   ^ ph chop chop1 grp park rst_int                                 v
+       +----------- tsense_seq: event domain on cmp, 1 MHz supervisor <------------------------------+
                                         |
                                         +--> tout, frame  (host counter)
 ```
@@ -28,18 +31,20 @@ reads the mean current ratio.
 |---|---|---|
 | tsense_bias | spice/tsense_bias.spice | PTAT reference on a 1:8 PNP pair, start-up, enable, vcm buffer |
 | tsense_pnp | spice/tsense_pnp.spice, layout/tsense_pnp.py | Q1 and Q2 (four pnp_05v5 each), nine steered 1 uA unit sources; drawn in common centroid |
-| tsense_sampler | spice/tsense_sampler.spice | C_S (40 units), C_BE (2), Coff1 (2), Coff2 (1), switches, hold, latches, plate timing |
-| tsense_integrator | spice/tsense_integrator.spice | two-stage Miller OTA, C_int (16 units), reset switch, I_int source and sink |
+| tsense_timing | spice/tsense_timing.spice | input buffers, local bias, hold delay, control latches, break steps, I_int enables, comparator blanking |
+| tsense_sampler | spice/tsense_sampler.spice | C_S (40 units), C_BE (2), Coff1 (2), Coff2 (1), plate switches with their decode and drivers |
+| tsense_integrator | spice/tsense_integrator.spice | two-stage Miller OTA, C_int (16 units), reset switch, I_int source and a sink that mirrors it |
 | tsense_cmp | spice/tsense_cmp.spice | two-stage comparator with chopped inputs, a blanked output and a local NMOS bias |
-| tsense | spice/tsense.spice | the five blocks and the wiring between them |
+| tsense | spice/tsense.spice | the six blocks and the wiring between them |
 | tsense_seq | rtl/tsense_seq.sv | phase sequencer (SystemVerilog) |
 
 The datasheet (doc/datasheet.rst) tells the host designer how to start tsense, read a
 conversion and compute the temperature. The design is described in doc/design_notes.rst, and
 the reviews of the plan, with the test that covers each finding, in doc/design_review.rst. The
 error model lives in model/: model/tsense_model.py holds the period equations, model/blocks.sp
-the one deck of the five blocks that gives every parameter of a sample, and
-model/constants.json the host's constants A, B and alpha, written by model/fit_constants.py.
+the deck of the six blocks that gives the currents, capacitors and timing of a sample,
+model/units.sp the PNP core's sweep over temperature and its unit sources on the same mismatch
+draw, and model/constants.json the host's constants A, B and alpha, written by model/fit_constants.py.
 The sequencer's reset test is tests/seq/seq_reset.sv, and flow/run_flow.py takes the sequencer
 through the stock OpenROAD flow (sky130hd) at the slow and fast corners.
 
