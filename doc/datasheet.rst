@@ -73,22 +73,23 @@ After you raise en, the sequencer holds the integrator in reset for 32 clocks wh
 starts (within 1.1 us at every corner), and then the converter runs freely. A frame has three
 groups in the order offset, V_BE and delta-V_BE. Each group has four chop sub-cycles (+ - - +)
 of two half-periods each, and lasts 31 to 74 us, so a frame (one chop cycle) takes 108 to
-203 us over the corners (141.4 us at tt). The first frame after the start is not timed: frame
+201 us over the corners (139.5 us at tt). The first frame after the start is not timed: frame
 stays low through it.
 
 To read a conversion, count your fast clock between tout edges. frame rises at the start of an
 offset group, and the next three tout edges end the offset, V_BE and delta-V_BE groups. Add the
-counts of each group over 126 frames to get N_off, N_BE and N_dBE. The conversion then takes
-17.8 ms at tt and 25.5 ms at the slowest corner (ss, 1.98 V, 0 C). With a 32 MHz counter the
-sums at tt are 162,000 to 213,000 and reach 298,000 at the slowest corner, so each needs
-19 bits. If you lower oe, tout makes one last edge to close the delta-V_BE group that is
+counts of each group over 324 frames (36 rotations of the unit sources) to get N_off, N_BE and
+N_dBE. This standard conversion takes 45.2 ms at tt and 65.2 ms at the slowest corner (ss,
+1.98 V, 0 C), and with a 32 MHz counter each sum needs 20 bits. A short conversion of 126
+frames takes 17.6 ms at tt and 25.3 ms at the slowest corner, with 18-bit sums (19 bits at the
+slowest corner), at 1.6 times the noise (Conversion modes). If you lower oe, tout makes one last edge to close the delta-V_BE group that is
 running, and then holds.
 
 Raise dem to rotate the unit current sources of the PNP pair. Q1 is fed by one of nine equal
 1 uA sources and Q2 by the other eight. With dem low, unit 0 always feeds Q1, and the 1:8 ratio
 carries that unit's mismatch. With dem high, the unit on Q1 moves on by one at every frame
 (0, 1, ..., 8, 0, ...), so any nine consecutive frames use each unit on Q1 exactly once and a
-conversion of a multiple of nine frames, such as the 126 above, reads the mean ratio. The
+conversion of a multiple of nine frames, such as the 324 and 126 above, reads the mean ratio. The
 sequencer takes dem at a frame start, like oe, and moves the unit at the next event, when the
 sampling capacitor has left the emitters. A hold (en low, or the watchdog) returns Q1 to
 unit 0. Start a conversion at a frame pulse and restart it if a frame pulse is missing, since
@@ -208,7 +209,7 @@ Electrical characteristics
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, R and C high), ff_hot (ff, 1.98 V,
 70 C, R and C low) and ss_cold_high_vdd (ss, 1.98 V, 0 C, R and C high). Transistor figures
-and model figures come from the sign-off run of commit 55a78b4 (`.ci/run` on a clean clone,
+and model figures come from the sign-off run of commit 68eac6d (`.ci/run` on a clean clone,
 PNP core extracted, the other blocks on their schematics with estimated wire loads), the model
 with the constants above. The limits are the specification's.
 
@@ -244,54 +245,68 @@ with the constants above. The limits are the specification's.
      - 0.024 C
      - 0.028 C
      - model
-   * - Resolution, one conversion of 126 frames, estimate from .noise
-     - 0.1 C rms (missed)
-     - 0.120 C
-     - 0.124 C
-     - 0.150 C
-     - 0.121 C
+   * - Resolution, standard conversion of 324 frames, estimate from .noise
+     - 0.1 C rms
+     - 0.078 C
+     - 0.079 C
+     - 0.084 C
+     - 0.079 C
+     - model
+   * - Resolution, short conversion of 126 frames
+     -
+     - 0.125 C
+     - 0.126 C
+     - 0.134 C
+     - 0.127 C
+     - model
+   * - Standard conversion time, counter width at 32 MHz
+     -
+     - 45.2 ms, 20 bits
+     - 55.7 ms, 20 bits
+     - 34.4 ms, 19 bits
+     - 65.2 ms, 20 bits
      - model
    * - Chop cycle (one frame)
      -
-     - 141.4 us
-     - 173.3 us
-     - 108.2 us
-     - 202.6 us
+     - 139.5 us
+     - 171.8 us
+     - 106.0 us
+     - 201.0 us
      - transistors
    * - Model against transistors, chop cycle
      - 0.5 %
-     - 0.003 %
-     - 0.0003 %
-     - 0.016 %
-     - 0.0003 %
+     - 0.061 %
+     - 0.050 %
+     - 0.082 %
+     - 0.043 %
      - model and transistors
    * - Longest phase period
      - 20 us
-     - 13.54 us
-     - 16.33 us
-     - 10.62 us
-     - 18.79 us
+     - 13.18 us
+     - 16.07 us
+     - 10.20 us
+     - 18.51 us
      - transistors
    * - Ratio X against the DC PNP voltages
      - 0.1 % (tt), 0.3 %
-     - 0.015 %
-     - 0.041 %
-     - 0.0035 %
-     - 0.028 %
+     - 0.0004 %
+     - 0.033 %
+     - 0.0023 %
+     - 0.022 %
      - transistors
    * - Residual offset, worst of 8 samples
      - 100 uV
-     - 41.8 uV
-     - 40.0 uV
-     - 61.0 uV
+     - 15.6 uV
+     - 13.3 uV
+     - 15.1 uV
      -
      - transistors
    * - Supply current, output enabled
      - 90 uA (tt)
-     - 47.4 uA
-     - 38.6 uA
-     - 63.1 uA
-     - 40.6 uA
+     - 47.6 uA
+     - 38.8 uA
+     - 63.3 uA
+     - 40.7 uA
      - transistors
    * - Bias start-up after the supply ramp
      - 20 us
@@ -301,17 +316,18 @@ with the constants above. The limits are the specification's.
      - 0 us
      - transistors (bias alone)
 
-The resolution misses its stretch target at every corner. It is set by the integrator OTA's
-own noise above 1 MHz and by vcm's noise, which the comparator and the plates that move at each
-event take up. It falls as the square root of the conversion's length, so a longer conversion
-reaches 0.1 C rms: about 180 frames at tt and 290 at ff_hot.
+The resolution is set by the integrator OTA's own noise above 1 MHz and by vcm's noise, which
+the comparator and the plates that move at each event take up. It falls as the square root of
+the conversion's length. The estimate leaves out the comparator's and I_int's own noise, so the
+standard conversion keeps 16 % of margin at the worst corner (ff_hot).
 
 Conversion modes
 ~~~~~~~~~~~~~~~~
 
-Both modes use the same circuit and the same 126-frame conversion, so their time, energy and
-noise are the same. Only dem differs, and with it the accuracy. The figures are at tt, 1.8 V,
-from the sign-off run of commit 55a78b4: the supply current and chop cycle of the top bench
+The standard conversion sums 324 frames and the short one 126, both whole rotations of the
+unit sources, and either runs with dem low or high. Only the length sets time, energy and
+noise, so energy x resolution^2 is the same for both. The figures are at tt, 1.8 V, from the
+sign-off run of commit 68eac6d: the supply current and chop cycle of the top bench
 (transistors, PNP core extracted) and the model's resolution estimate.
 
 .. list-table::
@@ -323,16 +339,16 @@ from the sign-off run of commit 55a78b4: the supply current and chop cycle of th
      - Energy
      - Resolution
      - Energy x resolution^2
-   * - dem low (unit 0 on Q1)
-     - 126 frames, 17.8 ms
-     - 1.52 uJ
-     - 0.120 C rms
-     - 22 nJ K^2
-   * - dem high (rotation)
-     - 126 frames, 17.8 ms
-     - 1.52 uJ
-     - 0.120 C rms
-     - 22 nJ K^2
+   * - standard
+     - 324 frames, 45.2 ms, 20-bit counter
+     - 3.88 uJ
+     - 0.078 C rms
+     - 23 nJ K^2
+   * - short
+     - 126 frames, 17.6 ms, 18-bit counter
+     - 1.51 uJ
+     - 0.125 C rms
+     - 23 nJ K^2
 
 .. image:: figures/temp_error.png
    :width: 90%
@@ -393,4 +409,4 @@ One-point digital trim
 
 Host counter instead of an on-chip divider
    The original divided the oscillator's output on chip. tsense puts out the group edges, and
-   your counter sums 126 frames.
+   your counter sums 324 frames.

@@ -228,6 +228,15 @@ Whole-circuit harness
    20 nV). .ci/run gives every configuration its share of the cores, so no more simulations
    run at once than the machine has cores.
 
+   The clean-clone run of commit 68eac6d with an empty HOME took 81.3 minutes and 435 CPU
+   minutes on an otherwise idle 8-core machine, on which the top bench at tt takes about 17 CPU
+   minutes. By bench, in run minutes (wall time of each run, with every core busy): offset 237
+   (24 runs, 9.9 on average), model 110 (four runs with the whole circuit of up to 22.9, and
+   48 seeded runs), top 72 (4 runs), the model's fault 31 (48 seeded runs), tsense_pnp's top 17,
+   the flow 3.3, and the rest under 1. Both configurations read SIGNOFF PASS. The aim of 120
+   CPU minutes is missed and stands in signoff/pending, because the locked rows alone ask for
+   24 offset runs and 8 whole-circuit runs.
+
 Design failures
 ---------------
 
@@ -691,6 +700,13 @@ Integration currents from one source
    OTA rows did not move (78.8 dB and 79.6 deg at tt, 76.8 dB and 71.6 deg at ff_hot), the
    keeper adds 0.2 uA, and vbn now reaches the integrator only as its wire load.
 
+   In the sign-off run of commit 68eac6d (`.ci/run` on a clean clone, PNP core extracted, the
+   sub-cycle definition below) the 8 samples read 3.4 to 15.6 uV at tt, 2.4 to 13.3 uV at
+   ss_cold and 5.7 to 15.1 uV at ff_hot, all of the same sign, against 61 uV before. The
+   model's chop period now lies 0.04 to 0.08 % above the whole circuit's, against 0.016 % at
+   most before, because the model takes the sink as the source's mirror ratio at the block
+   deck's drain voltage; model_agreement allows 0.5 %.
+
    .. list-table::
       :header-rows: 1
       :widths: 50 50
@@ -888,7 +904,7 @@ Long sweep
    steps). doc/figures/temp_error.png is drawn from this sweep.
 
 Resolution
-   The model estimates the noise of a conversion (126 frames, 14 rotations of the unit sources,
+   The model estimates the noise of a conversion (324 frames, 36 rotations of the unit sources,
    read by a 32 MHz counter) from .noise, because ngspice has no periodic noise analysis and its
    devices are silent in transient. The OTA's own input noise e reaches the summing node
    through the loop's pole with the half's capacitors on the node (C_h besides C_int), and a
@@ -918,10 +934,11 @@ Resolution
    its own noise does. The bench now takes vcm's density from a second .noise run and
    subtracts it, so the resolution prints both parts.
 
-   The estimate for the 126-frame conversion, from `signoff sim signoff/tsense.toml model
-   --corner tt,ss_cold,ff_hot,ss_cold_high_vdd --samples 0` with the model of commit 001f6c1
-   (PNP core extracted, other blocks on their schematics, model figures), misses the stretch
-   row's 0.1 C rms at every corner. Each part below is alone, and the parts add as squares.
+   The conversion is now 324 frames, and the resolution row is met at every corner. The
+   estimate below is from the sign-off run of commit 68eac6d (`.ci/run` on a clean clone, PNP
+   core extracted, the other blocks on their schematics, model figures). Each part is alone,
+   and the parts add as squares. The estimate leaves out the comparator's and I_int's own
+   noise, which is why the conversion was set 16 % above what the worst corner needs.
 
    .. list-table::
       :header-rows: 1
@@ -932,56 +949,61 @@ Resolution
         - ss_cold
         - ff_hot
         - ss_cold_high_vdd
-      * - One conversion, 126 frames
-        - 0.120 C
-        - 0.124 C
-        - 0.150 C
-        - 0.121 C
-      * - One frame
-        - 1.35 C
-        - 1.39 C
-        - 1.69 C
-        - 1.35 C
-      * - OTA's own noise
-        - 0.092 C
-        - 0.102 C
-        - 0.112 C
-        - 0.089 C
-      * - vcm's noise
-        - 0.072 C
-        - 0.067 C
-        - 0.091 C
+      * - Standard conversion, 324 frames
         - 0.078 C
-      * - Counter at 32 MHz
-        - 0.030 C
-        - 0.023 C
-        - 0.043 C
-        - 0.023 C
-      * - kT/C
-        - 0.006 C
-        - 0.005 C
-        - 0.007 C
-        - 0.005 C
+        - 0.079 C
+        - 0.084 C
+        - 0.079 C
+      * - Short conversion, 126 frames
+        - 0.125 C
+        - 0.126 C
+        - 0.134 C
+        - 0.127 C
+      * - One frame
+        - 1.40 C
+        - 1.42 C
+        - 1.51 C
+        - 1.43 C
+      * - OTA's own noise, 324 frames
+        - 0.059 C
+        - 0.065 C
+        - 0.061 C
+        - 0.059 C
+      * - vcm's noise, 324 frames
+        - 0.047 C
+        - 0.042 C
+        - 0.050 C
+        - 0.052 C
+      * - Counter at 32 MHz, 324 frames
+        - 0.019 C
+        - 0.014 C
+        - 0.028 C
+        - 0.014 C
+      * - kT/C, 324 frames
+        - 0.004 C
+        - 0.003 C
+        - 0.004 C
+        - 0.003 C
+      * - Standard conversion time
+        - 45.2 ms
+        - 55.7 ms
+        - 34.4 ms
+        - 65.2 ms
 
-   Three attempts were made, and the row stands in signoff/pending with the best figure.
+   Before that, with 126 frames, the row was missed at every corner (0.120 to 0.150 C, commit
+   001f6c1), and three attempts were made on the circuit:
 
    1. The vcm reference now has 12 nfet_01v8 gate capacitors (0.70 pF each at the reference's
       0.7 V, 8.4 pF in all) on its 0.5 Mohm, a corner near 38 kHz. The input-referred density at
-      160 kHz fell from 610 to 176 nV/rtHz, and at tt the frame's estimate from 3.14 to 1.35 C
-      (the bias of both versions in the same deck at tt, read with the estimate above). The
-      reference settles with a time constant of about 4.5 us after en, and
-      e2 still reads 3 uV high at the end of the top bench's DC window, 31 us after en, which
-      moved ratio_typical from 0.0068 to 0.0196 %. The first frame, which the host discards,
-      covers it. A filter of 6 capacitors would settle twice as fast, and left the frame's
-      estimate 12 % higher in an earlier form of the estimate.
-   2. The OTA's mirror load was lengthened (M3 and M4 w=5 l=2 to w=2.5 l=5 with M6 w=8 l=5,
-      then w=4 l=4 with M6 w=12.8 l=4), on a scratch copy. The phase margin at ff_hot fell to
-      45.6 and 54.6 degrees against 55, and the second size lowered the frame's estimate by
-      1 % only, because the part that counts lies above 1 MHz, where the first stage's noise is
-      referred through a falling gain. Reverted.
-   3. The conversion was lengthened from 32 to 126 frames (18 ms at tt, 26 ms at
-      ss_cold_high_vdd), a multiple of the nine-frame rotation. The row would need about 180
-      frames at tt and 290 at ff_hot, and the OTA's own noise above 1 MHz is the next target.
+      160 kHz fell from 610 to 176 nV/rtHz, and at tt the frame's estimate from 3.14 to 1.35 C.
+      The reference settles with a time constant of about 4.5 us after en, which the first
+      frame, discarded by the host, covers.
+   2. The OTA's mirror load was lengthened, on a scratch copy. The phase margin at ff_hot fell
+      to 45.6 and 54.6 degrees against 55, and the frame's estimate fell by 1 % only, because
+      the part that counts lies above 1 MHz. Reverted.
+   3. The conversion was lengthened from 32 to 126 frames. A narrower OTA bandwidth would cost
+      the zero group's hold settling (about 120 uV of residual offset at 2 MHz at ff, 1.62 V,
+      70 C), so the OTA keeps its bandwidth and the conversion grew to 324 frames instead.
 
 Transient check of the estimate
    benches/noise_check.py (`make noise_check`, outside CI) runs the whole circuit at tt with a

@@ -54,32 +54,32 @@ through the stock OpenROAD flow (sky130hd) at the slow and fast corners.
 nine unit sources with their switches and select inverters below](doc/figures/tsense_pnp_layout.png)
 
 The limits are the specification's. Every figure comes from the sign-off run of `.ci/run` on
-a clean clone of commit 55a78b4 (`signoff run` on signoff/tsense.toml and
+a clean clone of commit 68eac6d with an empty HOME (`signoff run` on signoff/tsense.toml and
 signoff/tsense_pnp.toml, side by side, both SIGNOFF PASS). The PNP core is drawn and simulated
-extracted (capacitance only) in both configurations; the bias, sampler, integrator and
-comparator are simulated from their schematics with estimated wire loads. The ota and startup
+extracted (capacitance only) in both configurations; the bias, timing cell, sampler, integrator
+and comparator are simulated from their schematics with estimated wire loads. The ota and startup
 benches do not contain the PNP core, so their figures are schematic figures. Model figures are
 model figures, with block parameters from the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_high_vdd | Bench | PNP core |
 |---|---|---|---|---|---|---|---|
-| ratio_typical | at most 0.1 % (tt) | 0.015 % | | | | top | extracted |
-| ratio_typical (tsense_pnp) | at most 0.1 % (tt) | 0.015 % | | | | top | extracted |
-| ratio | at most 0.3 % | 0.015 % | 0.041 % | 0.0035 % | 0.028 % | top | extracted |
-| phase_period | at most 20 us | 13.54 us | 16.33 us | 10.62 us | 18.79 us | top | extracted |
-| phase_period_high_vdd | at most 20 us | | | | 18.79 us | top | extracted |
-| supply_current | at most 90 uA (tt) | 47.4 uA | | | | top | extracted |
-| residual_offset | under 100 uV, 8 samples | 1.8 to 41.8 uV | 6.6 to 40.0 uV | 0.5 to 61.0 uV | | offset | extracted |
+| ratio_typical | at most 0.1 % (tt) | 0.0004 % | | | | top | extracted |
+| ratio_typical (tsense_pnp) | at most 0.1 % (tt) | 0.0004 % | | | | top | extracted |
+| ratio | at most 0.3 % | 0.0004 % | 0.033 % | 0.0023 % | 0.022 % | top | extracted |
+| phase_period | at most 20 us | 13.18 us | 16.07 us | 10.20 us | 18.51 us | top | extracted |
+| phase_period_high_vdd | at most 20 us | | | | 18.51 us | top | extracted |
+| supply_current | at most 90 uA (tt) | 47.6 uA | | | | top | extracted |
+| residual_offset | under 100 uV, 8 samples | 3.4 to 15.6 uV | 2.4 to 13.3 uV | 5.7 to 15.1 uV | | offset | extracted |
 | ota_gain | at least 60 dB | 78.8 dB | 79.0 dB | 76.8 dB | 78.6 dB | ota | not simulated |
 | ota_phase_margin | at least 55 deg | 79.6 deg | 85.0 deg | 71.6 deg | 85.1 deg | ota | not simulated |
 | startup | at most 20 us | 0.3 us | 1.1 us | 0.1 us | 0 us | startup | not simulated |
 | sequencer_bench | 0 failures | 0 | | | | seq_bench (cocotb) | |
-| temperature_error | at most 1.5 C, 16 samples | 0.006 to 0.483 C | 0.012 to 0.417 C | 0.008 to 0.563 C | | model | extracted |
+| temperature_error | at most 1.5 C, 16 samples | 0.006 to 0.484 C | 0.012 to 0.416 C | 0.008 to 0.563 C | | model | extracted |
 | temperature_error_dem (dem high) | at most 1.5 C, 16 samples | 0.006 to 0.253 C | 0.023 to 0.213 C | 0.016 to 0.341 C | | model | extracted |
 | temperature_error_body (stretch) | at most 0.5 C | 0.0022 C | 0.028 C | 0.024 C | 0.028 C | model | extracted |
 | temperature_error_body_dem (stretch) | at most 0.5 C | 0.0022 C | 0.028 C | 0.024 C | 0.028 C | model | extracted |
-| resolution (stretch), 126 frames | at most 0.1 C rms | 0.120 C (missed) | 0.124 C (missed) | 0.150 C (missed) | 0.121 C (missed) | model, estimate from .noise | extracted |
-| model_agreement | at most 0.5 % | 0.003 % | 0.0003 % | 0.016 % | 0.0003 % | model and whole circuit | extracted |
+| resolution (stretch), 324 frames | at most 0.1 C rms | 0.078 C | 0.079 C | 0.084 C | 0.079 C | model, estimate from .noise | extracted |
+| model_agreement | at most 0.5 % | 0.061 % | 0.050 % | 0.082 % | 0.043 % | model and whole circuit | extracted |
 | sequencer_reset | 0 unknown outputs | 0 | | | | seq_reset (Icarus) | |
 | sequencer_setup | slack at least 0 | 797.9 ns | | | | seq_flow (slow and fast, 5 % derate) | |
 | sequencer_hold | slack at least 0 | 0.118 ns | | | | seq_flow | |
@@ -88,18 +88,18 @@ model figures, with block parameters from the same run.
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, R and C high), ff_hot (ff,
 1.98 V, 70 C, R and C low) and ss_cold_high_vdd (ss, 1.98 V, 0 C, R and C high), where the
 offset charge from the supply makes the phase periods longest. The chop cycle (one frame of
-twelve sub-cycles) lasts 141.5 us at tt. The drawn core (57.0 x 37.2 um, 2121.5 um^2) has no
+twelve sub-cycles) lasts 139.5 us at tt. The drawn core (57.0 x 37.2 um, 2121.5 um^2) has no
 DRC error in KLayout's deck or Magic's, matches its schematic in netgen, and carries 134 fF of
-extracted wiring. The residual offset is the worst of the 8 mismatch samples at each corner. It
-comes from the OTA's offset times the difference of the integration currents, which the design
-notes trace. The rows named dem are the model with the unit sources rotated (dem high), which
+extracted wiring. The residual offset is the worst of the 8 mismatch samples at each corner.
+The integration sink mirrors the source, so the OTA's offset times their difference no longer
+survives chopping, and the worst sample fell from 61 to 16 uV (design notes, Residual offset). The rows named dem are the model with the unit sources rotated (dem high), which
 the table's temperature_error row leaves at unit 0.
 
-Every binding row of the specification is met at every corner, and the crossings of the
-ranges (`make crossings`, outside CI) meet the transistor rows too; the design notes keep those
-results. The stretch row resolution is missed at every corner (0.120 to 0.150 C rms for a
-126-frame conversion against 0.1 C, an estimate from .noise) after three recorded attempts, and
-stands in signoff/pending; the design notes give its cause.
+Every row of the specification is met at every corner, and the crossings of the ranges
+(`make crossings`, outside CI, run before the sink was mirrored) met the transistor rows too;
+the design notes keep those results. The resolution is met by the standard conversion of 324
+frames (36 rotations of the unit sources, 45.2 ms at tt and 65.2 ms at ss_cold_high_vdd); the
+short conversion of 126 frames reads 0.125 to 0.134 C rms.
 The planted faults are caught: a start-up slip in the bias by the startup row, a chop order of
 + - + - by seq_bench, a rotation of the unit sources that runs out after unit 8 by seq_bench,
 a park register without its reset by seq_reset, a unit switch drawn onto
@@ -154,9 +154,8 @@ make test
 | `make noise_check` | runs the whole circuit at tt with seeded noise at the OTA's input against the model's resolution estimate (about 90 CPU minutes) |
 | `make signoff` | runs `signoff run` on both configurations side by side |
 
-`.ci/run` does all of it on a clean clone and prints its elapsed time and CPU time. For commit
-55a78b4 it took 40.3 minutes and 203.8 CPU minutes on an otherwise idle 8-core machine, and
-earlier runs with fewer benches took 26.8 to 32.7 minutes and 180 to 221 CPU minutes, past the
-specification's aim of 30 minutes, which signoff/pending lists. CI runs 33 whole-circuit
-transients of about 5.5 CPU minutes each (29 for the transistor rows and four for
-model_agreement) and 96 seeded model runs of about 20 s (48 of them for the model fault).
+`.ci/run` does all of it on a clean clone and prints its elapsed time, its CPU time and the
+time of every bench. For commit 68eac6d it took 81.3 minutes and 435 CPU minutes on an otherwise
+idle 8-core machine: the offset bench's 24 runs took 237 run minutes, the model 110 (four runs
+with the whole circuit, 48 seeded runs), the top bench 72 and the model's fault 31. CI's aim of
+120 CPU minutes is missed, and signoff/pending lists it.
