@@ -731,7 +731,10 @@ Shorter test frame
    the integrator's own ramps: a DC input V on C_S adds C_S V (2/I+ + 2/I-) to a group, and
    I = C_int times the slope of vint, fitted in T1 from 1.5 us after ph_d to 0.1 us before the
    next event, so V_res = (T_zero,34 - T_off,34) (C_int/C_S) / (2/s+ + 2/s-), with C_int/C_S
-   from the unit counts (16/40).
+   from the unit counts (16/40). The first fit began 0.4 us after ph_d, where vint still
+   settles from the plates' steps, and the two ramps of a run differed by more than the 1 % that
+   the figure script accepts. The fit now begins 1.5 us after ph_d, where they agree within
+   0.02 % at tt.
 
    The three runs below went through the whole chop cycle with vint saved, on a scratch copy,
    and give both figures from the same waves (`signoff sim signoff/tsense.toml offset`, PNP core

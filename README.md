@@ -92,8 +92,9 @@ twelve sub-cycles) lasts 139.5 us at tt. The drawn core (57.0 x 37.2 um, 2121.5 
 DRC error in KLayout's deck or Magic's, matches its schematic in netgen, and carries 134 fF of
 extracted wiring. The residual offset is the worst of the 8 mismatch samples at each corner.
 The integration sink mirrors the source, so the OTA's offset times their difference no longer
-survives chopping, and the worst sample fell from 61 to 16 uV (design notes, Residual offset). The rows named dem are the model with the unit sources rotated (dem high), which
-the table's temperature_error row leaves at unit 0.
+survives chopping, and the worst sample fell from 61 to 16 uV (design notes, Residual
+offset). The rows named dem are the model with the unit sources rotated (dem high), which the
+table's temperature_error row leaves at unit 0.
 
 Every row of the specification is met at every corner, and the crossings of the ranges
 (`make crossings`, outside CI, run before the sink was mirrored) met the transistor rows too;
