@@ -72,7 +72,7 @@ Operation
 After you raise en, the sequencer holds the integrator in reset for 32 clocks while the bias
 starts (within 1.1 us at every corner), and then the converter runs freely. A frame has three
 groups in the order offset, V_BE and delta-V_BE. Each group has four chop sub-cycles (+ - - +)
-of two half-periods each, and lasts 31 to 74 us, so a frame (one chop cycle) takes 108 to
+of two half-periods each, and lasts 31 to 74 us, so a frame (one chop cycle) takes 106 to
 201 us over the corners (139.5 us at tt). The first frame after the start is not timed: frame
 stays low through it.
 
@@ -82,8 +82,8 @@ counts of each group over 324 frames (36 rotations of the unit sources) to get N
 N_dBE. This standard conversion takes 45.2 ms at tt and 65.2 ms at the slowest corner (ss,
 1.98 V, 0 C), and with a 32 MHz counter each sum needs 20 bits. A short conversion of 126
 frames takes 17.6 ms at tt and 25.3 ms at the slowest corner, with 18-bit sums (19 bits at the
-slowest corner), at 1.6 times the noise (Conversion modes). If you lower oe, tout makes one last edge to close the delta-V_BE group that is
-running, and then holds.
+slowest corner), at 1.6 times the noise (Conversion modes). If you lower oe, tout makes one
+last edge to close the delta-V_BE group that is running, and then holds.
 
 Raise dem to rotate the unit current sources of the PNP pair. Q1 is fed by one of nine equal
 1 uA sources and Q2 by the other eight. With dem low, unit 0 always feeds Q1, and the 1:8 ratio
