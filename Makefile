@@ -30,13 +30,16 @@ seq_flow:
 top: rtl layout
 	signoff sim $(CONFIG) top --corner tt
 
-# Draw the PNP core, and render its figure for the documents
+# Draw the PNP core and the sampling network, and render their figures and the floorplan for
+# the documents
 .PHONY: layout layout_png
 layout:
 	$${PYTHON_EXE:-$(PYTHON)} layout/tsense_pnp.py
+	$${PYTHON_EXE:-$(PYTHON)} layout/tsense_sampler.py
 
 layout_png: layout
-	$${PYTHON_EXE:-$(PYTHON)} layout/tsense_pnp_png.py
+	$${PYTHON_EXE:-$(PYTHON)} layout/layout_png.py
+	$${PYTHON_EXE:-$(PYTHON)} layout/tsense_floorplan.py --png
 
 # Run the short tests: figure scripts, sequencer model, documents and testbench
 test: rtl unit docs seq_bench seq_reset

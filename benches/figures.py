@@ -23,9 +23,12 @@ GROUP_SUBCYCLES = 4
 SUBCYCLE_SIGNS = (1, -1, -1, 1)
 CYCLE_EDGES = 4
 
-CS_UNIT = re.compile(r"xcs\d+", re.IGNORECASE)
-CBE_UNIT = re.compile(r"xcbe\d+", re.IGNORECASE)
-CINT_UNIT = re.compile(r"xci\d+", re.IGNORECASE)
+# Capacitor units by their plates, top first
+# An extracted block names its instances afresh, so a unit is known by the nets it joins.
+MIM_UNIT = "sky130_fd_pr__cap_mim_m3_1"
+CS_UNIT = ("cs_top", "cs_bot")
+CBE_UNIT = ("be_top", "be_bot")
+CINT_UNIT = ("sum", "vint")
 
 # ngspice may name a source current by its branch instead
 ALIASES = {"i(vsup)": "vsup#branch"}
@@ -150,17 +153,17 @@ def count_units(directory):
     A drawn block's configuration writes only that block into cells.spice, and the deck then
     carries the sampler's schematic itself, so both files are read.
     """
-    counts = cell_units(directory, "tsense_sampler", {"C_S": ("XCS", CS_UNIT), "C_BE": ("XCBE", CBE_UNIT)})
+    counts = cell_units(directory, "tsense_sampler", {"C_S": CS_UNIT, "C_BE": CBE_UNIT})
     return counts["C_S"], counts["C_BE"]
 
 
 def count_integrating_units(directory):
     """Number of C_int units in the one tsense_integrator of the simulated netlist."""
-    return cell_units(directory, "tsense_integrator", {"C_int": ("XCI", CINT_UNIT)})["C_int"]
+    return cell_units(directory, "tsense_integrator", {"C_int": CINT_UNIT})["C_int"]
 
 
 def cell_units(directory, cell, kinds):
-    """Unit instances of each kind, {name: (prefix, pattern)}, in the one body of cell."""
+    """Unit instances of each kind, {name: (top plate, bottom plate)}, in the one body of cell."""
     bodies = []
     for name in NETLIST_FILES:
         path = directory / name
@@ -174,12 +177,27 @@ def cell_units(directory, cell, kinds):
         holders = ", ".join(name for name, _ in bodies)
         fail(f"the simulated netlist defines {cell} {len(bodies)} times ({holders})")
     holder, units = bodies[0]
-    for kind, (prefix, _) in kinds.items():
+    for kind, (top, bottom) in kinds.items():
         if not units[kind]:
-            fail(f"{cell} in {holder} holds no {kind} unit ({prefix})")
+            fail(f"{cell} in {holder} holds no {kind} unit ({top} to {bottom})")
 
     progress(f"read {holder}: " + ", ".join(f"{len(units[kind])} {kind} units" for kind in kinds))
     return {kind: len(names) for kind, names in units.items()}
+
+
+def netlist_lines(path):
+    """The lines of a SPICE file as word lists, with continuations joined and comments dropped."""
+    lines = []
+    with open(path, encoding="ascii", errors="replace") as handle:
+        for line in handle:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].startswith("+") and lines:
+                lines[-1] += [words[0][1:]] * bool(words[0][1:]) + words[1:]
+                continue
+            lines.append(words)
+    return lines
 
 
 def cell_bodies(path, cell, kinds):
@@ -187,37 +205,35 @@ def cell_bodies(path, cell, kinds):
     bodies = []
     depth = 0
     inside = False
-    with open(path, encoding="ascii", errors="replace") as handle:
-        for line in handle:
-            words = line.split()
-            if not words:
-                continue
-            keyword = words[0].lower()
+    for words in netlist_lines(path):
+        keyword = words[0].lower()
 
-            # Track the cell's own body, skipping any nested definition
-            if keyword == ".subckt":
-                if depth == 0 and len(words) > 1 and words[1].lower() == cell:
-                    inside = True
-                    bodies.append({kind: set() for kind in kinds})
-                depth += 1
-                continue
-            if keyword == ".ends":
-                depth = max(depth - 1, 0)
-                if depth == 0:
-                    inside = False
-                continue
-            if not inside or depth != 1:
-                continue
+        # Track the cell's own body, skipping any nested definition
+        if keyword == ".subckt":
+            if depth == 0 and len(words) > 1 and words[1].lower() == cell:
+                inside = True
+                bodies.append({kind: set() for kind in kinds})
+            depth += 1
+            continue
+        if keyword == ".ends":
+            depth = max(depth - 1, 0)
+            if depth == 0:
+                inside = False
+            continue
+        if not inside or depth != 1:
+            continue
 
-            # Count the unit instances by name
-            name = words[0].lower()
-            kind = next((kind for kind, (_, pattern) in kinds.items() if pattern.fullmatch(name)), None)
-            if kind is None:
-                continue
-            units = bodies[-1][kind]
-            if name in units:
-                fail(f"{path.name} repeats the instance {words[0]} in {cell}")
-            units.add(name)
+        # Count the MIM units by their plates
+        if not keyword.startswith("x") or len(words) < 4 or words[3].lower() != MIM_UNIT:
+            continue
+        plates = (words[1].lower(), words[2].lower())
+        kind = next((kind for kind, nets in kinds.items() if plates == nets), None)
+        if kind is None:
+            continue
+        units = bodies[-1][kind]
+        if keyword in units:
+            fail(f"{path.name} repeats the instance {words[0]} in {cell}")
+        units.add(keyword)
 
     if inside:
         fail(f"{cell} has no .ends in {path.name}")

@@ -13,13 +13,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import figures  # noqa: E402
 from tsense_model import HALVES, SIGNS, UNIT_COUNT, Blocks, Capacitors, Noise, Timing  # noqa: E402
 
-# Unit counts of the capacitors, by instance name in the simulated netlist
+# Unit counts of the capacitors, by cell and plates in the simulated netlist
 UNITS = {
-    "sampling": re.compile(r"xcs\d+", re.IGNORECASE),
-    "vbe": re.compile(r"xcbe\d+", re.IGNORECASE),
-    "offset1": re.compile(r"xco1_\d+", re.IGNORECASE),
-    "offset2": re.compile(r"xco2_\d+", re.IGNORECASE),
-    "integrating": re.compile(r"xci\d+", re.IGNORECASE),
+    "sampling": ("tsense_sampler", figures.CS_UNIT),
+    "vbe": ("tsense_sampler", figures.CBE_UNIT),
+    "offset1": ("tsense_sampler", ("o1_top", "o1_bot")),
+    "offset2": ("tsense_sampler", ("o2_top", "o2_bot")),
+    "integrating": ("tsense_integrator", figures.CINT_UNIT),
 }
 
 # Bench timing, as written in the block deck
@@ -116,9 +116,16 @@ def unit_counts(netlist):
     path = Path(netlist)
     if not path.is_file():
         raise ReadingError(f"missing {path.name}")
-    names = [line.split()[0] for line in path.read_text(errors="replace").splitlines()
-             if line.strip() and line.split()[0][0] in "xX"]
-    counts = {kind: sum(bool(pattern.fullmatch(name)) for name in names) for kind, pattern in UNITS.items()}
+    counts = {}
+    for cell in sorted({cell for cell, _ in UNITS.values()}):
+        kinds = {kind: plates for kind, (owner, plates) in UNITS.items() if owner == cell}
+        try:
+            bodies = figures.cell_bodies(path, cell, kinds)
+        except figures.FigureError as error:
+            raise ReadingError(str(error)) from error
+        if len(bodies) != 1:
+            raise ReadingError(f"{path.name} defines {cell} {len(bodies)} times")
+        counts.update({kind: len(names) for kind, names in bodies[0].items()})
     for kind, count in counts.items():
         if count == 0:
             raise ReadingError(f"{path.name} holds no {kind} capacitor units")

@@ -137,66 +137,12 @@ XCO1_1 o1_top o1_bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCO1_2 o1_top o1_bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 XCO2_1 o2_top o2_bot sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
-* Wiring
-Cw_t1_on t1_on vss 2f
-Cw_t1_off t1_off vss 2f
-Cw_t2_on t2_on vss 2f
-Cw_t2_off t2_off vss 2f
-Cw_cs_idle cs_idle vss 2f
-Cw_cs_on cs_on vss 2f
-Cw_cs_off cs_off vss 2f
-Cw_g_o1_ts g_o1_ts vss 2f
-Cw_g_o1_tv g_o1_tv vss 2f
-Cw_g_o2_ts g_o2_ts vss 2f
-Cw_g_o2_tv g_o2_tv vss 2f
-Cw_g_be_ts g_be_ts vss 2f
-Cw_g_be_tv g_be_tv vss 2f
-Cw_g_cs_ts g_cs_ts vss 2f
-Cw_g_cs_tv g_cs_tv vss 2f
-Cw_s1_b s1_b vss 2f
-Cw_s2_b s2_b vss 2f
-Cw_x1 x1 vss 2f
-Cw_x2 x2 vss 2f
-Cw_x1_b x1_b vss 2f
-Cw_x2_b x2_b vss 2f
-Cw_g_o1_bv_on g_o1_bv_on vss 2f
-Cw_g_o1_bv g_o1_bv vss 2f
-Cw_g_o1_b0 g_o1_b0 vss 2f
-Cw_g_o2_bv_on g_o2_bv_on vss 2f
-Cw_g_o2_bv g_o2_bv vss 2f
-Cw_g_o2_b0 g_o2_b0 vss 2f
-Cw_be_vss_on be_vss_on vss 2f
-Cw_be_vss_off be_vss_off vss 2f
-Cw_g_be_b2 g_be_b2 vss 2f
-Cw_g_be_b0 g_be_b0 vss 2f
-Cw_cs_e1_on cs_e1_on vss 2f
-Cw_cs_e1_off cs_e1_off vss 2f
-Cw_g_cs_b1 g_cs_b1 vss 2f
-Cw_g_cs_b2 g_cs_b2 vss 2f
-Cw_cs_top cs_top vss 30f
-Cw_sum sum vss 30f
-Cw_vcm vcm vss 30f
-Cw_cs_bot cs_bot vss 100f
-Cw_e1 e1 vss 30f
-Cw_e2 e2 vss 30f
-Cw_be_top be_top vss 2f
-Cw_be_bot be_bot vss 2f
-Cw_be_sw be_sw vss 2f
-Cw_o1_top o1_top vss 2f
-Cw_o1_bot o1_bot vss 2f
-Cw_o1_up o1_up vss 2f
-Cw_o1_dn o1_dn vss 2f
-Cw_o2_top o2_top vss 2f
-Cw_o2_bot o2_bot vss 2f
-Cw_o2_up o2_up vss 2f
-Cw_o2_dn o2_dn vss 2f
 .ends tsense_sampler
 
 * Logic cells
 .subckt tsense_sampler_inv out in vdd vss
 XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum
 XMN out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-Cw_out out vss 1f
 .ends tsense_sampler_inv
 
 .subckt tsense_sampler_nor out a b vdd vss
@@ -204,8 +150,6 @@ XMPA mid a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.
 XMPB out b mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMNA out a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XMNB out b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Cw_mid mid vss 0.5f
-Cw_out out vss 1f
 .ends tsense_sampler_nor
 
 .subckt tsense_sampler_nor3 out a b c vdd vss
@@ -215,9 +159,6 @@ XMPC out c m2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.2
 XMNA out a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XMNB out b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMNC out c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Cw_m1 m1 vss 0.5f
-Cw_m2 m2 vss 0.5f
-Cw_out out vss 1f
 .ends tsense_sampler_nor3
 
 * Exclusive NOR as AOI22 on both polarities
@@ -225,8 +166,6 @@ Cw_out out vss 1f
 XIA ab a vdd vss tsense_sampler_inv
 XIB bb b vdd vss tsense_sampler_inv
 XX out a bb ab b vdd vss tsense_sampler_aoi22
-Cw_ab ab vss 0.5f
-Cw_bb bb vss 0.5f
 .ends tsense_sampler_xnor
 
 * out = not (a1 and a2 or b1 and b2)
@@ -239,8 +178,4 @@ XMN1 out a1 na vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 XMN2 na a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMN3 out b1 nb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMN4 nb b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Cw_m m vss 0.5f
-Cw_na na vss 0.5f
-Cw_nb nb vss 0.5f
-Cw_out out vss 1f
 .ends tsense_sampler_aoi22

@@ -232,7 +232,7 @@ def write_netlist(folder, cs_units, cbe_units, sampler_in=("cells.spice",), cint
              ".ends tsense_sampler_inv"]
     deck = ["tsense whole circuit, one measured chop cycle", ".include cells.spice",
             ".subckt tsense_integrator vdd vss sum vint",
-            "XCS1 sum vint sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03",
+            "XCS1 nz sum sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03",
             "XCC1 nz vint sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03",
             *(f"XCI{unit} sum vint sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03" for unit in range(1, cint_units + 1)),
             ".ends tsense_integrator",
@@ -381,6 +381,26 @@ def test_top_reads_the_sampler_from_the_deck(tmp_path):
     in_deck = figures_of(run_script("top_figures.py", tmp_path))
     assert in_deck == in_cells
     assert in_deck["cs_units"] == TOP_LAST.cs_units and in_deck["cbe_units"] == TOP_LAST.cbe_units
+
+
+def test_top_reads_an_extracted_sampler(tmp_path):
+    top_case(tmp_path, TOP_LAST)
+    in_cells = figures_of(run_script("top_figures.py", tmp_path))
+
+    # Rename every unit as an extraction does, and add dummy units tied to vss
+    path = tmp_path / "cells.spice"
+    lines, number = [], 0
+    for line in path.read_text(encoding="ascii").splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith(("xcs", "xcbe", "xco")):
+            line = " ".join([f"X{number}"] + words[1:])
+            number += 1
+        if words and words[0] == ".ends" and words[1:] == ["tsense_sampler"]:
+            lines += [f"X{number + dummy} vss vss sky130_fd_pr__cap_mim_m3_1 l=11.03 w=11.03" for dummy in range(3)]
+        lines.append(line)
+    path.write_text("\n".join(lines) + "\n", encoding="ascii")
+    extracted = figures_of(run_script("top_figures.py", tmp_path))
+    assert extracted == in_cells
 
 
 def test_top_progress_goes_to_stderr(tmp_path):
@@ -731,7 +751,7 @@ OFFSET_REFUSALS = {
     "extra_reset": (zero_extra_reset, None, "rst_pin rises again"),
     "no_integrator": (None, lambda folder, file: drop_integrator(folder), "hold no tsense_integrator"),
     "missing_cint": (None, lambda folder, file: write_netlist(folder, 40, 2, cint_units=0),
-                     "tsense_integrator in run.sp holds no C_int unit (XCI)"),
+                     "tsense_integrator in run.sp holds no C_int unit (sum to vint)"),
     "missing_cs": (None, lambda folder, file: write_netlist(folder, 0, 2), "holds no C_S unit"),
 }
 

@@ -474,10 +474,40 @@ def test_printed_value_must_be_one_number(tmp_path):
         readings.printed(path, "i(vi)")
 
 
+MIM = "sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03"
+
+
+def unit_netlist(path, sampler, integrator):
+    path.write_text("\n".join([".subckt tsense_sampler vss sum", *sampler, ".ends",
+                               ".subckt tsense_integrator vss sum vint", *integrator, ".ends"]) + "\n")
+
+
 def test_netlist_without_capacitors_fails(tmp_path):
     path = tmp_path / "cells.spice"
-    path.write_text(".subckt tsense_sampler a b\nXCS1 a b sky130_fd_pr__cap_mim_m3_1 w=1 l=1\n.ends\n")
+    unit_netlist(path, [f"XCS1 cs_top cs_bot {MIM}", f"XCO1_1 o1_top o1_bot {MIM}", f"XCO2_1 o2_top o2_bot {MIM}"],
+                 [f"XCI1 sum vint {MIM}"])
     with pytest.raises(readings.ReadingError, match="no vbe"):
+        readings.unit_counts(path)
+
+
+def test_units_counted_by_plates(tmp_path):
+    path = tmp_path / "cells.spice"
+
+    # Name the units as an extraction does, beside dummies and units of other plates
+    sampler = [f"X{unit} cs_top cs_bot {MIM}" for unit in range(40)]
+    sampler += [f"X{40 + unit} be_top be_bot {MIM}" for unit in range(2)]
+    sampler += [f"X42 o1_top o1_bot {MIM}", f"X43 o1_top o1_bot {MIM}", f"X44 o2_top", f"+ o2_bot {MIM}"]
+    sampler += [f"X{45 + unit} vss vss {MIM}" for unit in range(20)]
+    integrator = [f"X{unit} sum vint {MIM}" for unit in range(16)] + [f"X16 nz vint {MIM}"]
+    unit_netlist(path, sampler, integrator)
+    counts = readings.unit_counts(path)
+    assert counts == {"sampling": 40, "vbe": 2, "offset1": 2, "offset2": 1, "integrating": 16}
+
+
+def test_units_need_one_sampler(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(f".subckt tsense_integrator vss sum vint\nXCI1 sum vint {MIM}\n.ends\n")
+    with pytest.raises(readings.ReadingError, match="defines tsense_sampler 0 times"):
         readings.unit_counts(path)
 
 
