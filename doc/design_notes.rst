@@ -123,6 +123,106 @@ Extracted wiring against the estimates
    on C_S's top plate), so they stand on the safe side, and the long lines, where the charge
    matters, are close.
 
+Floorplan
+   The macro is planned at 375 x 254 um by layout/tsense_floorplan.py (`make layout_png` writes
+   doc/figures/tsense_floorplan.png). The drawn blocks take their drawn sizes and the others
+   their estimates. vbp, vbpc, vbn, vcm and the timing cell's local copies vbp_l and vbn_l run
+   in one channel along the south edge, with a branch up the west side of the sampling network
+   to the bias, the PNP core and the local bias at the timing cell's west end, and a branch up
+   the east edge to the integrator and the comparator. The timing cell lies along the north
+   edge, so the latched controls enter the sampling network from the north and the event
+   lines (isrc, isnk, blank, cmp) reach the integrator and the comparator from above without
+   running beside the channel. e1 and e2 cross the west branch at a right angle, and sum leaves
+   the sampling network's east side straight into the integrator.
+
+   .. image:: figures/tsense_floorplan.png
+      :width: 100%
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 22 26 52
+
+      * - Block
+        - Side
+        - Ports
+      * - tsense_sampler
+        - west
+        - e1, e2
+      * -
+        - east
+        - sum
+      * -
+        - north
+        - ph_l, ph_lb, chop_l, chop1_l, grp0_l, grp0_lb, grp1_l, grp1_lb, park_l, rst_1,
+          rst_2, brk_top, brk_bot, vdd
+      * -
+        - south
+        - vbp_l, vbn_l, vcm, vss
+      * - tsense_pnp
+        - south
+        - sel0 to sel8, vss
+      * -
+        - west
+        - vbp, vbpc
+      * -
+        - east
+        - e1, e2
+      * - tsense_bias
+        - east
+        - vbp, vbpc, vbn, vcm
+      * - tsense_integrator
+        - west
+        - sum
+      * -
+        - south
+        - vint
+      * -
+        - north
+        - isrc, isnk, rst_int
+      * -
+        - east
+        - vbp, vbpc, vbn, vcm
+      * - tsense_cmp
+        - north
+        - vint
+      * -
+        - east
+        - cmp, blank, chop, vbp, vcm
+      * - tsense_timing
+        - south
+        - the latched controls, isrc, isnk, blank, cmp, vbp_l, vbn_l
+
+Coupling budgets
+   Two scratch runs on a copy of commit 68eac6d, whose circuit is the one described here before
+   the sampling network was drawn, sized the budgets of the drawing review. A 1 fF capacitor
+   from cmp to vbn moved the ratio of the top bench at tt from -0.0004 % to -0.0181 %, so an
+   event net costs about 0.018 % of ratio per fF on vbn. A 0.5 fF capacitor from Coff1's bottom
+   plate to C_S's top plate moved the offset bench at ss_cold_high_vdd without mismatch from
+   -11.4 uV to -56.9 uV, about 9 uV per 0.1 fF. Both are on the schematic with the PNP core
+   extracted. The budgets below keep each coupling to a few hundredths of the ratio row and a
+   few uV of the residual offset.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 50 18 32
+
+      * - Coupling
+        - Budget
+        - Cost at the budget
+      * - any event net to vbn or vbpc
+        - 0.2 fF
+        - about 0.004 % of ratio
+      * - any event net to vbp
+        - 1 fF
+        - not run, the review's figure
+      * - a latched group line to sum
+        - 0.25 fF
+        - 0.45 fC at a group start, spread over the group's four sub-cycles, against 0.33 fC a
+          sub-cycle for 0.1 % of ratio
+      * - imbalance of Coff1's and Coff2's plates to C_S's top plate
+        - 0.1 fF
+        - about 9 uV of residual offset
+
 Whole-circuit harness
    The top, offset and converter decks share benches/whole_circuit.inc (supply, host inputs,
    the sequencer through d_cosim and the run control), and each deck instantiates its circuit.

@@ -11,17 +11,17 @@ ROOT = Path(__file__).parent.parent
 OUTPUT = ROOT / "build" / "layout" / "tsense_floorplan.gds"
 FIGURE = ROOT / "doc" / "figures" / "tsense_floorplan.png"
 
-WIDTH, HEIGHT = 345.0, 222.0
+WIDTH, HEIGHT = 375.0, 254.0
 
 # Blocks, in um: x1, y1, x2, y2
 # The drawn blocks take their drawn sizes, the others their estimates.
 BLOCKS = {
     "tsense_bias": (4.0, 16.0, 62.0, 86.0),
-    "tsense_pnp": (4.0, 100.0, 61.0, 137.2),
-    "tsense_sampler": (78.0, 16.0, 222.6, 186.4),
-    "tsense_integrator": (228.0, 92.0, 292.0, 186.0),
-    "tsense_cmp": (228.0, 16.0, 292.0, 84.0),
-    "tsense_timing": (78.0, 196.0, 345.0, 222.0),
+    "tsense_pnp": (4.0, 148.0, 61.0, 185.2),
+    "tsense_sampler": (78.0, 16.0, 232.3, 217.45),
+    "tsense_integrator": (238.0, 110.0, 302.0, 217.45),
+    "tsense_cmp": (238.0, 16.0, 302.0, 100.0),
+    "tsense_timing": (78.0, 227.0, 375.0, 254.0),
 }
 
 # Bias and vcm channel
@@ -30,19 +30,19 @@ BLOCKS = {
 # of the channel or crosses a branch at a right angle, never alongside it.
 CHANNEL = {
     "south": (0.0, 0.0, WIDTH, 12.0),
-    "west": (66.0, 0.0, 74.0, 196.0),
-    "east": (318.0, 0.0, 326.0, 196.0),
+    "west": (66.0, 0.0, 74.0, 227.0),
+    "east": (330.0, 0.0, 338.0, 227.0),
 }
 
 # Lines between blocks, as centre lines: (x1, y1, x2, y2)
 LINES = {
-    "e1 e2": (61.0, 118.0, 78.0, 118.0),
-    "sum": (222.6, 163.0, 228.0, 163.0),
-    "vint": (262.0, 84.0, 262.0, 92.0),
-    "controls": (150.0, 186.4, 150.0, 196.0),
-    "isrc isnk": (260.0, 186.0, 260.0, 196.0),
-    "cmp blank": (300.0, 50.0, 300.0, 196.0),
-    "": (292.0, 50.0, 300.0, 50.0),
+    "e1 e2": (61.0, 166.0, 78.0, 166.0),
+    "sum": (232.3, 166.3, 238.0, 166.3),
+    "vint": (270.0, 100.0, 270.0, 110.0),
+    "controls": (150.0, 217.45, 150.0, 227.0),
+    "isrc isnk": (270.0, 217.45, 270.0, 227.0),
+    "cmp blank": (312.0, 58.0, 312.0, 227.0),
+    "": (302.0, 58.0, 312.0, 58.0),
 }
 
 LAYERS = {"outline": (235, 0), "block": (236, 0), "channel": (237, 0), "line": (238, 0), "text": (239, 0)}

@@ -59,9 +59,10 @@ XSC cs_bot g_cs_b1 e1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29
 XSD cs_bot g_cs_b2 e2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSF be_top g_be_ts sum vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, small charge injection
 XSG be_top g_be_tv vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* C_BE's bottom plate steps by V_BE with its top on sum, so 100 kohm (tau 50 ns) spreads the
-* step. It settles to 1 uV within 0.8 us, well inside the shortest half-period.
-XRBE be_bot be_sw vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, tau 50 ns with C_BE
+* C_BE's bottom plate steps by V_BE with its top on sum, so 111 kohm (tau 57 ns) spreads the
+* step. It settles to 1 uV within 0.8 us, well inside the shortest half-period. The 0.35 um
+* model is the one that Magic extracts from the strip.
+XRBE be_bot be_sw vss sky130_fd_pr__res_high_po_0p35 l=100 $ 111 kohm, tau 57 ns with C_BE
 XSH be_sw g_be_b2 e2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ equal pair, so injection from e2 and vss nearly match
 XSI be_sw g_be_b0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSJ o1_top g_o1_ts sum vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
