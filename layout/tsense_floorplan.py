@@ -1,11 +1,11 @@
 # tsense macro floorplan
 
-import struct
 import sys
-import zlib
 from pathlib import Path
 
 import klayout.db as db
+
+from layout_png import with_note
 
 ROOT = Path(__file__).parent.parent
 OUTPUT = ROOT / "build" / "layout" / "tsense_floorplan.gds"
@@ -83,14 +83,6 @@ def build():
             label.size = nm(4)
             top.shapes(layer["text"]).insert(label)
     return layout, top
-
-
-def with_note(png, note):
-    """The PNG with a tEXt chunk after its header, so that the file names its generator."""
-    body = b"Comment\0" + note.encode()
-    chunk = struct.pack(">I", len(body)) + b"tEXt" + body + struct.pack(">I", zlib.crc32(b"tEXt" + body))
-    header_end = 8 + 4 + 4 + 13 + 4
-    return png[:header_end] + chunk + png[header_end:]
 
 
 def render():

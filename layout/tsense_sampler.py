@@ -4,6 +4,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from drawing import Drawing as BaseDrawing, nm
+
 ROOT = Path(__file__).parent.parent
 OUTPUT = ROOT / "build" / "layout" / "tsense_sampler.gds"
 
@@ -166,21 +168,13 @@ CHANNEL_BOTTOM = 155.5
 LOGIC_Y = CHANNEL_BOTTOM + 1.2 + TRACK_PITCH * (len(TRACKS) - 1)
 
 
-def nm(value):
-    return int(round(value * 200)) * 5
-
-
 def snap(value):
     return round(value * 200) / 200
 
 
-class Drawing:
+class Drawing(BaseDrawing):
     def __init__(self, layout, cell):
-        self.layout, self.cell = layout, cell
-
-    def box(self, layer, x1, y1, x2, y2):
-        index = self.layout.layer(*LAYERS[layer])
-        self.cell.shapes(index).insert(db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
+        super().__init__(layout, cell, LAYERS, PINS)
 
     def rect(self, layer, x, y, width, height):
         self.box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
@@ -190,27 +184,6 @@ class Drawing:
 
     def vline(self, layer, x, y1, y2, width):
         self.box(layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
-
-    def cuts(self, layer, x1, y1, x2, y2, size, space, margin=0.0):
-        """Centred array of square cuts, margin inside the box."""
-        index = self.layout.layer(*LAYERS[layer])
-        low_x, low_y, high_x, high_y = (nm(value) for value in (x1 + margin, y1 + margin, x2 - margin, y2 - margin))
-        size, space = nm(size), nm(space)
-        columns = max(1, (high_x - low_x + space) // (size + space))
-        rows = max(1, (high_y - low_y + space) // (size + space))
-        left = (low_x + high_x - columns * size - (columns - 1) * space) // 10 * 5
-        bottom = (low_y + high_y - rows * size - (rows - 1) * space) // 10 * 5
-        for i in range(columns):
-            for j in range(rows):
-                x, y = left + i * (size + space), bottom + j * (size + space)
-                self.cell.shapes(index).insert(db.Box(x, y, x + size, y + size))
-
-    def licons(self, x1, y1, x2, y2):
-        self.cuts("licon", x1, y1, x2, y2, 0.17, 0.17)
-
-    def mcons(self, x1, y1, x2, y2):
-        """mcons that a met1 box of the same size encloses by 0.06."""
-        self.cuts("mcon", x1, y1, x2, y2, 0.17, 0.19, 0.06)
 
     def stack(self, x, y, low, high):
         """Single cuts from one metal up to another, with their landing pads."""
@@ -235,11 +208,6 @@ class Drawing:
         self.rect("poly", x, y, 0.33, 0.33)
         self.rect("licon", x, y, 0.17, 0.17)
         self.rect("npc", x, y, 0.37, 0.37)
-
-    def pin(self, layer, name, x1, y1, x2, y2):
-        index = self.layout.layer(*PINS[layer])
-        self.cell.shapes(index).insert(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
-        self.cell.shapes(index).insert(db.Text(name, db.Trans(nm((x1 + x2) / 2), nm((y1 + y2) / 2))))
 
 
 def site(column, row):
