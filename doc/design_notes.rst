@@ -3,12 +3,12 @@ Design notes
 
 These notes keep every design failure met while tsense was built, with its cause and its fix,
 and the places where the circuit departs from the plan. Each figure names its bench and says
-whether the PNP core was simulated as its schematic or extracted from its layout. Whole-circuit
-figures come from the top and offset benches (benches/top.sp and benches/offset.sp, through
-`signoff sim`, or the same deck in plain ngspice with more nodes saved); block figures come from
-the block's own bench (startup, ota, integrator_ramp, vcm_kick) at the corner named, and the
-hold-delay figures from the timing cell and sampler with bench bias and ideal sources. Until the PNP core
-was drawn every figure came from the schematic. Only the figures of the section Error model come
+which blocks were simulated extracted from their layouts. Whole-circuit figures come from the
+top and offset benches (benches/top.sp and benches/offset.sp, through `signoff sim`, or the
+same deck in plain ngspice with more nodes saved); block figures come from the block's own
+bench (startup, ota, integrator_ramp, vcm_kick) at the corner named, and the hold-delay figures
+from the timing cell and sampler with bench bias and ideal sources. Until the PNP core was
+drawn every figure came from the schematics. Only the figures of the section Error model come
 from the model, and they say so.
 
 Changes to the plan
@@ -133,7 +133,10 @@ Floorplan
    edge, so the latched controls enter the sampling network from the north and the event
    lines (isrc, isnk, blank, cmp) reach the integrator and the comparator from above without
    running beside the channel. e1 and e2 cross the west branch at a right angle, and sum leaves
-   the sampling network's east side straight into the integrator.
+   the sampling network's east side straight into the integrator. The only event lines that
+   cross the channel are cmp and blank, which pass the integrator's bias spur off the east
+   branch at a right angle. spice/tsense.spice takes each of those eight crossings as 0.03 fF,
+   beside its wire loads between blocks, until the top level is drawn.
 
    .. image:: figures/tsense_floorplan.png
       :width: 100%
@@ -222,6 +225,137 @@ Coupling budgets
       * - imbalance of Coff1's and Coff2's plates to C_S's top plate
         - 0.1 fF
         - about 9 uV of residual offset
+
+Drawn sampling network
+   tsense_sampler is drawn by layout/tsense_sampler.py (`make layout`, 154.3 x 201.5 um,
+   31,084 um^2). C_S's 40 units and C_BE's 2 fill a 6 x 7 common centroid, with C_BE on the two
+   sites either side of the centre, so that a linear gradient across the array moves C_S and
+   C_BE alike. A ring of 30 dummy units, both plates on vss, surrounds the array. Coff1, Coff2
+   and Coff1 stand in a row north of the ring, so the ring's dummy row lies between them and
+   C_S, and no C_S strap runs over a Coff bottom plate. C_S's top plates join on one met5 strap
+   over each array column, tied at both ends, and the north header runs up the east side to the
+   sum switch beside the sum pin. The straps of the two middle columns stop at the units beside
+   C_BE, so no cs_top metal crosses C_BE.
+
+   The straps give every C_S unit 4.44 fF of plate-to-plate wiring in Magic's extraction. C_BE's
+   met3 and met4 links lie on top of each other, 1.14 um wide, so that its two units carry the
+   same 4.44 fF each, and the extracted C_S/C_BE stays at 20. The width was set on the typical
+   extraction only.
+
+   The switches stand in one row above the Coff row: bottom-plate switches west, C_BE's pair
+   beside its resistor, top-plate switches east by the sum pin. Each plate's two switches share
+   a diffusion, so their complementary gate lines run side by side. The decode gates fill one
+   row along the north edge under the control pins, wired through a channel of hand-ordered
+   met3 tracks, and the Coff current limits have their own column at the west edge, where
+   vbp_l and vbn_l rise from their south pins without meeting a logic line. C_BE's resistor is
+   one straight high-po strip, 0.35 um wide and 100 um long. Magic extracts it as the kit's
+   0.35 um model, 111 kohm (tau 57 ns with C_BE), and the schematic names the same model.
+
+   The block has no DRC error in KLayout's deck or Magic's, and netgen matches 216 devices and
+   21 ports to the schematic, which lost its estimated wire loads. The dummy units drop out as
+   shorted devices. Every bench of signoff/tsense.toml runs it extracted (capacitance only), and
+   signoff/tsense_sampler.toml runs the top bench with it alone extracted. Its planted fault
+   draws C_BE's met4 link one pitch too long, onto the next C_S unit's top plate, which LVS
+   catches.
+
+   Extracted couplings above 0.05 fF onto the summing-side nets and the bias nets, from
+   `signoff extract signoff/tsense_sampler.toml`:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 30 14 56
+
+      * - Coupling
+        - fF
+        - Against the budget
+      * - g_cs_ts to sum
+        - 0.058
+        - the sum switch's own gate, on sum only while C_S transfers. The only logic net above
+          0.05 fF, and every other gate line carries 0.03 fF or less onto a summing-side net.
+      * - grp0_l, grp0_lb, grp1_l, grp1_lb to sum, cs_top, be_top
+        - none extracted
+        - budget 0.25 fF each
+      * - o1_bot, o2_bot to cs_top
+        - none extracted
+        - budget 0.1 fF of imbalance. They read 0.058 and 0.029 fF until the north header moved
+          3 um south.
+      * - any logic net to vbn_l or vbp_l
+        - none extracted
+        - budgets 0.2 and 1 fF
+      * - o1_dn, o2_dn to vbn_l
+        - 0.43, 0.22
+        - the sinks' own drains, which swing at each Coff step. vbn_l is the timing cell's local
+          copy, a diode fed from a source on vbp, with 0.8 pF of gate decoupling, so 0.43 fF
+          moves it by at most 1 mV. The shared lines see it only through that source's drain.
+      * - o1_up, o2_up to vbp_l
+        - 0.92, 0.32
+        - the sources' own drains, inside the 1 fF budget of vbp
+      * - sum to vcm, cs_top to vcm, o2_top, be_top, o1_top to vcm
+        - 3.22, 0.70, 0.42, 0.39, 0.30
+        - quiet nets. They add to the summing node's capacitance.
+      * - o1_top, o2_top, be_top, cs_top to sum
+        - 0.32, 0.33, 0.31, 0.31
+        - the top plates' own switch terminals
+      * - be_top to cs_bot
+        - 2.04
+        - not budgeted. C_BE's top-plate exit runs through the row gap over C_S's bottom-plate
+          links. In the delta-V_BE group it acts as 2 fF more of C_S (about 0.02 % of the ratio,
+          estimated).
+      * - be_top to cs_top
+        - 1.79
+        - not budgeted. Both plates switch between sum and vcm together, so it carries no charge
+          except while C_S is parked.
+      * - o1_top to o2_top
+        - 1.89
+        - not budgeted. Both plates sit at vcm or sum, a few uV apart.
+      * - o1_bot to o2_top, o2_bot to o1_top
+        - 0.24, 0.19
+        - not budgeted. Both Coff capacitors are offset charge, which chopping cancels.
+      * - be_bot to cs_top
+        - 0.16
+        - not budgeted. In the V_BE group it adds to C_BE (about 0.03 % of the ratio,
+          estimated).
+
+   Runs of commit daf3576 with the network and the PNP core extracted, the other blocks on their
+   schematics, without mismatch (`signoff sim signoff/tsense.toml top --corner
+   tt,ss_cold,ss_cold_high_vdd`, `offset --corner ss_cold_high_vdd`, `model --corner tt`):
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 20 20 20
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ss_cold_high_vdd
+      * - Ratio, signed
+        - -0.023 %
+        - -0.054 %
+        - -0.022 %
+      * - The same on the schematic (CI of 68eac6d)
+        - -0.0004 %
+        - -0.033 %
+        - -0.022 %
+      * - Phase period, longest
+        - 13.36 us
+        - 16.26 us
+        - 18.74 us
+      * - Chop cycle
+        - 141.35 us
+        - 173.86 us
+        - 203.4 us
+      * - Residual offset
+        -
+        -
+        - -13.3 uV (-11.4 uV on the schematic)
+
+   The top bench of signoff/tsense_sampler.toml, with only the network extracted, read
+   -0.024 % at tt. The supply current at tt is 47.7 uA. The model at tt reads C_S = 10.179 pF
+   and C_BE = 0.5090 pF from the extracted block (C_S/C_BE = 19.998), 0.075 pF on the summing
+   node, a resolution of 0.073 C for the standard conversion and 0.064 % of model_agreement.
+   The couplings between C_BE's and C_S's plates listed above are of the size that moves the
+   ratio by a few hundredths of a percent, and no run separated them from the rest of the
+   0.023 % shift at tt.
 
 Whole-circuit harness
    The top, offset and converter decks share benches/whole_circuit.inc (supply, host inputs,
@@ -474,6 +608,17 @@ Design failures
    * - integrator
      - The first loop-gain method injected at vcm and read the common-mode gain too.
      - Tian's probe on the relocated C_int.
+   * - sampler layout
+     - The first drawn array coupled Coff1's and Coff2's bottom plates to C_S's top plate by
+       0.058 and 0.029 fF. The north header of the C_S straps ran along the dummy row's centre,
+       under the Coff row's plate links.
+     - The header runs 3 um further south, and the extraction reads no coupling between them.
+   * - sampler layout
+     - C_BE's resistor extracted as 111 kohm against 98 kohm in the schematic. The schematic
+       named the generic high-po model, whose sheet resistance at 0.35 um differs from that of
+       the 0.35 um model that Magic assigns to the drawn strip.
+     - The schematic names the 0.35 um model, so both simulate 111 kohm (tau 57 ns, settled
+       within 0.8 us).
    * - sequencer
      - read_slang refused a flop with both asynchronous set and clear for the frame type.
      - Two copies, one cleared and one set by the hold, selected by a clk-domain flop.

@@ -287,7 +287,8 @@ The netlists, the drawn PNP core's script, the design notes and the plan for dra
 four blocks were reviewed for faults between the blocks once layout parasitics are real. The
 review ran no simulation, and its figures are estimates from the netlists and the measured
 cases of the design notes. Cases 17 and 19 set coupling budgets, which are sized with two
-scratch runs when the sampling network is drawn, and until then stand in signoff/pending.
+scratch runs recorded in the design notes (Coupling budgets). The sampling network meets them;
+the blocks not yet drawn keep the row coupling_budgets in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -308,9 +309,11 @@ scratch runs when the sampling network is drawn, and until then stand in signoff
        vcm in a channel that event lines cross only at right angles, and a locally decoupled
        copy of vbn where a block switches beside it. tsense.spice keeps the loads between
        blocks until the top level is drawn.
-     - Not yet run: a scratch top run at tt with 1 fF from cmp to vbn, and the extracted
-       coupling from event nets to bias nets of each drawn block, when the sampling network is
-       drawn (signoff/pending).
+     - The scratch top run at tt with 1 fF from cmp to vbn read -0.0181 % against -0.0004 %
+       (design notes, Coupling budgets). The drawn sampling network's couplings onto vbn_l,
+       vbp_l and vcm are listed in the design notes (Drawn sampling network), with no logic net
+       on either bias line. The integrator, comparator and bias are not drawn yet
+       (signoff/pending, coupling_budgets).
    * - 18
      - C_BE carries 325 fC a sub-cycle, so 0.1 % of the ratio is 0.33 fC. Coupling from C_BE's
        bottom-plate nets, unbalanced gate pairs and the latched group bits to sum-side nets acts
@@ -320,9 +323,12 @@ scratch runs when the sampling network is drawn, and until then stand in signoff
      - tsense_timing holds only the input buffers, local bias, hold delay, latches, break steps,
        I_int enables and blanking. Every plate switch's decode and driver stays in
        tsense_sampler, to be drawn and extracted with the capacitors.
-     - The split, with the top bench at tt before and after (design notes, Timing cell). The
-       coupling list and the ratio with the network extracted come with its layout
-       (signoff/pending).
+     - The split, with the top bench at tt before and after (design notes, Timing cell). With
+       the network drawn, every extracted coupling above 0.05 fF onto the summing-side nets is
+       listed (design notes, Drawn sampling network), and the ratio with the network extracted
+       read -0.023, -0.054 and -0.022 % at tt, ss_cold and ss_cold_high_vdd (commit daf3576),
+       -0.024 % at tt with the network alone extracted, and every row of signoff/tsense.toml
+       runs with it extracted.
    * - 19
      - In the test frame the parked C_S keeps its top plate on sum in the offset group and on
        vcm in the zero group, so an imbalance in the coupling of the Coff bottom plates to C_S's
@@ -331,9 +337,11 @@ scratch runs when the sampling network is drawn, and until then stand in signoff
      - high
      - Coff units outside the C_S and C_BE centroid behind a dummy row, with no C_S top-plate
        strap over a Coff bottom plate.
-     - Not yet run: the offset bench at ss_cold_high_vdd with the network extracted, and a
-       scratch run with 0.5 fF from Coff1's bottom plate to C_S's top plate, when the sampling
-       network is drawn (signoff/pending).
+     - The scratch run with 0.5 fF from Coff1's bottom plate to C_S's top plate read -56.9 uV
+       against -11.4 uV at ss_cold_high_vdd (design notes, Coupling budgets). The drawn network
+       has no extracted coupling from either Coff bottom plate to C_S's top plate, and the
+       offset bench at ss_cold_high_vdd with the network extracted read -13.3 uV (commit
+       daf3576, no mismatch).
    * - 20
      - Four more configurations and five extracted blocks grow CI, whose whole-circuit runs
        took 13 to 17 CPU minutes each on a slower machine. Configurations started side by side

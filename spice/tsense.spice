@@ -55,6 +55,19 @@ Cw_sel6 sel6 vss 20f
 Cw_sel7 sel7 vss 20f
 Cw_sel8 sel8 vss 20f
 
+* Crossings of the east branch
+* cmp and blank run north past the integrator's bias spur, the only place where an event line
+* crosses the bias channel. Each crossing is taken as 0.03 fF, two minimum lines on adjacent
+* metals at a right angle.
+Cc_cmp_vbp cmp vbp 0.03f
+Cc_cmp_vbpc cmp vbpc 0.03f
+Cc_cmp_vbn cmp vbn 0.03f
+Cc_cmp_vcm cmp vcm 0.03f
+Cc_blank_vbp blank vbp 0.03f
+Cc_blank_vbpc blank vbpc 0.03f
+Cc_blank_vbn blank vbn 0.03f
+Cc_blank_vcm blank vcm 0.03f
+
 * Timing to sampler
 * The breaks, the latched group lines and the local bias run into the sampling network to the
 * plate drivers and the Coff current limits. The other latched lines end at the decode on its

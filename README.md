@@ -32,7 +32,7 @@ reads the mean current ratio.
 | tsense_bias | spice/tsense_bias.spice | PTAT reference on a 1:8 PNP pair, start-up, enable, vcm buffer |
 | tsense_pnp | spice/tsense_pnp.spice, layout/tsense_pnp.py | Q1 and Q2 (four pnp_05v5 each), nine steered 1 uA unit sources; drawn in common centroid |
 | tsense_timing | spice/tsense_timing.spice | input buffers, local bias, hold delay, control latches, break steps, I_int enables, comparator blanking |
-| tsense_sampler | spice/tsense_sampler.spice | C_S (40 units), C_BE (2), Coff1 (2), Coff2 (1), plate switches with their decode and drivers |
+| tsense_sampler | spice/tsense_sampler.spice, layout/tsense_sampler.py | C_S (40 units), C_BE (2), Coff1 (2), Coff2 (1), plate switches with their decode and drivers; drawn with C_S and C_BE in one common centroid |
 | tsense_integrator | spice/tsense_integrator.spice | two-stage Miller OTA, C_int (16 units), reset switch, I_int source and a sink that mirrors it |
 | tsense_cmp | spice/tsense_cmp.spice | two-stage comparator with chopped inputs, a blanked output and a local NMOS bias |
 | tsense | spice/tsense.spice | the six blocks and the wiring between them |
@@ -127,8 +127,8 @@ and `signoff`, the sign-off command that judges the project (`signoff help`). On
 a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is on the pending list.
 
-Install the Python packages, draw the PNP core and run the whole circuit at the typical corner,
-which prints the frame's periods and the ratio:
+Install the Python packages, draw the PNP core and the sampling network, and run the whole
+circuit at the typical corner, which prints the frame's periods and the ratio:
 
 ```
 python3 -m pip install -r requirements.txt && make top
@@ -143,8 +143,8 @@ make test
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the PNP core into build/layout/tsense_pnp.gds |
-| `make layout_png` | renders doc/figures/tsense_pnp_layout.png from it |
+| `make layout` | draws the PNP core and the sampling network into build/layout/ |
+| `make layout_png` | renders their plots and the floorplan into doc/figures/ |
 | `make crossings` | runs startup, ota and top at the five crossings of the ranges (about 40 CPU minutes) |
 | `make model` | runs the error model at tt without mismatch and prints its error curve |
 | `make model_fit` | runs it and fits A, B and alpha into model/constants.json |
@@ -153,7 +153,7 @@ make test
 | `make seq_reset`, `make seq_flow` | the sequencer's reset test and its stock flow |
 | `make dem` | runs the whole circuit for nine chop cycles with the unit sources rotating, two mismatch samples (about 80 CPU minutes) |
 | `make noise_check` | runs the whole circuit at tt with seeded noise at the OTA's input against the model's resolution estimate (about 90 CPU minutes) |
-| `make signoff` | runs `signoff run` on both configurations side by side |
+| `make signoff` | runs `signoff run` on every configuration side by side |
 
 `.ci/run` does all of it on a clean clone and prints its elapsed time, its CPU time and the
 time of every bench. For commit 68eac6d it took 81.3 minutes and 435 CPU minutes on an otherwise
