@@ -345,16 +345,36 @@ def event_weights(blocks, vbe, dvbe, source="ota"):
     return times, weights.reshape(3, HALVES, -1).sum(axis=1), corners
 
 
+# Frequency step of the covariance integral, as a fraction of 1 / (longest separation)
+# The integrand oscillates as cos(2 pi f dt), so the .noise grid of ten points a decade aliases
+# it for separations of tens of us: single timing parameters moved by 0.1 % swung the OTA term
+# at ss_cold between 0.053 and 0.084 C. A uniform grid at this step converges to 1e-6.
+COVARIANCE_STEP = 0.2
+COVARIANCE_CHUNK = 20000
+
+
 def group_covariance(times, weights, corners, density):
-    """Covariance of the three group times from a noise density sampled at the given instants."""
+    """Covariance of the three group times from a noise density sampled at the given instants.
+
+    The density is interpolated log-log onto a uniform grid fine enough for the longest
+    separation between the instants.
+    """
     freqs, values = (np.asarray(part, dtype=float) for part in density)
-    responses = 1 / (1 + 1j * freqs[None, :] / corners[:, None])
-    covariance = np.empty((len(times), len(times)))
-    for i in range(len(times)):
-        product = responses[i] * np.conj(responses[i:]) * np.exp(
-            2j * math.pi * freqs[None, :] * (times[i] - times[i:])[:, None])
-        covariance[i, i:] = np.trapezoid(values ** 2 * np.real(product), freqs, axis=1)
-        covariance[i:, i] = covariance[i, i:]
+    times = np.asarray(times, dtype=float)
+    span = max(float(times.max() - times.min()), 1e-9)
+    step = COVARIANCE_STEP / span
+    count = max(int(math.ceil((freqs[-1] - freqs[0]) / step)), 1)
+    grid = np.linspace(freqs[0], freqs[-1], count + 1)
+    power = np.exp(np.interp(np.log(grid), np.log(freqs), 2 * np.log(values)))
+    power *= grid[1] - grid[0]
+    power[[0, -1]] /= 2
+
+    # Sum the product of every pair's responses over the grid, a chunk at a time
+    covariance = np.zeros((len(times), len(times)))
+    for start in range(0, grid.size, COVARIANCE_CHUNK):
+        f = grid[start:start + COVARIANCE_CHUNK]
+        response = np.exp(2j * math.pi * f[None, :] * times[:, None]) / (1 + 1j * f[None, :] / corners[:, None])
+        covariance += np.real((response * power[None, start:start + COVARIANCE_CHUNK]) @ np.conj(response).T)
     return weights @ covariance @ weights.T
 
 

@@ -53,33 +53,40 @@ through the stock OpenROAD flow (sky130hd) at the slow and fast corners.
 ![The drawn PNP core: Q1 and Q2 in a checkerboard inside a ring of dummy PNPs, and the row of
 nine unit sources with their switches and select inverters below](doc/figures/tsense_pnp_layout.png)
 
+![The drawn sampling network: C_S and C_BE in one common centroid inside a ring of dummy
+units, the Coff row north of it, the plate switches above and the decode row along the north
+edge](doc/figures/tsense_sampler_layout.png)
+
 The limits are the specification's. Every figure comes from the sign-off run of `.ci/run` on
-a clean clone of commit 68eac6d with an empty HOME (`signoff run` on signoff/tsense.toml and
-signoff/tsense_pnp.toml, side by side, both SIGNOFF PASS). The PNP core is drawn and simulated
-extracted (capacitance only) in both configurations; the bias, timing cell, sampler, integrator
-and comparator are simulated from their schematics with estimated wire loads. The ota and startup
-benches do not contain the PNP core, so their figures are schematic figures. Model figures are
+a clean clone of commit ac99d30 with an empty HOME (`signoff run` on signoff/tsense.toml,
+signoff/tsense_pnp.toml and signoff/tsense_sampler.toml, all three SIGNOFF PASS). The PNP core
+and the sampling network are drawn, and every whole-circuit bench of signoff/tsense.toml runs
+both extracted (capacitance only). signoff/tsense_pnp.toml and signoff/tsense_sampler.toml each
+run the top bench with their own block alone extracted. The bias, timing cell, integrator and
+comparator are simulated from their schematics with estimated wire loads. The ota and startup
+benches contain neither drawn block, so their figures are schematic figures. Model figures are
 model figures, with block parameters from the same run.
 
-| Row | Limit | tt | ss_cold | ff_hot | ss_cold_high_vdd | Bench | PNP core |
+| Row | Limit | tt | ss_cold | ff_hot | ss_cold_high_vdd | Bench | Extracted |
 |---|---|---|---|---|---|---|---|
-| ratio_typical | at most 0.1 % (tt) | 0.0004 % | | | | top | extracted |
-| ratio_typical (tsense_pnp) | at most 0.1 % (tt) | 0.0004 % | | | | top | extracted |
-| ratio | at most 0.3 % | 0.0004 % | 0.033 % | 0.0023 % | 0.022 % | top | extracted |
-| phase_period | at most 20 us | 13.18 us | 16.07 us | 10.20 us | 18.51 us | top | extracted |
-| phase_period_high_vdd | at most 20 us | | | | 18.51 us | top | extracted |
-| supply_current | at most 90 uA (tt) | 47.6 uA | | | | top | extracted |
-| residual_offset | under 100 uV, 8 samples | 3.4 to 15.6 uV | 2.4 to 13.3 uV | 5.7 to 15.1 uV | | offset | extracted |
-| ota_gain | at least 60 dB | 78.8 dB | 79.0 dB | 76.8 dB | 78.6 dB | ota | not simulated |
-| ota_phase_margin | at least 55 deg | 79.6 deg | 85.0 deg | 71.6 deg | 85.1 deg | ota | not simulated |
-| startup | at most 20 us | 0.3 us | 1.1 us | 0.1 us | 0 us | startup | not simulated |
+| ratio_typical | at most 0.1 % (tt) | 0.030 % | | | | top | PNP core, sampler |
+| ratio_typical (tsense_pnp) | at most 0.1 % (tt) | 0.0042 % | | | | top | PNP core |
+| ratio_typical (tsense_sampler) | at most 0.1 % (tt) | 0.026 % | | | | top | sampler |
+| ratio | at most 0.3 % | 0.030 % | 0.041 % | 0.0041 % | 0.049 % | top | PNP core, sampler |
+| phase_period | at most 20 us | 13.36 us | 16.26 us | 10.37 us | 18.73 us | top | PNP core, sampler |
+| phase_period_high_vdd | at most 20 us | | | | 18.73 us | top | PNP core, sampler |
+| supply_current | at most 90 uA (tt) | 47.7 uA | | | | top | PNP core, sampler |
+| residual_offset | under 100 uV, 8 samples | 8.2 to 16.3 uV | 0.8 to 12.8 uV | 8.4 to 13.2 uV | | offset | PNP core, sampler |
+| ota_gain | at least 60 dB | 78.8 dB | 79.0 dB | 76.8 dB | 78.6 dB | ota | none |
+| ota_phase_margin | at least 55 deg | 79.6 deg | 85.1 deg | 71.6 deg | 85.1 deg | ota | none |
+| startup | at most 20 us | 0.3 us | 1.1 us | 0.1 us | 0 us | startup | none |
 | sequencer_bench | 0 failures | 0 | | | | seq_bench (cocotb) | |
-| temperature_error | at most 1.5 C, 16 samples | 0.006 to 0.484 C | 0.012 to 0.416 C | 0.008 to 0.563 C | | model | extracted |
-| temperature_error_dem (dem high) | at most 1.5 C, 16 samples | 0.006 to 0.253 C | 0.023 to 0.213 C | 0.016 to 0.341 C | | model | extracted |
-| temperature_error_body (stretch) | at most 0.5 C | 0.0022 C | 0.028 C | 0.024 C | 0.028 C | model | extracted |
-| temperature_error_body_dem (stretch) | at most 0.5 C | 0.0022 C | 0.028 C | 0.024 C | 0.028 C | model | extracted |
-| resolution (stretch), 324 frames | at most 0.1 C rms | 0.078 C | 0.079 C | 0.084 C | 0.079 C | model, estimate from .noise | extracted |
-| model_agreement | at most 0.5 % | 0.061 % | 0.050 % | 0.082 % | 0.043 % | model and whole circuit | extracted |
+| temperature_error | at most 1.5 C, 16 samples | 0.006 to 0.482 C | 0.012 to 0.415 C | 0.010 to 0.563 C | | model | PNP core, sampler |
+| temperature_error_dem (dem high) | at most 1.5 C, 16 samples | 0.006 to 0.251 C | 0.023 to 0.213 C | 0.016 to 0.341 C | | model | PNP core, sampler |
+| temperature_error_body (stretch) | at most 0.5 C | 0.0022 C | 0.028 C | 0.024 C | 0.028 C | model | PNP core, sampler |
+| temperature_error_body_dem (stretch) | at most 0.5 C | 0.0022 C | 0.028 C | 0.024 C | 0.028 C | model | PNP core, sampler |
+| resolution (stretch), 324 frames | at most 0.1 C rms | 0.073 C | 0.095 C | 0.095 C | 0.072 C | model, estimate from .noise | PNP core, sampler |
+| model_agreement | at most 0.5 % | 0.063 % | 0.061 % | 0.082 % | 0.049 % | model and whole circuit | PNP core, sampler |
 | sequencer_reset | 0 unknown outputs | 0 | | | | seq_reset (Icarus) | |
 | sequencer_setup | slack at least 0 | 797.9 ns | | | | seq_flow (slow and fast, 5 % derate) | |
 | sequencer_hold | slack at least 0 | 0.118 ns | | | | seq_flow | |
@@ -88,24 +95,24 @@ model figures, with block parameters from the same run.
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, R and C high), ff_hot (ff,
 1.98 V, 70 C, R and C low) and ss_cold_high_vdd (ss, 1.98 V, 0 C, R and C high), where the
 offset charge from the supply makes the phase periods longest. The chop cycle (one frame of
-twelve sub-cycles) lasts 139.5 us at tt. The drawn core (57.0 x 37.2 um, 2121.5 um^2) has no
-DRC error in KLayout's deck or Magic's, matches its schematic in netgen, and carries 134 fF of
-extracted wiring. The residual offset is the worst of the 8 mismatch samples at each corner.
-The integration sink mirrors the source, so the OTA's offset times their difference no longer
-survives chopping, and the worst sample fell from 61 to 16 uV (design notes, Residual
-offset). The rows named dem are the model with the unit sources rotated (dem high), which the
-table's temperature_error row leaves at unit 0.
+twelve sub-cycles) lasts 141.4 us at tt. The drawn core (57.0 x 37.2 um, 2121.5 um^2) and the
+drawn sampling network (154.3 x 201.5 um, 31,084 um^2, 1151 fF of extracted wiring) have no
+DRC error in KLayout's deck or Magic's and match their schematics in netgen. The residual
+offset is the worst of the 8 mismatch samples at each corner. The rows named dem are the model
+with the unit sources rotated (dem high), which the table's temperature_error row leaves at
+unit 0. The macro's floorplan and the drawn network's couplings against their budgets are in
+the design notes.
 
 Every row of the specification is met at every corner, and the crossings of the ranges
-(`make crossings`, outside CI, run before the sink was mirrored) met the transistor rows too;
-the design notes keep those results. The resolution is met by the standard conversion of 324
-frames (36 rotations of the unit sources, 45.2 ms at tt and 65.2 ms at ss_cold_high_vdd); the
-short conversion of 126 frames reads 0.125 to 0.134 C rms.
+(`make crossings`, outside CI, run before the sink was mirrored and the network drawn) met the
+transistor rows too; the design notes keep those results. The resolution is met by the
+standard conversion of 324 frames (36 rotations of the unit sources, 45.8 ms at tt and 65.9 ms
+at ss_cold_high_vdd); the short conversion of 126 frames reads 0.115 to 0.153 C rms.
 The planted faults are caught: a start-up slip in the bias by the startup row, a chop order of
 + - + - by seq_bench, a rotation of the unit sources that runs out after unit 8 by seq_bench,
-a park register without its reset by seq_reset, a unit switch drawn onto
-the wrong emitter by LVS, and one unit source drawn onto e1 by the model's temperature_error
-(3.2 to 4.0 C).
+a park register without its reset by seq_reset, a unit switch drawn onto the wrong emitter by
+LVS, C_BE's top-plate link drawn onto a C_S unit by LVS, and one unit source drawn onto e1 by
+the model's temperature_error.
 
 The top and offset benches run the whole circuit with the sequencer in the loop (Icarus
 through d_cosim) and time tout and frame at the pins; both include benches/whole_circuit.inc,
@@ -156,7 +163,9 @@ make test
 | `make signoff` | runs `signoff run` on every configuration side by side |
 
 `.ci/run` does all of it on a clean clone and prints its elapsed time, its CPU time and the
-time of every bench. For commit 68eac6d it took 81.3 minutes and 435 CPU minutes on an otherwise
-idle 8-core machine: the offset bench's 24 runs took 237 run minutes, the model 110 (four runs
-with the whole circuit, 48 seeded runs), the top bench 72 and the model's fault 31. CI's aim of
-120 CPU minutes is missed, and signoff/pending lists it.
+time of every bench. For commit ac99d30 it took 35.6 minutes and 201 CPU minutes on an
+otherwise idle 8-core machine: the offset bench's 24 runs took 84 run minutes, the model 66
+(four runs with the whole circuit, 48 seeded runs), the top bench 26 and the model's fault 18.
+That machine ran the unchanged top bench of signoff/tsense_pnp.toml in 5.7 minutes, against
+17.4 minutes in the run of commit 68eac6d (81.3 minutes and 435 CPU minutes), so the two runs'
+times are not comparable. CI's aim of 120 CPU minutes is missed, and signoff/pending lists it.
