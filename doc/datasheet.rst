@@ -11,13 +11,19 @@ macro.
 
 The IP has two parts: the analog macro tsense (spice/tsense.spice, six blocks at transistor
 level) and its phase sequencer tsense_seq (rtl/tsense_seq.sv), which you synthesise with your
-logic. The PNP core is drawn in common centroid (layout/tsense_pnp.py), and every whole-circuit
-figure below was simulated with that core extracted.
+logic. The PNP core (layout/tsense_pnp.py) and the sampling network (layout/tsense_sampler.py)
+are drawn, each in common centroid, and every whole-circuit figure below was simulated with
+both extracted. The bias, timing cell, integrator and comparator are still schematics.
 
 .. image:: figures/tsense_pnp_layout.png
    :width: 70%
    :alt: The drawn PNP core, with Q1 and Q2 in a checkerboard inside a ring of dummies and the
          nine unit sources below
+
+.. image:: figures/tsense_sampler_layout.png
+   :width: 70%
+   :alt: The drawn sampling network, with C_S and C_BE in one common centroid inside a ring of
+         dummy units, the Coff row, the plate switches and the decode row
 
 Pins
 ----
@@ -72,8 +78,8 @@ Operation
 After you raise en, the sequencer holds the integrator in reset for 32 clocks while the bias
 starts (within 1.1 us at every corner), and then the converter runs freely. A frame has three
 groups in the order offset, V_BE and delta-V_BE. Each group has four chop sub-cycles (+ - - +)
-of two half-periods each, and lasts 31 to 74 us, so a frame (one chop cycle) takes 106 to
-201 us over the corners (139.5 us at tt). The first frame after the start is not timed: frame
+of two half-periods each, and lasts 31 to 74 us, so a frame (one chop cycle) takes 108 to
+203 us over the corners (141.4 us at tt). The first frame after the start is not timed: frame
 stays low through it.
 
 To read a conversion, count your fast clock between tout edges. frame rises at the start of an
@@ -209,8 +215,9 @@ Electrical characteristics
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, R and C high), ff_hot (ff, 1.98 V,
 70 C, R and C low) and ss_cold_high_vdd (ss, 1.98 V, 0 C, R and C high). Transistor figures
-and model figures come from the sign-off run of commit 68eac6d (`.ci/run` on a clean clone,
-PNP core extracted, the other blocks on their schematics with estimated wire loads), the model
+and model figures come from the sign-off run of commit 25e79a1 (`.ci/run` on a clean clone,
+PNP core and sampling network extracted, the other blocks on their schematics with estimated
+wire loads), the model
 with the constants above. The limits are the specification's.
 
 .. list-table::
@@ -247,66 +254,66 @@ with the constants above. The limits are the specification's.
      - model
    * - Resolution, standard conversion of 324 frames, estimate from .noise
      - 0.1 C rms
-     - 0.078 C
-     - 0.079 C
-     - 0.084 C
-     - 0.079 C
+     - 0.080 C
+     - 0.072 C
+     - 0.092 C
+     - 0.073 C
      - model
    * - Resolution, short conversion of 126 frames
      -
-     - 0.125 C
-     - 0.126 C
-     - 0.134 C
-     - 0.127 C
+     - 0.128 C
+     - 0.116 C
+     - 0.147 C
+     - 0.117 C
      - model
    * - Standard conversion time, counter width at 32 MHz
      -
-     - 45.2 ms, 20 bits
-     - 55.7 ms, 20 bits
-     - 34.4 ms, 19 bits
-     - 65.2 ms, 20 bits
+     - 45.8 ms, 20 bits
+     - 56.4 ms, 20 bits
+     - 34.9 ms, 19 bits
+     - 65.9 ms, 20 bits
      - model
    * - Chop cycle (one frame)
      -
-     - 139.5 us
-     - 171.8 us
-     - 106.0 us
-     - 201.0 us
+     - 141.4 us
+     - 173.9 us
+     - 107.6 us
+     - 203.4 us
      - transistors
    * - Model against transistors, chop cycle
      - 0.5 %
+     - 0.063 %
      - 0.061 %
-     - 0.050 %
      - 0.082 %
-     - 0.043 %
+     - 0.049 %
      - model and transistors
    * - Longest phase period
      - 20 us
-     - 13.18 us
-     - 16.07 us
-     - 10.20 us
-     - 18.51 us
+     - 13.36 us
+     - 16.26 us
+     - 10.37 us
+     - 18.73 us
      - transistors
    * - Ratio X against the DC PNP voltages
      - 0.1 % (tt), 0.3 %
-     - 0.0004 %
-     - 0.033 %
-     - 0.0023 %
-     - 0.022 %
+     - 0.030 %
+     - 0.041 %
+     - 0.0041 %
+     - 0.049 %
      - transistors
    * - Residual offset, worst of 8 samples
      - 100 uV
-     - 15.6 uV
-     - 13.3 uV
-     - 15.1 uV
+     - 16.3 uV
+     - 12.8 uV
+     - 13.2 uV
      -
      - transistors
    * - Supply current, output enabled
      - 90 uA (tt)
-     - 47.6 uA
+     - 47.7 uA
      - 38.8 uA
-     - 63.3 uA
-     - 40.7 uA
+     - 63.5 uA
+     - 40.8 uA
      - transistors
    * - Bias start-up after the supply ramp
      - 20 us
@@ -319,7 +326,7 @@ with the constants above. The limits are the specification's.
 The resolution is set by the integrator OTA's own noise above 1 MHz and by vcm's noise, which
 the comparator and the plates that move at each event take up. It falls as the square root of
 the conversion's length. The estimate leaves out the comparator's and I_int's own noise, so the
-standard conversion keeps 16 % of margin at the worst corner (ff_hot).
+standard conversion keeps 8 % of margin at the worst corner (ff_hot).
 
 Conversion modes
 ~~~~~~~~~~~~~~~~
@@ -327,8 +334,8 @@ Conversion modes
 The standard conversion sums 324 frames and the short one 126, both whole rotations of the
 unit sources, and either runs with dem low or high. Only the length sets time, energy and
 noise, so energy x resolution^2 is the same for both. The figures are at tt, 1.8 V, from the
-sign-off run of commit 68eac6d: the supply current and chop cycle of the top bench
-(transistors, PNP core extracted) and the model's resolution estimate.
+sign-off run of commit 25e79a1: the supply current and chop cycle of the top bench
+(transistors, PNP core and sampling network extracted) and the model's resolution estimate.
 
 .. list-table::
    :header-rows: 1
@@ -340,15 +347,15 @@ sign-off run of commit 68eac6d: the supply current and chop cycle of the top ben
      - Resolution
      - Energy x resolution^2
    * - standard
-     - 324 frames, 45.2 ms, 20-bit counter
-     - 3.88 uJ
-     - 0.078 C rms
-     - 23 nJ K^2
+     - 324 frames, 45.8 ms, 20-bit counter
+     - 3.94 uJ
+     - 0.080 C rms
+     - 25 nJ K^2
    * - short
-     - 126 frames, 17.6 ms, 18-bit counter
-     - 1.51 uJ
-     - 0.125 C rms
-     - 23 nJ K^2
+     - 126 frames, 17.8 ms, 18-bit counter
+     - 1.53 uJ
+     - 0.128 C rms
+     - 25 nJ K^2
 
 .. image:: figures/temp_error.png
    :width: 90%

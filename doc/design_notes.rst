@@ -352,7 +352,12 @@ Drawn sampling network
    The top bench of signoff/tsense_sampler.toml, with only the network extracted, read
    -0.024 % at tt. The supply current at tt is 47.7 uA. The model at tt reads C_S = 10.179 pF
    and C_BE = 0.5090 pF from the extracted block (C_S/C_BE = 19.998), 0.075 pF on the summing
-   node, a resolution of 0.073 C for the standard conversion and 0.064 % of model_agreement.
+   node, a resolution of 0.073 C for the standard conversion (on the coarse integral, see
+   Failures while the model was built) and 0.064 % of model_agreement.
+   The summing node's reading subtracts the current through C_int from the injected current,
+   so it is a small difference of large ones, and it read from -0.001 pF (ss_cold, schematic)
+   to 0.29 pF (ff_hot) over the runs of these notes. It enters the model only beside the
+   10.75 pF that T2 hangs on the node, so it is kept as a rough figure.
    The couplings between C_BE's and C_S's plates listed above are of the size that moves the
    ratio by a few hundredths of a percent, and no run separated them from the rest of the
    0.023 % shift at tt.
@@ -470,6 +475,12 @@ Whole-circuit harness
    the flow 3.3, and the rest under 1. Both configurations read SIGNOFF PASS. The aim of 120
    CPU minutes is missed and stands in signoff/pending, because the locked rows alone ask for
    24 offset runs and 8 whole-circuit runs.
+
+   With the sampling network extracted, the clean-clone run of commit 25e79a1 took 48.2 minutes
+   and 281 CPU minutes, and that of commit ac99d30 35.6 minutes and 201 CPU minutes, on the same
+   kind of machine. tsense_pnp's top bench, whose circuit did not change, took 8.9 and 5.7
+   minutes in those runs against 17.4 in the run of 68eac6d, so the machine's speed, and not
+   the extraction, sets most of the difference.
 
 Design failures
 ---------------
@@ -1183,10 +1194,13 @@ Resolution
    subtracts it, so the resolution prints both parts.
 
    The conversion is now 324 frames, and the resolution row is met at every corner. The
-   estimate below is from the sign-off run of commit 68eac6d (`.ci/run` on a clean clone, PNP
-   core extracted, the other blocks on their schematics, model figures). Each part is alone,
-   and the parts add as squares. The estimate leaves out the comparator's and I_int's own
-   noise, which is why the conversion was set 16 % above what the worst corner needs.
+   estimate below is from the sign-off run of commit 25e79a1 (`.ci/run` on a clean clone, PNP
+   core and sampling network extracted, the other blocks on their schematics, model figures),
+   with the covariance integrated on the fine grid. Each part is alone, and the parts add as
+   squares. The estimate leaves out the comparator's and I_int's own noise. The conversion was
+   set 16 % above what the worst corner needed on the coarse integral, and the fine one leaves
+   8 % at ff_hot. The sign-off run of commit 68eac6d, on the coarse integral with the sampling
+   network on its schematic, read 0.078, 0.079, 0.084 and 0.079 C.
 
    .. list-table::
       :header-rows: 1
@@ -1198,34 +1212,34 @@ Resolution
         - ff_hot
         - ss_cold_high_vdd
       * - Standard conversion, 324 frames
-        - 0.078 C
-        - 0.079 C
-        - 0.084 C
-        - 0.079 C
+        - 0.080 C
+        - 0.072 C
+        - 0.092 C
+        - 0.073 C
       * - Short conversion, 126 frames
-        - 0.125 C
-        - 0.126 C
-        - 0.134 C
-        - 0.127 C
+        - 0.128 C
+        - 0.116 C
+        - 0.147 C
+        - 0.117 C
       * - One frame
-        - 1.40 C
-        - 1.42 C
-        - 1.51 C
-        - 1.43 C
+        - 1.44 C
+        - 1.30 C
+        - 1.65 C
+        - 1.31 C
       * - OTA's own noise, 324 frames
-        - 0.059 C
-        - 0.065 C
         - 0.061 C
-        - 0.059 C
+        - 0.055 C
+        - 0.069 C
+        - 0.054 C
       * - vcm's noise, 324 frames
+        - 0.048 C
+        - 0.045 C
+        - 0.054 C
         - 0.047 C
-        - 0.042 C
-        - 0.050 C
-        - 0.052 C
       * - Counter at 32 MHz, 324 frames
         - 0.019 C
         - 0.014 C
-        - 0.028 C
+        - 0.027 C
         - 0.014 C
       * - kT/C, 324 frames
         - 0.004 C
@@ -1233,10 +1247,10 @@ Resolution
         - 0.004 C
         - 0.003 C
       * - Standard conversion time
-        - 45.2 ms
-        - 55.7 ms
-        - 34.4 ms
-        - 65.2 ms
+        - 45.8 ms
+        - 56.4 ms
+        - 34.9 ms
+        - 65.9 ms
 
    Before that, with 126 frames, the row was missed at every corner (0.120 to 0.150 C, commit
    001f6c1), and three attempts were made on the circuit:
@@ -1264,7 +1278,8 @@ Transient check of the estimate
    times. The first model estimate gave 2.00 C for the same density. The estimate above, with
    the injected density as the OTA's own noise (which it is, since the source sits between vcm
    and the input pair), gives 3.92 C. Each run took about 22 CPU minutes. The check was not
-   repeated on the filtered reference.
+   repeated on the filtered reference, nor after the estimate's integral moved to a fine grid
+   (Failures while the model was built), so the 3.92 C is a figure of the coarse integral.
 
    .. list-table::
       :header-rows: 1
@@ -1298,6 +1313,17 @@ Failures while the model was built
 
       * - Failure and cause
         - Fix
+      * - With the sampling network extracted the resolution read 0.095 C at ss_cold and ff_hot
+          against 0.079 and 0.084 C on the schematic, and 0.072 C at ss_cold_high_vdd against
+          0.079 C, although the .noise densities of both runs agree to every digit. Swapping the
+          switch charges or the restart delays of the extracted run for the schematic's (the
+          restart delays differ by 0.2 % at most) moved the OTA's part at ss_cold between 0.053
+          and 0.084 C. The covariance
+          integral sampled cos(2 pi f dt) on the .noise grid of ten points a decade, which
+          aliases for separations of tens of us.
+        - The density is interpolated onto a uniform grid at 0.2 / (longest separation), about
+          1 kHz for a frame. The OTA's part at ss_cold then reads 0.0545 C for both runs and for
+          every swap, and a grid four times finer changes it by less than 1e-6.
       * - The sampler walk read 0.06 to 1.04 pC for halves that carry 0.45 and 0.9 pC. Its
           events came every 1.25 us, but the plates move only after the hold (1.1 us at tt), so
           each charge fell into the next half's window.

@@ -58,7 +58,7 @@ units, the Coff row north of it, the plate switches above and the decode row alo
 edge](doc/figures/tsense_sampler_layout.png)
 
 The limits are the specification's. Every figure comes from the sign-off run of `.ci/run` on
-a clean clone of commit ac99d30 with an empty HOME (`signoff run` on signoff/tsense.toml,
+a clean clone of commit 25e79a1 with an empty HOME (`signoff run` on signoff/tsense.toml,
 signoff/tsense_pnp.toml and signoff/tsense_sampler.toml, all three SIGNOFF PASS). The PNP core
 and the sampling network are drawn, and every whole-circuit bench of signoff/tsense.toml runs
 both extracted (capacitance only). signoff/tsense_pnp.toml and signoff/tsense_sampler.toml each
@@ -85,7 +85,7 @@ model figures, with block parameters from the same run.
 | temperature_error_dem (dem high) | at most 1.5 C, 16 samples | 0.006 to 0.251 C | 0.023 to 0.213 C | 0.016 to 0.341 C | | model | PNP core, sampler |
 | temperature_error_body (stretch) | at most 0.5 C | 0.0022 C | 0.028 C | 0.024 C | 0.028 C | model | PNP core, sampler |
 | temperature_error_body_dem (stretch) | at most 0.5 C | 0.0022 C | 0.028 C | 0.024 C | 0.028 C | model | PNP core, sampler |
-| resolution (stretch), 324 frames | at most 0.1 C rms | 0.073 C | 0.095 C | 0.095 C | 0.072 C | model, estimate from .noise | PNP core, sampler |
+| resolution (stretch), 324 frames | at most 0.1 C rms | 0.080 C | 0.072 C | 0.092 C | 0.073 C | model, estimate from .noise | PNP core, sampler |
 | model_agreement | at most 0.5 % | 0.063 % | 0.061 % | 0.082 % | 0.049 % | model and whole circuit | PNP core, sampler |
 | sequencer_reset | 0 unknown outputs | 0 | | | | seq_reset (Icarus) | |
 | sequencer_setup | slack at least 0 | 797.9 ns | | | | seq_flow (slow and fast, 5 % derate) | |
@@ -107,7 +107,7 @@ Every row of the specification is met at every corner, and the crossings of the 
 (`make crossings`, outside CI, run before the sink was mirrored and the network drawn) met the
 transistor rows too; the design notes keep those results. The resolution is met by the
 standard conversion of 324 frames (36 rotations of the unit sources, 45.8 ms at tt and 65.9 ms
-at ss_cold_high_vdd); the short conversion of 126 frames reads 0.115 to 0.153 C rms.
+at ss_cold_high_vdd); the short conversion of 126 frames reads 0.116 to 0.147 C rms.
 The planted faults are caught: a start-up slip in the bias by the startup row, a chop order of
 + - + - by seq_bench, a rotation of the unit sources that runs out after unit 8 by seq_bench,
 a park register without its reset by seq_reset, a unit switch drawn onto the wrong emitter by
@@ -163,9 +163,10 @@ make test
 | `make signoff` | runs `signoff run` on every configuration side by side |
 
 `.ci/run` does all of it on a clean clone and prints its elapsed time, its CPU time and the
-time of every bench. For commit ac99d30 it took 35.6 minutes and 201 CPU minutes on an
-otherwise idle 8-core machine: the offset bench's 24 runs took 84 run minutes, the model 66
-(four runs with the whole circuit, 48 seeded runs), the top bench 26 and the model's fault 18.
-That machine ran the unchanged top bench of signoff/tsense_pnp.toml in 5.7 minutes, against
-17.4 minutes in the run of commit 68eac6d (81.3 minutes and 435 CPU minutes), so the two runs'
-times are not comparable. CI's aim of 120 CPU minutes is missed, and signoff/pending lists it.
+time of every bench. For commit 25e79a1 it took 48.2 minutes and 281 CPU minutes on an
+otherwise idle 8-core machine: the offset bench's 24 runs took 111 run minutes, the model 100
+(four runs with the whole circuit, 48 seeded runs), the top bench 38 and the model's fault 21.
+The same machine's speed varies from run to run: the unchanged top bench of
+signoff/tsense_pnp.toml took 8.9 minutes in that run, 5.7 minutes in the run of commit ac99d30
+(35.6 minutes and 201 CPU minutes) and 17.4 minutes in the run of commit 68eac6d (81.3 minutes
+and 435 CPU minutes). CI's aim of 120 CPU minutes is missed, and signoff/pending lists it.
