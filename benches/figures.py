@@ -194,7 +194,8 @@ def netlist_lines(path):
             if not words or words[0].startswith("*"):
                 continue
             if words[0].startswith("+") and lines:
-                lines[-1] += [words[0][1:]] * bool(words[0][1:]) + words[1:]
+                first = words[0][1:]
+                lines[-1] += ([first] if first else []) + words[1:]
                 continue
             lines.append(words)
     return lines

@@ -725,7 +725,7 @@ def main(argv):
         if not math.isfinite(value):
             raise NoiseError(f"{name} is not finite")
     for name, value in values:
-        print(f"{name} = {value:.6g}", flush=True)
+        print(f"{name} = {value:.9g}", flush=True)
     return 0
 
 

@@ -12,8 +12,10 @@ macro.
 The IP has two parts: the analog macro tsense (spice/tsense.spice, six blocks at transistor
 level) and its phase sequencer tsense_seq (rtl/tsense_seq.sv), which you synthesise with your
 logic. The PNP core (layout/tsense_pnp.py) and the sampling network (layout/tsense_sampler.py)
-are drawn, each in common centroid, and every whole-circuit figure below was simulated with
-both extracted. The bias, timing cell, integrator and comparator are still schematics.
+are drawn, each in common centroid, and the electrical tables below come from runs with both
+extracted. The bias, timing cell, integrator and comparator are still schematics. The worked
+example and the two plots come from earlier runs, named where they stand, with the sampling
+network on its schematic.
 
 .. image:: figures/tsense_pnp_layout.png
    :width: 70%
@@ -147,8 +149,10 @@ Worked example
 ~~~~~~~~~~~~~~
 
 The whole circuit at tt (top bench at 0, 35 and 70 C, `signoff sim signoff/tsense.toml top
---corner tt --at temp=0,35,70`, PNP core extracted) gives these group times for one frame. The
-counts are those of 32 frames at 32 MHz, a shorter sum than a conversion, which keeps the
+--corner tt --at temp=0,35,70`) gives these group times for one frame. The counts date from
+commit 8b4c309, with the PNP core extracted and the sampling network on its schematic, and
+were not rerun for the drawn network.
+They are those of 32 frames at 32 MHz, a shorter sum than a conversion, which keeps the
 numbers short.
 
 .. list-table::

@@ -354,6 +354,11 @@ Drawn sampling network
    and C_BE = 0.5090 pF from the extracted block (C_S/C_BE = 19.998), 0.075 pF on the summing
    node, a resolution of 0.073 C for the standard conversion (on the coarse integral, see
    Failures while the model was built) and 0.064 % of model_agreement.
+   spice/tsense.spice keeps its estimates for the routes from the timing cell into the network
+   (5 to 15 fF a line), which were meant to cover the part inside the network too. That part is
+   now extracted as well, so those lines carry it twice, on the heavy side, until the timing
+   cell is drawn.
+
    The summing node's reading subtracts the current through C_int from the injected current,
    so it is a small difference of large ones, and it read from -0.001 pF (ss_cold, schematic)
    to 0.29 pF (ff_hot) over the runs of these notes. It enters the model only beside the
@@ -1324,6 +1329,11 @@ Failures while the model was built
         - The density is interpolated onto a uniform grid at 0.2 / (longest separation), about
           1 kHz for a frame. The OTA's part at ss_cold then reads 0.0545 C for both runs and for
           every swap, and a grid four times finer changes it by less than 1e-6.
+      * - Once the estimate moved to the fine grid, the noise check's test on reused waves failed
+          by 1e-6. It compared the printed ratio to the model with the ratio of two printed
+          figures, and each was rounded to six digits.
+        - benches/noise_check.py prints its figures with nine digits, and the test keeps its
+          assertion.
       * - The sampler walk read 0.06 to 1.04 pC for halves that carry 0.45 and 0.9 pC. Its
           events came every 1.25 us, but the plates move only after the hold (1.1 us at tt), so
           each charge fell into the next half's window.

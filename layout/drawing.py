@@ -1,5 +1,8 @@
 # Layout drawing helpers
 
+import struct
+import zlib
+
 import klayout.db as db
 
 
@@ -42,3 +45,19 @@ class Drawing:
         index = self.layout.layer(*self.pins[layer])
         self.cell.shapes(index).insert(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
         self.cell.shapes(index).insert(db.Text(name, db.Trans(nm((x1 + x2) / 2), nm((y1 + y2) / 2))))
+
+
+def write(layout, cell, path):
+    """Write the layout as GDS and report the cell's size."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    box = cell.dbbox()
+    print(f"wrote {path} ({box.width():.2f} x {box.height():.2f} um)")
+
+
+def with_note(png, note):
+    """The PNG with a tEXt chunk after its header, so that the file names its generator."""
+    body = b"Comment\0" + note.encode()
+    chunk = struct.pack(">I", len(body)) + b"tEXt" + body + struct.pack(">I", zlib.crc32(b"tEXt" + body))
+    header_end = 8 + 4 + 4 + 13 + 4
+    return png[:header_end] + chunk + png[header_end:]

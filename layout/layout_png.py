@@ -2,12 +2,12 @@
 # on the command line (default: every drawn cell)
 
 import os
-import struct
 import sys
-import zlib
 from pathlib import Path
 
 import klayout.lay as lay
+
+from drawing import with_note
 
 ROOT = Path(__file__).parent.parent
 CELLS = ["tsense_pnp", "tsense_sampler"]
@@ -17,14 +17,6 @@ PROPERTIES = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky1
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44), (68, 20), (68, 44), (69, 20),
          (69, 44), (70, 20), (70, 44), (71, 20), (71, 44), (72, 20), (89, 44)}
 WIDTH = 1000
-
-
-def with_note(png, note):
-    """The PNG with a tEXt chunk after its header, so that the file names its generator."""
-    body = b"Comment\0" + note.encode()
-    chunk = struct.pack(">I", len(body)) + b"tEXt" + body + struct.pack(">I", zlib.crc32(b"tEXt" + body))
-    header_end = 8 + 4 + 4 + 13 + 4
-    return png[:header_end] + chunk + png[header_end:]
 
 
 def render(cell):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from layout_png import with_note
+from drawing import with_note
 
 ROOT = Path(__file__).parent.parent
 OUTPUT = ROOT / "build" / "layout" / "tsense_floorplan.gds"

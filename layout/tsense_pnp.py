@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from drawing import Drawing as BaseDrawing, nm
+from drawing import Drawing as BaseDrawing, nm, write
 
 ROOT = Path(__file__).parent.parent
 OUTPUT = ROOT / "build" / "layout" / "tsense_pnp.gds"
@@ -271,10 +271,7 @@ def build():
 def main():
     print(f"drawing tsense_pnp from {PNP_CELL}")
     layout, top = build()
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(OUTPUT))
-    box = top.dbbox()
-    print(f"wrote {OUTPUT} ({box.width():.2f} x {box.height():.2f} um)")
+    write(layout, top, OUTPUT)
 
 
 if __name__ == "__main__":

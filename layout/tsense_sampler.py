@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from drawing import Drawing as BaseDrawing, nm
+from drawing import Drawing as BaseDrawing, nm, write
 
 ROOT = Path(__file__).parent.parent
 OUTPUT = ROOT / "build" / "layout" / "tsense_sampler.gds"
@@ -661,10 +661,7 @@ def build():
 
 def main():
     layout, top = build()
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(OUTPUT))
-    box = top.dbbox()
-    print(f"wrote {OUTPUT} ({box.width():.2f} x {box.height():.2f} um)")
+    write(layout, top, OUTPUT)
 
 
 if __name__ == "__main__":

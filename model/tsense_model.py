@@ -347,8 +347,8 @@ def event_weights(blocks, vbe, dvbe, source="ota"):
 
 # Frequency step of the covariance integral, as a fraction of 1 / (longest separation)
 # The integrand oscillates as cos(2 pi f dt), so the .noise grid of ten points a decade aliases
-# it for separations of tens of us: single timing parameters moved by 0.1 % swung the OTA term
-# at ss_cold between 0.053 and 0.084 C. A uniform grid at this step converges to 1e-6.
+# it for separations of tens of us: timing parameters moved by 0.2 % at most swung the OTA term
+# at ss_cold between 0.053 and 0.084 C. A grid four times finer moves it by less than 1e-6.
 COVARIANCE_STEP = 0.2
 COVARIANCE_CHUNK = 20000
 
@@ -365,7 +365,8 @@ def group_covariance(times, weights, corners, density):
     step = COVARIANCE_STEP / span
     count = max(int(math.ceil((freqs[-1] - freqs[0]) / step)), 1)
     grid = np.linspace(freqs[0], freqs[-1], count + 1)
-    power = np.exp(np.interp(np.log(grid), np.log(freqs), 2 * np.log(values)))
+    with np.errstate(divide="ignore"):
+        power = np.exp(np.interp(np.log(grid), np.log(freqs), 2 * np.log(values)))
     power *= grid[1] - grid[0]
     power[[0, -1]] /= 2
 

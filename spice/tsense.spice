@@ -71,7 +71,9 @@ Cc_blank_vcm blank vcm 0.03f
 * Timing to sampler
 * The breaks, the latched group lines and the local bias run into the sampling network to the
 * plate drivers and the Coff current limits. The other latched lines end at the decode on its
-* near edge.
+* near edge. The drawn network's extraction now holds the part of these routes inside it, so
+* the estimates count that part twice and stand on the heavy side until the timing cell is
+* drawn.
 Cw_vbp_l vbp_l vss 10f
 Cw_vbn_l vbn_l vss 10f
 Cw_ph_l ph_l vss 5f

@@ -524,9 +524,8 @@ def test_bench_on_reused_waves(tmp_path):
         assert figures_read[f"sigma_t_seed{seed}_c"] == pytest.approx(math.sqrt(np.mean(temps[-1] ** 2)), rel=1e-4)
     assert figures_read["sigma_t_pooled_c"] == pytest.approx(math.sqrt(np.mean(np.concatenate(temps) ** 2)),
                                                              rel=1e-4)
-    # Compare to the printed precision, six significant digits on each side
     assert figures_read["ratio_to_model_injected"] == pytest.approx(
-        figures_read["sigma_t_pooled_c"] / figures_read["model_injected_ota_c"], rel=1e-5)
+        figures_read["sigma_t_pooled_c"] / figures_read["model_injected_ota_c"])
 
 
 def file_constants():
