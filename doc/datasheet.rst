@@ -72,7 +72,7 @@ between the sequencer and the macro only.
      - phase controls of the sampler, integrator and PNP core
    * - cmp
      - macro to sequencer
-     - comparator output, which clocks the sequencer's event domain
+     - comparator output, a short high pulse at each event, whose rising edge clocks the sequencer's event domain
 
 Operation
 ---------

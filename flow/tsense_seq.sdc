@@ -2,7 +2,8 @@
 
 # Clocks
 create_clock -name clk -period 1000 [get_ports clk]
-# cmp edges come at least 7 us apart and no level lasts under 3.2 us, so a 2 us event clock bounds every event path.
+# cmp rises once at each event, at least one half-period (over 3.2 us) apart, so a 2 us event clock bounds every event path.
+# Its high level is a pulse that ends as soon as ph has switched, so this waveform does not describe it and its width is not checked here.
 create_clock -name cmp -period 2000 [get_ports cmp]
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
