@@ -77,7 +77,7 @@ figures: rtl layout
 		--run "signoff sim signoff/tsense.toml top --corner tt --at temp=0,35,70"
 
 # Run each block's shortest bench at the crossings of the ranges, outside sign-off
-CROSSINGS := ss_cold,ss_cold_high_vdd,ff_hot_low_vdd,ss_cold_rc_low,ff_hot_rc_high
+CROSSINGS := ss_cold,ss_cold_high_vdd,ff_cold_rc_high,ff_hot_low_vdd,ss_cold_rc_low,ff_hot_rc_high
 JOBS ?= 5
 
 crossings: rtl layout

@@ -26,7 +26,13 @@ XQ1 vss vss emitter1 sky130_fd_pr__pnp_05v5_W3p40L3p40
 * Stack at ss_cold 1.00 V (source 0.17, cascode 0.10, I*R 0.05, V_EB 0.68).
 XMC3 mid8 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shared unit source
 XMC4 sense8 vbpc mid8 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shared unit cascode
-XRC sense8 emitter8 vss sky130_fd_pr__res_high_po w=0.35 l=54 $ 54 kohm, delta-V_BE/R = 1 uA at 27 C
+* Four 1.41 um units, 55 kohm in all, give 1 uA at 27 C. A 0.35 um strip would lose 3 % of
+* its width to the narrow poly of fast transistors, so the unit current and every phase
+* period would move by 7 % between ff and ss.
+XRC1 sense8 rc1 vss sky130_fd_pr__res_high_po_1p41 l=58.2
+XRC2 rc1 rc2 vss sky130_fd_pr__res_high_po_1p41 l=58.2
+XRC3 rc2 rc3 vss sky130_fd_pr__res_high_po_1p41 l=58.2
+XRC4 rc3 emitter8 vss sky130_fd_pr__res_high_po_1p41 l=58.2
 XQ2A vss vss emitter8 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ eight repeated units, ratio 8 for delta-V_BE
 XQ2B vss vss emitter8 sky130_fd_pr__pnp_05v5_W3p40L3p40
 XQ2C vss vss emitter8 sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -254,6 +260,9 @@ Cw_emitter1 emitter1 vss 5f
 Cw_mid8 mid8 vss 1f
 Cw_sense8 sense8 vss 5f
 Cw_emitter8 emitter8 vss 8f
+Cw_rc1 rc1 vss 2f
+Cw_rc2 rc2 vss 2f
+Cw_rc3 rc3 vss 2f
 Cw_mirror mirror vss 2f
 Cw_tail tail vss 2f
 Cw_midn midn vss 1f
