@@ -15,7 +15,7 @@ PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44),
-    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "lvtn": (125, 44),
 }
 PINS = {"met1": (68, 16), "met2": (69, 16)}
 
@@ -213,6 +213,7 @@ def build():
     draw.box("nsdm", first - 2.4, 3.73, last + 2.4, 4.42)
     draw.box("psdm", first - 2.125, 4.42, last + 2.125, SOURCE[1] + 0.125)
     draw.box("nsdm", column_x(1) - 1.375, SWITCH[0] - 0.125, column_x(9) + 1.375, SWITCH[1] + 0.125)
+    draw.box("lvtn", column_x(1) - 1.375, SWITCH[0] - 0.125, column_x(9) + 1.375, SWITCH[1] + 0.125)
 
     # Lay the bias strips
     draw.box("poly", first - 2.75, VBP_GATE[0], last + 2.13, VBP_GATE[1])
