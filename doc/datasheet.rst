@@ -396,7 +396,9 @@ Supply and headroom
 Offset charge from the supply
    As in the original, Coff1 and Coff2 take their charge from vdd. At 1.8 V the charge is
    smaller, so the half-periods are shorter for the same capacitors, and they grow with the
-   supply: the longest phase period falls at ss, 1.98 V, 0 C.
+   supply. They also grow as the PTAT unit current falls at 0 C and high R, so the longest
+   phase period falls at 1.98 V, 0 C with R and C high. Fast transistors come with narrow
+   poly, which makes the PTAT resistor slightly narrower, so ff is the longest there.
 
 MIM capacitors
    The capacitors are the kit's cap_mim_m3_1 in 0.25 pF units (C_S 40, C_BE 2, Coff1 2, Coff2

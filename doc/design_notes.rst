@@ -547,6 +547,16 @@ Design failures
        group, about 0.06 % of the ratio.
      - 3.4 pF on vbp and vbpc in the PNP block did not help and was taken out. The drift came
        from vcm through C_S, and went with the comparator's kick on vbn (next row): 9 uV.
+   * - pnp
+     - The model bench stopped at ss_cold sample 6, whose e2 missed its V_BE polynomial by
+       44.5 uV (clean-clone run of commit d9ae607). The bias's new resistor units had moved
+       every later device's mismatch draw, so the sample was new. At ss, 1.62 V, 0 C a regular
+       NMOS switch on e2 (0.75 V, gate at 1.62 V) sits in weak inversion. In 40 seeded runs of
+       the unit deck the largest switch drop had a median of 0.27 V, and in that sample one
+       switch could not pass its unit current and pushed the unit source out of saturation.
+     - The switches are lvt, under an lvtn layer over the switch row. Over the same 40 seeds
+       the largest drop is 14 mV, and no ss_cold sample of the model bench misses its
+       polynomials by more than 0.02 uV.
    * - cmp
      - The ratio read -0.12 % at tt, from C_S's charge in the delta-V_BE group. The second
        stage's output swings rail to rail at every event and pulled the shared vbn down by
@@ -605,6 +615,15 @@ Design failures
      - Mirror ratios of w=4 to w=48 were off by about 30 %, because the devices fall in
        different width bins of the models. Short lvt mirrors carried 1.6 times their ratio.
      - Mirrors are kept within one bin (W of 7 um or more) and at l=1.25 um.
+   * - bias
+     - The longest phase period read 20.03 us at ff, 1.98 V, 0 C with R and C high (top bench,
+       commit b8bc162). The 0.35 um high-po resistor that sets the unit current takes its width
+       from the kit's poly CD, which follows the transistor corner. It was 3 % narrower than at
+       tt, and the unit current read 0.781 uA there against 0.836 uA at ss, 1.98 V, 0 C, with
+       the same 49.68 mV across the resistor.
+     - The resistor is four 1.41 um units (55 kohm), whose width moves by 0.8 %. The unit
+       current reads 0.801 and 0.814 uA, and the phase period 19.57 us at ff_cold_rc_high, a
+       corner of the sign-off configuration with the row phase_period_ff_cold.
    * - integrator
      - Single wide PMOS sources gave 22 % less current than the same width as unit devices.
      - Repeated unit devices.
@@ -646,12 +665,14 @@ Design failures
 Crossings of the ranges
 -----------------------
 
-Before the corners were closed, each block's shortest bench was run once at the crossings of
-the specification's ranges: startup for the bias, ota for the integrator, and top for the PNP
-core, sampler and comparator, which have no shorter bench (`make crossings`, through
-benches/crossings/tsense_crossings.toml, PNP core extracted). ss_cold_high_vdd is also a corner
-of the sign-off configuration, with its own phase_period_high_vdd row. Every run met every row
-that the specification sets at every corner.
+Each block's shortest bench is run at the crossings of the specification's ranges: startup for
+the bias, ota for the integrator, and top for the PNP core, sampler and comparator, which have
+no shorter bench (`make crossings`, through benches/crossings/tsense_crossings.toml). The table
+comes from `signoff sim` runs of these benches without mismatch: top on commit ddc02ad, with the
+PNP core and the sampling network extracted, and startup and ota on commit d9ae607, whose bias
+and integrator are the same. ss_cold_high_vdd and ff_cold_rc_high are
+also corners of the sign-off configuration, with their own rows phase_period_high_vdd and
+phase_period_ff_cold. Every run meets every row that the specification sets at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -666,52 +687,63 @@ that the specification sets at every corner.
      - Phase margin
      - Start-up
    * - ss, 1.62 V, 0 C, R and C high (ss_cold)
-     - -0.027 %
-     - 16.34 us
-     - 7.52 us
-     - 39 uV
+     - -0.052 %
+     - 16.65 us
+     - 7.78 us
+     - 32 uV
      - 79.0 dB
-     - 85.0 deg
-     - 1.1 us
+     - 85.1 deg
+     - 1.2 us
    * - ss, 1.98 V, 0 C, R and C high (ss_cold_high_vdd)
-     - -0.014 %
-     - 18.80 us
-     - 9.06 us
-     - 24 uV
+     - -0.047 %
+     - 19.18 us
+     - 9.37 us
+     - 18 uV
      - 78.6 dB
      - 85.1 deg
+     - 0.1 us
+   * - ff, 1.98 V, 0 C, R and C high (ff_cold_rc_high)
+     - -0.044 %
+     - 19.57 us
+     - 9.59 us
+     - 16 uV
+     - 78.1 dB
+     - 85.5 deg
      - 0 us
    * - ff, 1.62 V, 70 C, R and C low (ff_hot_low_vdd)
-     - -0.040 %
-     - 9.29 us
-     - 3.90 us
-     - 78 uV
+     - -0.017 %
+     - 8.85 us
+     - 3.86 us
+     - 54 uV
      - 78.6 dB
      - 71.6 deg
      - 0.4 us
    * - ss, 1.62 V, 0 C, R and C low (ss_cold_rc_low)
-     - -0.033 %
-     - 9.70 us
-     - 4.46 us
-     - 48 uV
+     - -0.026 %
+     - 9.97 us
+     - 4.64 us
+     - 34 uV
      - 79.0 dB
      - 74.7 deg
      - 1.0 us
    * - ff, 1.98 V, 70 C, R and C high (ff_hot_rc_high)
-     - -0.018 %
-     - 17.82 us
-     - 7.93 us
-     - 50 uV
+     - -0.011 %
+     - 16.89 us
+     - 7.82 us
+     - 38 uV
      - 76.8 dB
      - 82.7 deg
      - 0.1 us
 
 The emitter error is the largest error of e1 or e2 against its DC value at the end of a
-sampling window in which a capacitor is connected to it. The shortest T1, 3.90 us at ff,
-1.62 V, 70 C, stays above the 3.2 us of the plan's budget, and its emitter error of 78 uV is the
+sampling window in which a capacitor is connected to it. The shortest T1, 3.86 us at ff,
+1.62 V, 70 C, stays above the 3.2 us of the plan's budget, and its emitter error of 54 uV is the
 largest of the crossings, but it enters the ratio only through the + - - + sum and the ratio
-there is -0.040 %. The longest phase period, 18.80 us at ss, 1.98 V, 0 C, leaves 6 % to the
-20 us limit, and the chop cycle there lasts 202.7 us.
+there is -0.017 %. The phase periods grow with the offset charge from the supply and with the
+fall of the PTAT unit current at 0 C and high R. The longest, 19.57 us at ff, 1.98 V, 0 C with
+R and C high, leaves 2.1 % to the 20 us limit, and the chop cycle there lasts 212.6 us. The
+unit current is 0.801 uA there against 0.814 uA at ss, 1.98 V, 0 C, because fast transistors
+come with narrow poly and the PTAT resistor is then slightly narrower (Design failures, bias).
 
 Ratio at the typical corner
 ---------------------------

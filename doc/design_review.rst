@@ -206,8 +206,9 @@ one reviewer who had no part in the plan.
      - the fault tests/faults/pnp_unit8_on_e1.patch on the temperature_error row (unit 8 on
        e1, ratio 3.5): 3.2 to 4.0 C with two samples at each of the three corners.
    * - 16
-     - The longest phase period falls at ss, 1.98 V, 0 C, where the offset charge from the
-       supply is largest, and no corner ran it. A review run read 18.82 us there.
+     - The phase periods are longest at 1.98 V and 0 C, where the offset charge from the
+       supply is largest, and no corner ran there. A review run read 18.82 us at ss, 1.98 V,
+       0 C.
      - medium
      - The configuration adds the corner ss_cold_high_vdd (ss, 1.98 V, 0 C, R and C high) and
        the row phase_period_high_vdd. The other crossings run outside CI (make crossings).
@@ -360,3 +361,22 @@ the blocks not yet drawn keep the row coupling_budgets in signoff/pending.
        126 frames remain as a short mode.
      - The resolution row prints the frames, the conversion time and the counter width at
        every corner; the datasheet gives both modes.
+
+Cases found in later runs
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - Fast transistors narrow the 0.35 um PTAT resistor, so at ff, 1.98 V, 0 C, R high the
+       phase period read 20.03 us.
+     - medium
+     - Four 1.41 um resistor units.
+     - phase_period_ff_cold row at ff_cold_rc_high.
