@@ -3,7 +3,7 @@ tsense datasheet
 
 tsense is a body-temperature sensor for SKY130 at 1.8 V. It reads 0 to 70 C and, after one
 trim at 35 C, stays within 1.5 C of the true temperature at every process corner and mismatch
-sample of the error model, and within 0.35 C when it rotates its current sources (dem high). Two substrate PNPs give V_BE and delta-V_BE, a charge-balancing
+sample of the error model, and within 0.19 C when it rotates its current sources (dem high). Two substrate PNPs give V_BE and delta-V_BE, a charge-balancing
 oscillator turns an offset signal, V_BE and delta-V_BE into periods in turn, and your chip's
 counter measures those periods on one pin. You compute the temperature from three counts with
 the formula below, so the sensor needs no reference voltage, no ADC and no trimming inside the
@@ -78,19 +78,19 @@ Operation
 ---------
 
 After you raise en, the sequencer holds the integrator in reset for 32 clocks while the bias
-starts (within 1.1 us at every corner), and then the converter runs freely. A frame has three
+starts (within 1.2 us at every corner), and then the converter runs freely. A frame has three
 groups in the order offset, V_BE and delta-V_BE. Each group has four chop sub-cycles (+ - - +)
-of two half-periods each, and lasts 31 to 74 us, so a frame (one chop cycle) takes 108 to
-203 us over the corners (141.4 us at tt). The first frame after the start is not timed: frame
-stays low through it.
+of two half-periods each, and lasts 30 to 78 us, so a frame (one chop cycle) takes 105 to
+213 us over the corners (141.4 us at tt; sign-off run of Electrical characteristics). The first
+frame after the start is not timed: frame stays low through it.
 
 To read a conversion, count your fast clock between tout edges. frame rises at the start of an
 offset group, and the next three tout edges end the offset, V_BE and delta-V_BE groups. Add the
 counts of each group over 324 frames (36 rotations of the unit sources) to get N_off, N_BE and
-N_dBE. This standard conversion takes 45.2 ms at tt and 65.2 ms at the slowest corner (ss,
-1.98 V, 0 C), and with a 32 MHz counter each sum needs 20 bits. A short conversion of 126
-frames takes 17.6 ms at tt and 25.3 ms at the slowest corner, with 18-bit sums (19 bits at the
-slowest corner), at 1.6 times the noise (Conversion modes). If you lower oe, tout makes one
+N_dBE. This standard conversion takes 45.9 ms at tt and 68.9 ms at the slowest corner (ff,
+1.98 V, 0 C, R and C high), and with a 32 MHz counter each sum needs 20 bits. A short
+conversion of 126 frames takes 17.8 ms at tt and 26.8 ms at the slowest corner, with 18-bit
+sums (19 bits at the slowest corner), at 1.6 times the noise (Conversion modes). If you lower oe, tout makes one
 last edge to close the delta-V_BE group that is running, and then holds.
 
 Raise dem to rotate the unit current sources of the PNP pair. Q1 is fed by one of nine equal
@@ -143,7 +143,8 @@ with the constants of model/constants.json:
 The constants were fitted once to the model at tt without mismatch (model/fit_constants.py),
 and hold unchanged for every corner and unit. The trim is the only value that you store per
 unit, and it is a digital correction after the counter. Over the model's 48 mismatch samples at
-tt, ss_cold and ff_hot, T_trim lies between -4.2 and +3.3 C.
+tt, ss_cold and ff_hot in the sign-off run of Electrical characteristics, T_trim lies between
+-3.6 and +3.9 C.
 
 Worked example
 ~~~~~~~~~~~~~~
@@ -218,15 +219,16 @@ Electrical characteristics
 --------------------------
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, R and C high), ff_hot (ff, 1.98 V,
-70 C, R and C low) and ss_cold_high_vdd (ss, 1.98 V, 0 C, R and C high). Transistor figures
-and model figures come from the sign-off run of commit 25e79a1 (`.ci/run` on a clean clone,
+70 C, R and C low), ss_cold_high_vdd (ss, 1.98 V, 0 C, R and C high) and ff_cold_rc_high (ff,
+1.98 V, 0 C, R and C high). Transistor figures and model figures come from the sign-off run of
+commit 5308fc7 (`.ci/run` on a clean clone,
 PNP core and sampling network extracted, the other blocks on their schematics with estimated
 wire loads), the model
 with the constants above. The limits are the specification's.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 12 12 12 12 12 14
+   :widths: 24 10 10 10 10 12 12 12
 
    * - Parameter
      - Limit
@@ -234,33 +236,38 @@ with the constants above. The limits are the specification's.
      - ss_cold
      - ff_hot
      - ss_cold_high_vdd
+     - ff_cold_rc_high
      - Source
    * - Temperature error after trim, 0 to 70 C, worst of 16 samples, dem low
      - 1.5 C
-     - 0.48 C
-     - 0.42 C
-     - 0.56 C
+     - 0.41 C
+     - 0.45 C
+     - 0.46 C
+     -
      -
      - model
    * - The same, dem high
      - 1.5 C
-     - 0.25 C
-     - 0.21 C
-     - 0.34 C
+     - 0.13 C
+     - 0.17 C
+     - 0.19 C
+     -
      -
      - model
    * - Temperature error after trim, 30 to 45 C, no mismatch
      - 0.5 C
      - 0.002 C
-     - 0.028 C
-     - 0.024 C
-     - 0.028 C
+     - 0.018 C
+     - 0.014 C
+     - 0.018 C
+     - 0.008 C
      - model
    * - Resolution, standard conversion of 324 frames, estimate from .noise
      - 0.1 C rms
      - 0.080 C
      - 0.072 C
      - 0.092 C
+     - 0.074 C
      - 0.073 C
      - model
    * - Resolution, short conversion of 126 frames
@@ -268,61 +275,70 @@ with the constants above. The limits are the specification's.
      - 0.128 C
      - 0.116 C
      - 0.147 C
+     - 0.118 C
      - 0.117 C
      - model
    * - Standard conversion time, counter width at 32 MHz
      -
-     - 45.8 ms, 20 bits
-     - 56.4 ms, 20 bits
-     - 34.9 ms, 19 bits
-     - 65.9 ms, 20 bits
+     - 45.9 ms, 20 bits
+     - 57.7 ms, 20 bits
+     - 34.1 ms, 19 bits
+     - 67.5 ms, 20 bits
+     - 68.9 ms, 20 bits
      - model
    * - Chop cycle (one frame)
      -
      - 141.4 us
-     - 173.9 us
-     - 107.6 us
-     - 203.4 us
+     - 178.0 us
+     - 105.1 us
+     - 208.2 us
+     - 212.6 us
      - transistors
    * - Model against transistors, chop cycle
      - 0.5 %
+     - 0.064 %
      - 0.063 %
-     - 0.061 %
-     - 0.082 %
-     - 0.049 %
+     - 0.083 %
+     - 0.048 %
+     - 0.030 %
      - model and transistors
    * - Longest phase period
      - 20 us
-     - 13.36 us
-     - 16.26 us
-     - 10.37 us
-     - 18.73 us
+     - 13.37 us
+     - 16.65 us
+     - 10.13 us
+     - 19.18 us
+     - 19.57 us
      - transistors
    * - Ratio X against the DC PNP voltages
      - 0.1 % (tt), 0.3 %
-     - 0.030 %
-     - 0.041 %
-     - 0.0041 %
-     - 0.049 %
+     - 0.022 %
+     - 0.052 %
+     - 0.0021 %
+     - 0.047 %
+     - 0.044 %
      - transistors
    * - Residual offset, worst of 8 samples
      - 100 uV
-     - 16.3 uV
-     - 12.8 uV
-     - 13.2 uV
+     - 16.6 uV
+     - 16.6 uV
+     - 19.7 uV
+     -
      -
      - transistors
    * - Supply current, output enabled
      - 90 uA (tt)
      - 47.7 uA
-     - 38.8 uA
-     - 63.5 uA
-     - 40.8 uA
+     - 37.9 uA
+     - 65.0 uA
+     - 39.8 uA
+     - 40.9 uA
      - transistors
    * - Bias start-up after the supply ramp
      - 20 us
      - 0.3 us
-     - 1.1 us
+     - 1.2 us
+     - 0.1 us
      - 0.1 us
      - 0 us
      - transistors (bias alone)
@@ -338,7 +354,7 @@ Conversion modes
 The standard conversion sums 324 frames and the short one 126, both whole rotations of the
 unit sources, and either runs with dem low or high. Only the length sets time, energy and
 noise, so energy x resolution^2 is the same for both. The figures are at tt, 1.8 V, from the
-sign-off run of commit 25e79a1: the supply current and chop cycle of the top bench
+sign-off run of commit 5308fc7: the supply current and chop cycle of the top bench
 (transistors, PNP core and sampling network extracted) and the model's resolution estimate.
 
 .. list-table::
@@ -351,7 +367,7 @@ sign-off run of commit 25e79a1: the supply current and chop cycle of the top ben
      - Resolution
      - Energy x resolution^2
    * - standard
-     - 324 frames, 45.8 ms, 20-bit counter
+     - 324 frames, 45.9 ms, 20-bit counter
      - 3.94 uJ
      - 0.080 C rms
      - 25 nJ K^2

@@ -487,6 +487,14 @@ Whole-circuit harness
    minutes in those runs against 17.4 in the run of 68eac6d, so the machine's speed, and not
    the extraction, sets most of the difference.
 
+   With the corner ff_cold_rc_high added, the clean-clone run of commit 5308fc7 took 58.9
+   minutes and 354 CPU minutes: offset 131 run minutes, model 133 (five runs with the whole
+   circuit and 48 seeded runs), top 53, the model's fault 21, tsense_pnp's and tsense_sampler's
+   top 9.9 and 10.5. Each model run without a seed took 22.9 to 26.5 minutes, of which the
+   timing transient of the blocks deck took 11.4 to 15.4 and the whole circuit 10.2 to 11.1.
+   The longest, at ff_cold_rc_high, used 26.5 of the 30 minutes after which signoff stops a
+   run, so on a machine 13 % slower signoff would stop it.
+
 Design failures
 ---------------
 
@@ -577,8 +585,8 @@ Design failures
      - At ss_cold only three of the four tout edges fell inside 250 us, so the figure script
        refused the run.
      - The top and offset runs lasted 290 us. They now stop 3 us after the frame fall that ends
-       the measured cycle (Whole-circuit harness), which covers the 203 us chop cycle at ss,
-       1.98 V, 0 C.
+       the measured cycle (Whole-circuit harness), which covers the longest chop cycle,
+       212.6 us at ff, 1.98 V, 0 C with R and C high.
    * - top bench
      - d_cosim stopped with time reversal in the Icarus shim. After an output of the logic,
        d_cosim cuts the analog step to 1/3 of its delay past the logic's time, and a rejected
@@ -1231,7 +1239,7 @@ Resolution
    subtracts it, so the resolution prints both parts.
 
    The conversion is now 324 frames, and the resolution row is met at every corner. The
-   estimate below is from the sign-off run of commit 25e79a1 (`.ci/run` on a clean clone, PNP
+   estimate below is from the sign-off run of commit 5308fc7 (`.ci/run` on a clean clone, PNP
    core and sampling network extracted, the other blocks on their schematics, model figures),
    with the covariance integrated on the fine grid. Each part is alone, and the parts add as
    squares. The estimate leaves out the comparator's and I_int's own noise. The conversion was
@@ -1241,53 +1249,62 @@ Resolution
 
    .. list-table::
       :header-rows: 1
-      :widths: 32 17 17 17 17
+      :widths: 30 14 14 14 14 14
 
       * - Part
         - tt
         - ss_cold
         - ff_hot
         - ss_cold_high_vdd
+        - ff_cold_rc_high
       * - Standard conversion, 324 frames
         - 0.080 C
         - 0.072 C
         - 0.092 C
+        - 0.074 C
         - 0.073 C
       * - Short conversion, 126 frames
         - 0.128 C
         - 0.116 C
         - 0.147 C
+        - 0.118 C
         - 0.117 C
       * - One frame
         - 1.44 C
         - 1.30 C
         - 1.65 C
-        - 1.31 C
+        - 1.32 C
+        - 1.32 C
       * - OTA's own noise, 324 frames
         - 0.061 C
         - 0.055 C
         - 0.069 C
-        - 0.054 C
+        - 0.055 C
+        - 0.055 C
       * - vcm's noise, 324 frames
         - 0.048 C
         - 0.045 C
         - 0.054 C
         - 0.047 C
+        - 0.046 C
       * - Counter at 32 MHz, 324 frames
         - 0.019 C
         - 0.014 C
-        - 0.027 C
+        - 0.028 C
         - 0.014 C
+        - 0.013 C
       * - kT/C, 324 frames
         - 0.004 C
         - 0.003 C
         - 0.004 C
         - 0.003 C
+        - 0.003 C
       * - Standard conversion time
-        - 45.8 ms
-        - 56.4 ms
-        - 34.9 ms
-        - 65.9 ms
+        - 45.9 ms
+        - 57.7 ms
+        - 34.1 ms
+        - 67.5 ms
+        - 68.9 ms
 
    Before that, with 126 frames, the row was missed at every corner (0.120 to 0.150 C, commit
    001f6c1), and three attempts were made on the circuit:

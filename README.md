@@ -58,7 +58,7 @@ units, the Coff row north of it, the plate switches above and the decode row alo
 edge](doc/figures/tsense_sampler_layout.png)
 
 The limits are the specification's. Every figure comes from the sign-off run of `.ci/run` on
-a clean clone of commit 25e79a1 with an empty HOME (`signoff run` on signoff/tsense.toml,
+a clean clone of commit 5308fc7 with an empty HOME (`signoff run` on signoff/tsense.toml,
 signoff/tsense_pnp.toml and signoff/tsense_sampler.toml, all three SIGNOFF PASS). The PNP core
 and the sampling network are drawn, and every whole-circuit bench of signoff/tsense.toml runs
 both extracted (capacitance only). signoff/tsense_pnp.toml and signoff/tsense_sampler.toml each
@@ -67,35 +67,37 @@ comparator are simulated from their schematics with estimated wire loads. The ot
 benches contain neither drawn block, so their figures are schematic figures. Model figures are
 model figures, with block parameters from the same run.
 
-| Row | Limit | tt | ss_cold | ff_hot | ss_cold_high_vdd | Bench | Extracted |
-|---|---|---|---|---|---|---|---|
-| ratio_typical | at most 0.1 % (tt) | 0.030 % | | | | top | PNP core, sampler |
-| ratio_typical (tsense_pnp) | at most 0.1 % (tt) | 0.0042 % | | | | top | PNP core |
-| ratio_typical (tsense_sampler) | at most 0.1 % (tt) | 0.026 % | | | | top | sampler |
-| ratio | at most 0.3 % | 0.030 % | 0.041 % | 0.0041 % | 0.049 % | top | PNP core, sampler |
-| phase_period | at most 20 us | 13.36 us | 16.26 us | 10.37 us | 18.73 us | top | PNP core, sampler |
-| phase_period_high_vdd | at most 20 us | | | | 18.73 us | top | PNP core, sampler |
-| supply_current | at most 90 uA (tt) | 47.7 uA | | | | top | PNP core, sampler |
-| residual_offset | under 100 uV, 8 samples | 8.2 to 16.3 uV | 0.8 to 12.8 uV | 8.4 to 13.2 uV | | offset | PNP core, sampler |
-| ota_gain | at least 60 dB | 78.8 dB | 79.0 dB | 76.8 dB | 78.6 dB | ota | none |
-| ota_phase_margin | at least 55 deg | 79.6 deg | 85.1 deg | 71.6 deg | 85.1 deg | ota | none |
-| startup | at most 20 us | 0.3 us | 1.1 us | 0.1 us | 0 us | startup | none |
-| sequencer_bench | 0 failures | 0 | | | | seq_bench (cocotb) | |
-| temperature_error | at most 1.5 C, 16 samples | 0.006 to 0.482 C | 0.012 to 0.415 C | 0.010 to 0.563 C | | model | PNP core, sampler |
-| temperature_error_dem (dem high) | at most 1.5 C, 16 samples | 0.006 to 0.251 C | 0.023 to 0.213 C | 0.016 to 0.341 C | | model | PNP core, sampler |
-| temperature_error_body (stretch) | at most 0.5 C | 0.0022 C | 0.028 C | 0.024 C | 0.028 C | model | PNP core, sampler |
-| temperature_error_body_dem (stretch) | at most 0.5 C | 0.0022 C | 0.028 C | 0.024 C | 0.028 C | model | PNP core, sampler |
-| resolution (stretch), 324 frames | at most 0.1 C rms | 0.080 C | 0.072 C | 0.092 C | 0.073 C | model, estimate from .noise | PNP core, sampler |
-| model_agreement | at most 0.5 % | 0.063 % | 0.061 % | 0.082 % | 0.049 % | model and whole circuit | PNP core, sampler |
-| sequencer_reset | 0 unknown outputs | 0 | | | | seq_reset (Icarus) | |
-| sequencer_setup | slack at least 0 | 797.9 ns | | | | seq_flow (slow and fast, 5 % derate) | |
-| sequencer_hold | slack at least 0 | 0.118 ns | | | | seq_flow | |
-| sequencer_routing | 0 violations | 0 | | | | seq_flow | |
+| Row | Limit | tt | ss_cold | ff_hot | ss_cold_high_vdd | ff_cold_rc_high | Bench | Extracted |
+|---|---|---|---|---|---|---|---|---|
+| ratio_typical | at most 0.1 % (tt) | 0.022 % | | | | | top | PNP core, sampler |
+| ratio_typical (tsense_pnp) | at most 0.1 % (tt) | 0.016 % | | | | | top | PNP core |
+| ratio_typical (tsense_sampler) | at most 0.1 % (tt) | 0.026 % | | | | | top | sampler |
+| ratio | at most 0.3 % | 0.022 % | 0.052 % | 0.0021 % | 0.047 % | 0.044 % | top | PNP core, sampler |
+| phase_period | at most 20 us | 13.37 us | 16.65 us | 10.13 us | 19.18 us | 19.57 us | top | PNP core, sampler |
+| phase_period_high_vdd | at most 20 us | | | | 19.18 us | | top | PNP core, sampler |
+| phase_period_ff_cold | at most 20 us | | | | | 19.57 us | top | PNP core, sampler |
+| supply_current | at most 90 uA (tt) | 47.7 uA | | | | | top | PNP core, sampler |
+| residual_offset | under 100 uV, 8 samples | 10.3 to 16.6 uV | 6.3 to 16.6 uV | 12.4 to 19.7 uV | | | offset | PNP core, sampler |
+| ota_gain | at least 60 dB | 78.8 dB | 79.0 dB | 76.8 dB | 78.6 dB | 78.1 dB | ota | none |
+| ota_phase_margin | at least 55 deg | 79.6 deg | 85.1 deg | 71.6 deg | 85.1 deg | 85.5 deg | ota | none |
+| startup | at most 20 us | 0.3 us | 1.2 us | 0.1 us | 0.1 us | 0 us | startup | none |
+| sequencer_bench | 0 failures | 0 | | | | | seq_bench (cocotb) | |
+| temperature_error | at most 1.5 C, 16 samples | 0.052 to 0.414 C | 0.019 to 0.450 C | 0.016 to 0.461 C | | | model | PNP core, sampler |
+| temperature_error_dem (dem high) | at most 1.5 C, 16 samples | 0.013 to 0.134 C | 0.014 to 0.172 C | 0.014 to 0.189 C | | | model | PNP core, sampler |
+| temperature_error_body (stretch) | at most 0.5 C | 0.0021 C | 0.018 C | 0.014 C | 0.018 C | 0.0084 C | model | PNP core, sampler |
+| temperature_error_body_dem (stretch) | at most 0.5 C | 0.0021 C | 0.018 C | 0.014 C | 0.018 C | 0.0085 C | model | PNP core, sampler |
+| resolution (stretch), 324 frames | at most 0.1 C rms | 0.080 C | 0.072 C | 0.092 C | 0.074 C | 0.073 C | model, estimate from .noise | PNP core, sampler |
+| model_agreement | at most 0.5 % | 0.064 % | 0.063 % | 0.083 % | 0.048 % | 0.030 % | model and whole circuit | PNP core, sampler |
+| sequencer_reset | 0 unknown outputs | 0 | | | | | seq_reset (Icarus) | |
+| sequencer_setup | slack at least 0 | 797.9 ns | | | | | seq_flow (slow and fast, 5 % derate) | |
+| sequencer_hold | slack at least 0 | 0.118 ns | | | | | seq_flow | |
+| sequencer_routing | 0 violations | 0 | | | | | seq_flow | |
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, R and C high), ff_hot (ff,
-1.98 V, 70 C, R and C low) and ss_cold_high_vdd (ss, 1.98 V, 0 C, R and C high), where the
-offset charge from the supply makes the phase periods longest. The chop cycle (one frame of
-twelve sub-cycles) lasts 141.4 us at tt. The drawn core (57.0 x 37.2 um, 2121.5 um^2) and the
+1.98 V, 70 C, R and C low), ss_cold_high_vdd (ss, 1.98 V, 0 C, R and C high), where the
+offset charge from the supply is largest, and ff_cold_rc_high (ff, 1.98 V, 0 C, R and C high),
+where the unit current is lowest and the phase periods are longest. The chop cycle (one frame of
+twelve sub-cycles) lasts 141.4 us at tt and 212.6 us at ff_cold_rc_high. The drawn core (57.0 x 37.2 um, 2121.5 um^2) and the
 drawn sampling network (154.3 x 201.5 um, 31,084 um^2, 1151 fF of extracted wiring) have no
 DRC error in KLayout's deck or Magic's and match their schematics in netgen. The residual
 offset is the worst of the 8 mismatch samples at each corner. The rows named dem are the model
@@ -104,10 +106,11 @@ unit 0. The macro's floorplan and the drawn network's couplings against their bu
 the design notes.
 
 Every row of the specification is met at every corner, and the crossings of the ranges
-(`make crossings`, outside CI, run before the sink was mirrored and the network drawn) met the
-transistor rows too; the design notes keep those results. The resolution is met by the
-standard conversion of 324 frames (36 rotations of the unit sources, 45.8 ms at tt and 65.9 ms
-at ss_cold_high_vdd); the short conversion of 126 frames reads 0.116 to 0.147 C rms.
+(`make crossings`, outside CI: top rerun on commit ddc02ad, whose circuit this run signs off,
+startup and ota on commit d9ae607, whose bias and integrator are the same) meet the transistor
+rows too; the design notes keep those results. The resolution is met by the
+standard conversion of 324 frames (36 rotations of the unit sources, 45.9 ms at tt and 68.9 ms
+at ff_cold_rc_high); the short conversion of 126 frames reads 0.116 to 0.147 C rms.
 The planted faults are caught: a start-up slip in the bias by the startup row, a chop order of
 + - + - by seq_bench, a rotation of the unit sources that runs out after unit 8 by seq_bench,
 a park register without its reset by seq_reset, a unit switch drawn onto the wrong emitter by
@@ -152,7 +155,7 @@ make test
 |---|---|
 | `make layout` | draws the PNP core and the sampling network into build/layout/ |
 | `make layout_png` | renders their plots and the floorplan into doc/figures/ |
-| `make crossings` | runs startup, ota and top at the five crossings of the ranges (about 40 CPU minutes) |
+| `make crossings` | runs startup, ota and top at the six crossings of the ranges (about 50 CPU minutes) |
 | `make model` | runs the error model at tt without mismatch and prints its error curve |
 | `make model_fit` | runs it and fits A, B and alpha into model/constants.json |
 | `make model_sweep` | simulates the PNP voltages every 1 C for the 16 samples of tt, ss_cold and ff_hot (about 80 CPU minutes) |
@@ -163,10 +166,14 @@ make test
 | `make signoff` | runs `signoff run` on every configuration side by side |
 
 `.ci/run` does all of it on a clean clone and prints its elapsed time, its CPU time and the
-time of every bench. For commit 25e79a1 it took 48.2 minutes and 281 CPU minutes on an
-otherwise idle 8-core machine: the offset bench's 24 runs took 111 run minutes, the model 100
-(four runs with the whole circuit, 48 seeded runs), the top bench 38 and the model's fault 21.
-The same machine's speed varies from run to run: the unchanged top bench of
-signoff/tsense_pnp.toml took 8.9 minutes in that run, 5.7 minutes in the run of commit ac99d30
-(35.6 minutes and 201 CPU minutes) and 17.4 minutes in the run of commit 68eac6d (81.3 minutes
-and 435 CPU minutes). CI's aim of 120 CPU minutes is missed, and signoff/pending lists it.
+time of every bench. For commit 5308fc7 it took 58.9 minutes and 354 CPU minutes on an
+otherwise idle 8-core machine: the offset bench's 24 runs took 131 run minutes, the model 133
+(five runs with the whole circuit, of 22.9 to 26.5 minutes each, and 48 seeded runs), the top
+bench 53 (five runs), the model's fault 21, and the top benches of signoff/tsense_pnp.toml and
+signoff/tsense_sampler.toml 9.9 and 10.5. The longest single run, the model at
+ff_cold_rc_high, used 26.5 of the 30 minutes after which signoff stops a run. The same
+machine's speed varies from run to run: the top bench of signoff/tsense_pnp.toml took 8.9
+minutes in the run of commit 25e79a1 (48.2 minutes and 281 CPU minutes), 5.7 minutes in that
+of commit ac99d30 (35.6 minutes and 201 CPU minutes) and 17.4 minutes in that of commit
+68eac6d (81.3 minutes and 435 CPU minutes). CI's aim of 120 CPU minutes is missed, and
+signoff/pending lists it.
