@@ -493,7 +493,10 @@ Whole-circuit harness
    top 9.9 and 10.5. Each model run without a seed took 22.9 to 26.5 minutes, of which the
    timing transient of the blocks deck took 11.4 to 15.4 and the whole circuit 10.2 to 11.1.
    The longest, at ff_cold_rc_high, used 26.5 of the 30 minutes after which signoff stops a
-   run, so on a machine 13 % slower signoff would stop it.
+   run, so on a machine 13 % slower signoff would stop it. The clean-clone run of commit
+   d9ae607, with the same corners, took 42.7 minutes and 256 CPU minutes. The top bench at tt
+   took 547, 551 and 540 s on commits b8bc162, d9ae607 and ddc02ad, run side by side on one
+   machine, so neither the bias's resistor units nor the lvt switches lengthen the runs.
 
 Design failures
 ---------------
