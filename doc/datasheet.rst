@@ -78,20 +78,22 @@ Operation
 ---------
 
 After you raise en, the sequencer holds the integrator in reset for 32 clocks while the bias
-starts (within 1.2 us at every corner), and then the converter runs freely. A frame has three
-groups in the order offset, V_BE and delta-V_BE. Each group has four chop sub-cycles (+ - - +)
-of two half-periods each, and lasts 30 to 78 us, so a frame (one chop cycle) takes 105 to
-213 us over the corners (141.4 us at tt; sign-off run of Electrical characteristics). The first
-frame after the start is not timed: frame stays low through it.
+starts (within 1.2 us at every corner, bias schematic), and then the converter runs freely. A
+frame has three groups in the order offset, V_BE and delta-V_BE. Each group has four chop
+sub-cycles (+ - - +) of two half-periods each, and lasts 30 to 78 us, so a frame (one chop
+cycle) takes 105 to 213 us over the corners (141.4 us at tt; whole circuit with the PNP core and
+sampling network extracted, in the sign-off run of Electrical characteristics). The first frame
+after the start is not timed: frame stays low through it.
 
 To read a conversion, count your fast clock between tout edges. frame rises at the start of an
 offset group, and the next three tout edges end the offset, V_BE and delta-V_BE groups. Add the
 counts of each group over 324 frames (36 rotations of the unit sources) to get N_off, N_BE and
-N_dBE. This standard conversion takes 45.9 ms at tt and 68.9 ms at the slowest corner (ff,
-1.98 V, 0 C, R and C high), and with a 32 MHz counter each sum needs 20 bits. A short
-conversion of 126 frames takes 17.8 ms at tt and 26.8 ms at the slowest corner, with 18-bit
-sums (19 bits at the slowest corner), at 1.6 times the noise (Conversion modes). If you lower oe, tout makes one
-last edge to close the delta-V_BE group that is running, and then holds.
+N_dBE. This standard conversion takes 45.9 ms at tt and 68.9 ms at the slowest corner (ff, 1.98
+V, 0 C, R and C high; model, same run), and with a 32 MHz counter each sum needs 20 bits. A
+short conversion of 126 frames takes 17.8 ms at tt and 26.8 ms at the slowest corner, with
+18-bit sums (19 bits at the slowest corner), at 1.6 times the noise (Conversion modes). If you
+lower oe, tout makes one last edge to close the delta-V_BE group that is running, and then
+holds.
 
 Raise dem to rotate the unit current sources of the PNP pair. Q1 is fed by one of nine equal
 1 uA sources and Q2 by the other eight. With dem low, unit 0 always feeds Q1, and the 1:8 ratio

@@ -495,8 +495,8 @@ Whole-circuit harness
    The longest, at ff_cold_rc_high, used 26.5 of the 30 minutes after which signoff stops a
    run, so on a machine 13 % slower signoff would stop it. The clean-clone run of commit
    d9ae607, with the same corners, took 42.7 minutes and 256 CPU minutes. The top bench at tt
-   took 547, 551 and 540 s on commits b8bc162, d9ae607 and ddc02ad, run side by side on one
-   machine, so neither the bias's resistor units nor the lvt switches lengthen the runs.
+   (PNP core and sampler extracted) took 547, 551 and 540 s on commits b8bc162, d9ae607 and
+   ddc02ad, run side by side on one machine, so neither the bias's resistor units nor the lvt switches lengthen the runs.
 
 Design failures
 ---------------
@@ -562,12 +562,14 @@ Design failures
      - The model bench stopped at ss_cold sample 6, whose e2 missed its V_BE polynomial by
        44.5 uV (clean-clone run of commit d9ae607). The bias's new resistor units had moved
        every later device's mismatch draw, so the sample was new. At ss, 1.62 V, 0 C a regular
-       NMOS switch on e2 (0.75 V, gate at 1.62 V) sits in weak inversion. In 40 seeded runs of
-       the unit deck the largest switch drop had a median of 0.27 V, and in that sample one
+       NMOS switch on e2 (0.75 V, gate at 1.62 V) sits in weak inversion. In 40 seeded ss_cold
+       runs of the unit deck (scratch runs on commit d9ae607, not kept, whose netlist view was
+       not recorded) the largest switch drop had a median of 0.27 V, and in that sample one
        switch could not pass its unit current and pushed the unit source out of saturation.
-     - The switches are lvt, under an lvtn layer over the switch row. Over the same 40 seeds
-       the largest drop is 14 mV, and no ss_cold sample of the model bench misses its
-       polynomials by more than 0.02 uV.
+     - The switches are lvt, under an lvtn layer over the switch row. Over the same 40 seeds on
+       commit ddc02ad the largest drop is 14 mV. In the sign-off run of commit 5308fc7 (PNP
+       core extracted) no ss_cold sample of the model bench misses its polynomials by more
+       than 0.02 uV.
    * - cmp
      - The ratio read -0.12 % at tt, from C_S's charge in the delta-V_BE group. The second
        stage's output swings rail to rail at every event and pulled the shared vbn down by
@@ -628,13 +630,14 @@ Design failures
      - Mirrors are kept within one bin (W of 7 um or more) and at l=1.25 um.
    * - bias
      - The longest phase period read 20.03 us at ff, 1.98 V, 0 C with R and C high (top bench,
-       commit b8bc162). The 0.35 um high-po resistor that sets the unit current takes its width
+       PNP core and sampler extracted, commit b8bc162). The 0.35 um high-po resistor that sets the unit current takes its width
        from the kit's poly CD, which follows the transistor corner. It was 3 % narrower than at
        tt, and the unit current read 0.781 uA there against 0.836 uA at ss, 1.98 V, 0 C, with
-       the same 49.68 mV across the resistor.
+       the same 49.68 mV across the resistor (operating point of the bias's schematic).
      - The resistor is four 1.41 um units (55 kohm), whose width moves by 0.8 %. The unit
-       current reads 0.801 and 0.814 uA, and the phase period 19.57 us at ff_cold_rc_high, a
-       corner of the sign-off configuration with the row phase_period_ff_cold.
+       current reads 0.801 and 0.814 uA (bias schematic, commit d9ae607), and the phase period
+       19.57 us at ff_cold_rc_high (sign-off run of commit 5308fc7, PNP core and sampler
+       extracted), a corner of the sign-off configuration with the row phase_period_ff_cold.
    * - integrator
      - Single wide PMOS sources gave 22 % less current than the same width as unit devices.
      - Repeated unit devices.

@@ -212,8 +212,10 @@ def build():
     draw.mcons(first - 1.9, NTAP[0], last + 1.9, NTAP[1])
     draw.box("nsdm", first - 2.4, 3.73, last + 2.4, 4.42)
     draw.box("psdm", first - 2.125, 4.42, last + 2.125, SOURCE[1] + 0.125)
-    draw.box("nsdm", column_x(1) - 1.375, SWITCH[0] - 0.125, column_x(9) + 1.375, SWITCH[1] + 0.125)
-    draw.box("lvtn", column_x(1) - 1.375, SWITCH[0] - 0.125, column_x(9) + 1.375, SWITCH[1] + 0.125)
+    # The switch row is n+ and lvt over the same area
+    switch_row = (column_x(1) - 1.375, SWITCH[0] - 0.125, column_x(9) + 1.375, SWITCH[1] + 0.125)
+    for layer in ("nsdm", "lvtn"):
+        draw.box(layer, *switch_row)
 
     # Lay the bias strips
     draw.box("poly", first - 2.75, VBP_GATE[0], last + 2.13, VBP_GATE[1])

@@ -23,7 +23,7 @@ XQ2_4 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 XMS0 src0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shared unit source, long for matching
 XMC0 cas0 vbpc src0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shared unit cascode
-XMA0 e1 selb0 cas0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes 1 uA with about 10 mV drop
+XMA0 e1 selb0 cas0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes 1 uA, largest drop 14 mV at ss, 1.62 V, 0 C over 40 mismatch seeds
 XMB0 e2 selt0 cas0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIA0 selb0 sel0 vdd vss tsense_pnp_inv
 XIB0 selt0 selb0 vdd vss tsense_pnp_inv
