@@ -32,21 +32,26 @@ top: rtl layout
 
 # Draw the PNP core and the sampling network, and render their figures and the floorplan for
 # the documents
-.PHONY: layout layout_png
+.PHONY: layout layout_png marker_rules
 layout:
 	$${PYTHON_EXE:-$(PYTHON)} layout/tsense_pnp.py
 	$${PYTHON_EXE:-$(PYTHON)} layout/tsense_sampler.py
+
+# Check psd.5a and lvtn.4b, which signoff's KLayout deck leaves out, on the drawn cells
+marker_rules: layout
+	$${PYTHON_EXE:-$(PYTHON)} layout/marker_rules.py
 
 layout_png: layout
 	$${PYTHON_EXE:-$(PYTHON)} layout/layout_png.py
 	$${PYTHON_EXE:-$(PYTHON)} layout/tsense_floorplan.py --png
 
-# Run the short tests: figure scripts, sequencer model, documents and testbench
-test: rtl unit docs seq_bench seq_reset
+# Run the short tests: figure scripts, sequencer model, documents, testbench and the drawn cells'
+# marker rules
+test: rtl unit docs seq_bench seq_reset marker_rules
 
 unit:
 	$(PYTHON) -m pytest -q tests/test_figures.py tests/test_model.py tests/seq/test_seq_model.py \
-		tests/seq/test_seq_reset.py tests/test_noise_check.py tests/test_run_times.py
+		tests/seq/test_seq_reset.py tests/test_noise_check.py tests/test_run_times.py tests/test_marker_rules.py
 
 docs:
 	$(PYTHON) tests/parse_docs.py

@@ -109,8 +109,8 @@ Drawn PNP core
    one row in the order 7 5 3 1 0 2 4 6 8 with a dummy stack at each end, under continuous vbp
    and vbpc gate strips, so unit 0, the one on e1, sits at the centre. The dummy stacks are in
    the schematic, because they load the bias lines. The core passes KLayout's and Magic's DRC
-   with no error and matches its schematic in netgen, and both configurations simulate it
-   extracted (capacitance only).
+   with no error, meets psd.5a and lvtn.4b (`make marker_rules`), and matches its schematic
+   in netgen, and both configurations simulate it extracted (capacitance only).
 
 Extracted wiring against the estimates
    The PNP core's schematic lost its estimated wire loads when it was drawn. Magic extracts
@@ -251,7 +251,8 @@ Drawn sampling network
    one straight high-po strip, 0.35 um wide and 100 um long. Magic extracts it as the kit's
    0.35 um model, 111 kohm (tau 57 ns with C_BE), and the schematic names the same model.
 
-   The block has no DRC error in KLayout's deck or Magic's, and netgen matches 216 devices and
+   The block has no DRC error in KLayout's deck or Magic's, meets psd.5a and lvtn.4b
+   (`make marker_rules`), and netgen matches 216 devices and
    21 ports to the schematic, which lost its estimated wire loads. The dummy units drop out as
    shorted devices. Every bench of signoff/tsense.toml runs it extracted (capacitance only), and
    signoff/tsense_sampler.toml runs the top bench with it alone extracted. Its planted fault
@@ -570,6 +571,13 @@ Design failures
        commit ddc02ad the largest drop is 14 mV. In the sign-off run of commit 5308fc7 (PNP
        core extracted) no ss_cold sample of the model bench misses its polynomials by more
        than 0.02 uV.
+   * - pnp, sampler
+     - psdm enclosed the bottom tap row of the PNP core and of the sampling network's decode
+       row by 0.10 um, against the 0.125 um of psd.5a, and lvtn enclosed the PNP core's two
+       outer switch gates by 0.125 um, against the 0.18 um of lvtn.4b. signoff's KLayout deck
+       runs neither rule, so its DRC passed.
+     - The tap rows start 0.125 um above the row's edge, lvtn reaches 0.2 um past the outer
+       gates, and `make marker_rules`, part of `make test`, checks both rules on both cells.
    * - cmp
      - The ratio read -0.12 % at tt, from C_S's charge in the delta-V_BE group. The second
        stage's output swings rail to rail at every event and pulled the shared vbn down by

@@ -38,7 +38,7 @@ PNP_X = round((WIDTH - PNP_COLUMNS * PNP_PITCH) / 2, 2)
 
 # Rows, bottom to top, in um
 VSS_RAIL = (0.0, 0.55)
-PTAP = (0.10, 0.45)
+PTAP = (0.125, 0.475)  # psdm from the row's bottom edge encloses the tap by 0.125 (psd.5a)
 NFET = (0.90, 1.32)
 GATE_PAD = (1.85, 2.18)
 NWELL = (2.0, 8.3)
@@ -213,7 +213,8 @@ def build():
     draw.box("nsdm", first - 2.4, 3.73, last + 2.4, 4.42)
     draw.box("psdm", first - 2.125, 4.42, last + 2.125, SOURCE[1] + 0.125)
     # The switch row is n+ and lvt over the same area
-    switch_row = (column_x(1) - 1.375, SWITCH[0] - 0.125, column_x(9) + 1.375, SWITCH[1] + 0.125)
+    # lvtn reaches 0.2 um past the outer gates (lvtn.4b asks 0.18).
+    switch_row = (column_x(1) - 1.45, SWITCH[0] - 0.125, column_x(9) + 1.45, SWITCH[1] + 0.125)
     for layer in ("nsdm", "lvtn"):
         draw.box(layer, *switch_row)
 

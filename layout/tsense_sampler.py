@@ -88,7 +88,7 @@ RES_HEAD = 2.1
 
 # Logic rows in um from the row's bottom
 VSS_RAIL = (0.0, 0.55)
-PTAP = (0.10, 0.45)
+PTAP = (0.125, 0.475)  # psdm from the row's bottom edge encloses the tap by 0.125 (psd.5a)
 NFET = (0.90, 1.32)
 PAD_Y = 2.015
 NWELL = (2.2, 4.6)

@@ -99,7 +99,8 @@ offset charge from the supply is largest, and ff_cold_rc_high (ff, 1.98 V, 0 C, 
 where the unit current is lowest and the phase periods are longest. The chop cycle (one frame of
 twelve sub-cycles) lasts 141.4 us at tt and 212.6 us at ff_cold_rc_high. The drawn core (57.0 x 37.2 um, 2121.5 um^2) and the
 drawn sampling network (154.3 x 201.5 um, 31,084 um^2, 1151 fF of extracted wiring) have no
-DRC error in KLayout's deck or Magic's and match their schematics in netgen. The residual
+DRC error in KLayout's deck or Magic's, meet psd.5a and lvtn.4b (which signoff's KLayout deck
+does not run; `make marker_rules` checks them), and match their schematics in netgen. The residual
 offset is the worst of the 8 mismatch samples at each corner. The rows named dem are the model
 with the unit sources rotated (dem high), which the table's temperature_error row leaves at
 unit 0. The macro's floorplan and the drawn network's couplings against their budgets are in
@@ -128,6 +129,12 @@ whole converter without the PNP core, on bench emitters behind the PNPs' r_e; no
 
 What is not met stands in signoff/pending, which CI prints.
 
+### Known issues
+
+A kit rule or limit that a drawn cell misses and that signoff does not show is listed here by
+its name. None is listed: `make marker_rules` (layout/marker_rules.py, part of `make test`)
+finds no psd.5a or lvtn.4b violation in tsense_pnp or tsense_sampler.
+
 ## Getting started
 
 You need the tools of this machine: ngspice 45 with d_cosim and Icarus Verilog 13, Yosys with
@@ -145,7 +152,8 @@ python3 -m pip install -r requirements.txt && make top
 ```
 
 Run the tests (the figure scripts' and the error model's tests, the sequencer model's tests,
-the parse of every document under doc/, the sequencer's cocotb testbench and its reset test):
+the parse of every document under doc/, the sequencer's cocotb testbench and its reset test,
+and the psd.5a and lvtn.4b check of the drawn cells):
 
 ```
 make test
@@ -154,6 +162,7 @@ make test
 | Target | What it does |
 |---|---|
 | `make layout` | draws the PNP core and the sampling network into build/layout/ |
+| `make marker_rules` | checks psd.5a and lvtn.4b, which signoff's KLayout deck does not run, on both drawn cells |
 | `make layout_png` | renders their plots and the floorplan into doc/figures/ |
 | `make crossings` | runs startup, ota and top at the six crossings of the ranges (about 50 CPU minutes) |
 | `make model` | runs the error model at tt without mismatch and prints its error curve |
