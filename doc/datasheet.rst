@@ -223,7 +223,7 @@ Electrical characteristics
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, R and C high), ff_hot (ff, 1.98 V,
 70 C, R and C low), ss_cold_high_vdd (ss, 1.98 V, 0 C, R and C high) and ff_cold_rc_high (ff,
 1.98 V, 0 C, R and C high). Transistor figures and model figures come from the sign-off run of
-commit 5308fc7 (`.ci/run` on a clean clone,
+commit c8e6657 (`.ci/run` on a clean clone,
 PNP core and sampling network extracted, the other blocks on their schematics with estimated
 wire loads), the model
 with the constants above. The limits are the specification's.
@@ -298,10 +298,10 @@ with the constants above. The limits are the specification's.
      - transistors
    * - Model against transistors, chop cycle
      - 0.5 %
-     - 0.064 %
      - 0.063 %
-     - 0.083 %
-     - 0.048 %
+     - 0.063 %
+     - 0.087 %
+     - 0.049 %
      - 0.030 %
      - model and transistors
    * - Longest phase period
@@ -314,17 +314,17 @@ with the constants above. The limits are the specification's.
      - transistors
    * - Ratio X against the DC PNP voltages
      - 0.1 % (tt), 0.3 %
-     - 0.022 %
-     - 0.052 %
-     - 0.0021 %
-     - 0.047 %
-     - 0.044 %
+     - 0.021 %
+     - 0.042 %
+     - 0.0046 %
+     - 0.043 %
+     - 0.046 %
      - transistors
    * - Residual offset, worst of 8 samples
      - 100 uV
-     - 16.6 uV
-     - 16.6 uV
-     - 19.7 uV
+     - 17.2 uV
+     - 16.3 uV
+     - 20.0 uV
      -
      -
      - transistors
@@ -356,7 +356,7 @@ Conversion modes
 The standard conversion sums 324 frames and the short one 126, both whole rotations of the
 unit sources, and either runs with dem low or high. Only the length sets time, energy and
 noise, so energy x resolution^2 is the same for both. The figures are at tt, 1.8 V, from the
-sign-off run of commit 5308fc7: the supply current and chop cycle of the top bench
+sign-off run of commit c8e6657: the supply current and chop cycle of the top bench
 (transistors, PNP core and sampling network extracted) and the model's resolution estimate.
 
 .. list-table::

@@ -497,7 +497,13 @@ Whole-circuit harness
    run, so on a machine 13 % slower signoff would stop it. The clean-clone run of commit
    d9ae607, with the same corners, took 42.7 minutes and 256 CPU minutes. The top bench at tt
    (PNP core and sampler extracted) took 547, 551 and 540 s on commits b8bc162, d9ae607 and
-   ddc02ad, run side by side on one machine, so neither the bias's resistor units nor the lvt switches lengthen the runs.
+   ddc02ad, run side by side on one machine, so neither the bias's resistor units nor the lvt
+   switches lengthen the runs. The clean-clone run of commit c8e6657, with the same corners and
+   benches, took 39.5 minutes and 228 CPU minutes: offset 77 run minutes, model 89, top 35, the
+   model's fault 17, tsense_pnp's and tsense_sampler's top 6.2 and 6.6. Its model runs without
+   a seed took 14.4 to 17.6 minutes. Its circuit differs from that of 5308fc7 only in the tap
+   rows' and the switch row's implant edges, and tsense_pnp's top bench took 6.2 minutes there
+   against 9.9, so the machine's speed sets most of the difference.
 
 Design failures
 ---------------
@@ -568,7 +574,7 @@ Design failures
        not recorded) the largest switch drop had a median of 0.27 V, and in that sample one
        switch could not pass its unit current and pushed the unit source out of saturation.
      - The switches are lvt, under an lvtn layer over the switch row. Over the same 40 seeds on
-       commit ddc02ad the largest drop is 14 mV. In the sign-off run of commit 5308fc7 (PNP
+       commit ddc02ad the largest drop is 14 mV. In the sign-off run of commit c8e6657 (PNP
        core extracted) no ss_cold sample of the model bench misses its polynomials by more
        than 0.02 uV.
    * - pnp, sampler
@@ -644,7 +650,7 @@ Design failures
        the same 49.68 mV across the resistor (operating point of the bias's schematic).
      - The resistor is four 1.41 um units (55 kohm), whose width moves by 0.8 %. The unit
        current reads 0.801 and 0.814 uA (bias schematic, commit d9ae607), and the phase period
-       19.57 us at ff_cold_rc_high (sign-off run of commit 5308fc7, PNP core and sampler
+       19.57 us at ff_cold_rc_high (sign-off run of commit c8e6657, PNP core and sampler
        extracted), a corner of the sign-off configuration with the row phase_period_ff_cold.
    * - integrator
      - Single wide PMOS sources gave 22 % less current than the same width as unit devices.
@@ -690,7 +696,7 @@ Crossings of the ranges
 Each block's shortest bench is run at the crossings of the specification's ranges: startup for
 the bias, ota for the integrator, and top for the PNP core, sampler and comparator, which have
 no shorter bench (`make crossings`, through benches/crossings/tsense_crossings.toml). The table
-comes from `signoff sim` runs of these benches without mismatch: top on commit ddc02ad, with the
+comes from `signoff sim` runs of these benches without mismatch: top on commit c8e6657, with the
 PNP core and the sampling network extracted, and startup and ota on commit d9ae607, whose bias
 and integrator are the same. ss_cold_high_vdd and ff_cold_rc_high are
 also corners of the sign-off configuration, with their own rows phase_period_high_vdd and
@@ -709,7 +715,7 @@ phase_period_ff_cold. Every run meets every row that the specification sets at e
      - Phase margin
      - Start-up
    * - ss, 1.62 V, 0 C, R and C high (ss_cold)
-     - -0.052 %
+     - -0.042 %
      - 16.65 us
      - 7.78 us
      - 32 uV
@@ -717,7 +723,7 @@ phase_period_ff_cold. Every run meets every row that the specification sets at e
      - 85.1 deg
      - 1.2 us
    * - ss, 1.98 V, 0 C, R and C high (ss_cold_high_vdd)
-     - -0.047 %
+     - -0.043 %
      - 19.18 us
      - 9.37 us
      - 18 uV
@@ -725,15 +731,15 @@ phase_period_ff_cold. Every run meets every row that the specification sets at e
      - 85.1 deg
      - 0.1 us
    * - ff, 1.98 V, 0 C, R and C high (ff_cold_rc_high)
-     - -0.044 %
+     - -0.046 %
      - 19.57 us
-     - 9.59 us
+     - 9.58 us
      - 16 uV
      - 78.1 dB
      - 85.5 deg
      - 0 us
    * - ff, 1.62 V, 70 C, R and C low (ff_hot_low_vdd)
-     - -0.017 %
+     - 0.013 %
      - 8.85 us
      - 3.86 us
      - 54 uV
@@ -741,15 +747,15 @@ phase_period_ff_cold. Every run meets every row that the specification sets at e
      - 71.6 deg
      - 0.4 us
    * - ss, 1.62 V, 0 C, R and C low (ss_cold_rc_low)
-     - -0.026 %
+     - -0.022 %
      - 9.97 us
-     - 4.64 us
+     - 4.63 us
      - 34 uV
      - 79.0 dB
      - 74.7 deg
      - 1.0 us
    * - ff, 1.98 V, 70 C, R and C high (ff_hot_rc_high)
-     - -0.011 %
+     - -0.027 %
      - 16.89 us
      - 7.82 us
      - 38 uV
@@ -761,7 +767,7 @@ The emitter error is the largest error of e1 or e2 against its DC value at the e
 sampling window in which a capacitor is connected to it. The shortest T1, 3.86 us at ff,
 1.62 V, 70 C, stays above the 3.2 us of the plan's budget, and its emitter error of 54 uV is the
 largest of the crossings, but it enters the ratio only through the + - - + sum and the ratio
-there is -0.017 %. The phase periods grow with the offset charge from the supply and with the
+there is 0.013 %. The phase periods grow with the offset charge from the supply and with the
 fall of the PTAT unit current at 0 C and high R. The longest, 19.57 us at ff, 1.98 V, 0 C with
 R and C high, leaves 2.1 % to the 20 us limit, and the chop cycle there lasts 212.6 us. The
 unit current is 0.801 uA there against 0.814 uA at ss, 1.98 V, 0 C, because fast transistors
@@ -1253,7 +1259,7 @@ Resolution
    subtracts it, so the resolution prints both parts.
 
    The conversion is now 324 frames, and the resolution row is met at every corner. The
-   estimate below is from the sign-off run of commit 5308fc7 (`.ci/run` on a clean clone, PNP
+   estimate below is from the sign-off run of commit c8e6657 (`.ci/run` on a clean clone, PNP
    core and sampling network extracted, the other blocks on their schematics, model figures),
    with the covariance integrated on the fine grid. Each part is alone, and the parts add as
    squares. The estimate leaves out the comparator's and I_int's own noise. The conversion was

@@ -66,8 +66,8 @@ First review
      - T1 is shortest at low supply, about 2.7 us at ff, 1.62 V, 70 C.
      - medium
      - I_int 0.17 uA; R_on of the emitter switches below 5 kohm there.
-     - crossing runs (`make crossings`, PNP core extracted): shortest T1 3.90 us at ff, 1.62 V,
-       70 C, with the ratio at -0.040 %; results in the design notes.
+     - crossing runs (`make crossings`, PNP core and sampler extracted): shortest T1 3.86 us at
+       ff, 1.62 V, 70 C, with the ratio at 0.013 %; results in the design notes.
    * - 7
      - The group table and the budget disagreed on the capacitor units, a factor of 2 in X.
      - medium

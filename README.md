@@ -58,7 +58,7 @@ units, the Coff row north of it, the plate switches above and the decode row alo
 edge](doc/figures/tsense_sampler_layout.png)
 
 The limits are the specification's. Every figure comes from the sign-off run of `.ci/run` on
-a clean clone of commit 5308fc7 with an empty HOME (`signoff run` on signoff/tsense.toml,
+a clean clone of commit c8e6657 with an empty HOME (`signoff run` on signoff/tsense.toml,
 signoff/tsense_pnp.toml and signoff/tsense_sampler.toml, all three SIGNOFF PASS). The PNP core
 and the sampling network are drawn, and every whole-circuit bench of signoff/tsense.toml runs
 both extracted (capacitance only). signoff/tsense_pnp.toml and signoff/tsense_sampler.toml each
@@ -69,15 +69,15 @@ model figures, with block parameters from the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_cold_high_vdd | ff_cold_rc_high | Bench | Extracted |
 |---|---|---|---|---|---|---|---|---|
-| ratio_typical | at most 0.1 % (tt) | 0.022 % | | | | | top | PNP core, sampler |
-| ratio_typical (tsense_pnp) | at most 0.1 % (tt) | 0.016 % | | | | | top | PNP core |
-| ratio_typical (tsense_sampler) | at most 0.1 % (tt) | 0.026 % | | | | | top | sampler |
-| ratio | at most 0.3 % | 0.022 % | 0.052 % | 0.0021 % | 0.047 % | 0.044 % | top | PNP core, sampler |
+| ratio_typical | at most 0.1 % (tt) | 0.021 % | | | | | top | PNP core, sampler |
+| ratio_typical (tsense_pnp) | at most 0.1 % (tt) | 0.0092 % | | | | | top | PNP core |
+| ratio_typical (tsense_sampler) | at most 0.1 % (tt) | 0.029 % | | | | | top | sampler |
+| ratio | at most 0.3 % | 0.021 % | 0.042 % | 0.0046 % | 0.043 % | 0.046 % | top | PNP core, sampler |
 | phase_period | at most 20 us | 13.37 us | 16.65 us | 10.13 us | 19.18 us | 19.57 us | top | PNP core, sampler |
 | phase_period_high_vdd | at most 20 us | | | | 19.18 us | | top | PNP core, sampler |
 | phase_period_ff_cold | at most 20 us | | | | | 19.57 us | top | PNP core, sampler |
 | supply_current | at most 90 uA (tt) | 47.7 uA | | | | | top | PNP core, sampler |
-| residual_offset | under 100 uV, 8 samples | 10.3 to 16.6 uV | 6.3 to 16.6 uV | 12.4 to 19.7 uV | | | offset | PNP core, sampler |
+| residual_offset | under 100 uV, 8 samples | 9.0 to 17.2 uV | 7.9 to 16.3 uV | 9.0 to 20.0 uV | | | offset | PNP core, sampler |
 | ota_gain | at least 60 dB | 78.8 dB | 79.0 dB | 76.8 dB | 78.6 dB | 78.1 dB | ota | none |
 | ota_phase_margin | at least 55 deg | 79.6 deg | 85.1 deg | 71.6 deg | 85.1 deg | 85.5 deg | ota | none |
 | startup | at most 20 us | 0.3 us | 1.2 us | 0.1 us | 0.1 us | 0 us | startup | none |
@@ -87,7 +87,7 @@ model figures, with block parameters from the same run.
 | temperature_error_body (stretch) | at most 0.5 C | 0.0021 C | 0.018 C | 0.014 C | 0.018 C | 0.0084 C | model | PNP core, sampler |
 | temperature_error_body_dem (stretch) | at most 0.5 C | 0.0021 C | 0.018 C | 0.014 C | 0.018 C | 0.0085 C | model | PNP core, sampler |
 | resolution (stretch), 324 frames | at most 0.1 C rms | 0.080 C | 0.072 C | 0.092 C | 0.074 C | 0.073 C | model, estimate from .noise | PNP core, sampler |
-| model_agreement | at most 0.5 % | 0.064 % | 0.063 % | 0.083 % | 0.048 % | 0.030 % | model and whole circuit | PNP core, sampler |
+| model_agreement | at most 0.5 % | 0.063 % | 0.063 % | 0.087 % | 0.049 % | 0.030 % | model and whole circuit | PNP core, sampler |
 | sequencer_reset | 0 unknown outputs | 0 | | | | | seq_reset (Icarus) | |
 | sequencer_setup | slack at least 0 | 797.9 ns | | | | | seq_flow (slow and fast, 5 % derate) | |
 | sequencer_hold | slack at least 0 | 0.118 ns | | | | | seq_flow | |
@@ -107,7 +107,7 @@ unit 0. The macro's floorplan and the drawn network's couplings against their bu
 the design notes.
 
 Every row of the specification is met at every corner, and the crossings of the ranges
-(`make crossings`, outside CI: top rerun on commit ddc02ad, whose circuit this run signs off,
+(`make crossings`, outside CI: top on commit c8e6657, the commit that this run signs off,
 startup and ota on commit d9ae607, whose bias and integrator are the same) meet the transistor
 rows too; the design notes keep those results. The resolution is met by the
 standard conversion of 324 frames (36 rotations of the unit sources, 45.9 ms at tt and 68.9 ms
@@ -175,14 +175,15 @@ make test
 | `make signoff` | runs `signoff run` on every configuration side by side |
 
 `.ci/run` does all of it on a clean clone and prints its elapsed time, its CPU time and the
-time of every bench. For commit 5308fc7 it took 58.9 minutes and 354 CPU minutes on an
-otherwise idle 8-core machine: the offset bench's 24 runs took 131 run minutes, the model 133
-(five runs with the whole circuit, of 22.9 to 26.5 minutes each, and 48 seeded runs), the top
-bench 53 (five runs), the model's fault 21, and the top benches of signoff/tsense_pnp.toml and
-signoff/tsense_sampler.toml 9.9 and 10.5. The longest single run, the model at
-ff_cold_rc_high, used 26.5 of the 30 minutes after which signoff stops a run. The same
-machine's speed varies from run to run: the top bench of signoff/tsense_pnp.toml took 8.9
-minutes in the run of commit 25e79a1 (48.2 minutes and 281 CPU minutes), 5.7 minutes in that
-of commit ac99d30 (35.6 minutes and 201 CPU minutes) and 17.4 minutes in that of commit
-68eac6d (81.3 minutes and 435 CPU minutes). CI's aim of 120 CPU minutes is missed, and
-signoff/pending lists it.
+time of every bench. For commit c8e6657 it took 39.5 minutes and 228 CPU minutes on an
+otherwise idle 8-core machine: the offset bench's 24 runs took 77 run minutes, the model 89
+(five runs with the whole circuit, of 14.4 to 17.6 minutes each, and 48 seeded runs), the top
+bench 35 (five runs), the model's fault 17, and the top benches of signoff/tsense_pnp.toml and
+signoff/tsense_sampler.toml 6.2 and 6.6. The longest single run, the model at ff_cold_rc_high,
+used 17.6 of the 30 minutes after which signoff stops a run. The same machine's speed varies
+from run to run: the top bench of signoff/tsense_pnp.toml took 9.9 minutes in the run of commit
+5308fc7 (58.9 minutes and 354 CPU minutes, with its model run at ff_cold_rc_high at 26.5
+minutes), 8.9 minutes in the run of commit 25e79a1 (48.2 minutes and 281 CPU minutes), 5.7
+minutes in that of commit ac99d30 (35.6 minutes and 201 CPU minutes) and 17.4 minutes in that
+of commit 68eac6d (81.3 minutes and 435 CPU minutes). CI's aim of 120 CPU minutes is missed,
+and signoff/pending lists it.
