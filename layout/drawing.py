@@ -5,6 +5,16 @@ import zlib
 
 import klayout.db as db
 
+# SKY130 drawing and pin layers (GDS layer, datatype) that the drawn cells use
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "rpm": (86, 20),
+    "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "via4": (71, 44), "met5": (72, 20), "capm": (89, 44),
+}
+PINS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+
 
 def nm(value):
     """um to database units on the 5 nm grid."""

@@ -5,19 +5,12 @@ from pathlib import Path
 
 import klayout.db as db
 
-from drawing import Drawing as BaseDrawing, nm, write
+from drawing import LAYERS, PINS, Drawing as BaseDrawing, nm, write
 
 ROOT = Path(__file__).parent.parent
 OUTPUT = ROOT / "build" / "layout" / "tsense_pnp.gds"
 KIT_GDS = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_pr/gds/sky130_fd_pr.gds"
 PNP_CELL = "sky130_fd_pr__rf_pnp_05v5_W3p40L3p40"
-
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44),
-    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "lvtn": (125, 44),
-}
-PINS = {"met1": (68, 16), "met2": (69, 16)}
 
 # Unit columns, left to right
 # Unit 0, the one that sel holds on e1, sits in the middle, and units 1 and 2, 3 and 4, 5 and 6,

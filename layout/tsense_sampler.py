@@ -4,19 +4,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from drawing import Drawing as BaseDrawing, nm, write
+from drawing import LAYERS, PINS, Drawing as BaseDrawing, nm, write
 
 ROOT = Path(__file__).parent.parent
 OUTPUT = ROOT / "build" / "layout" / "tsense_sampler.gds"
-
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "rpm": (86, 20),
-    "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "via4": (71, 44), "met5": (72, 20), "capm": (89, 44),
-}
-PINS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
 
 # Via stack, bottom to top: cut, cut size, pad below, pad above
 METALS = ["li", "met1", "met2", "met3", "met4", "met5"]

@@ -10,6 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
 
 import marker_rules  # noqa: E402
 
+LAYERS = marker_rules.LAYERS
+
 
 def draw(path, boxes):
     """A cell "case" with the given (layer, x1, y1, x2, y2) boxes in um."""
@@ -23,15 +25,15 @@ def draw(path, boxes):
 
 
 def tap_row(margin):
-    return [(marker_rules.TAP, 0.2, margin, 5.0, margin + 0.35), (marker_rules.PSDM, 0.0, 0.0, 5.2, 0.7)]
+    return [(LAYERS["tap"], 0.2, margin, 5.0, margin + 0.35), (LAYERS["psdm"], 0.0, 0.0, 5.2, 0.7)]
 
 
 def lvt_gate(margin):
     return [
-        (marker_rules.DIFF, 1.0, 1.0, 2.0, 1.86),
-        (marker_rules.POLY, 0.7, 1.35, 2.3, 1.5),
-        (marker_rules.PSDM, 0.0, 0.0, 0.5, 0.5),
-        (marker_rules.LVTN, 1.0 - margin, 0.8, 2.0 + margin, 2.0),
+        (LAYERS["diff"], 1.0, 1.0, 2.0, 1.86),
+        (LAYERS["poly"], 0.7, 1.35, 2.3, 1.5),
+        (LAYERS["psdm"], 0.0, 0.0, 0.5, 0.5),
+        (LAYERS["lvtn"], 1.0 - margin, 0.8, 2.0 + margin, 2.0),
     ]
 
 
@@ -55,4 +57,4 @@ def test_gate_too_close_to_the_lvtn_edge(tmp_path):
 
 def test_cell_with_nothing_to_check_fails(tmp_path):
     with pytest.raises(SystemExit):
-        marker_rules.check(draw(tmp_path / "a.gds", [(marker_rules.POLY, 0, 0, 1, 1)]), "case")
+        marker_rules.check(draw(tmp_path / "a.gds", [(LAYERS["poly"], 0, 0, 1, 1)]), "case")
