@@ -580,8 +580,9 @@ Design failures
    * - pnp, sampler
      - psdm enclosed the bottom tap row of the PNP core and of the sampling network's decode
        row by 0.10 um, against the 0.125 um of psd.5a, and lvtn enclosed the PNP core's two
-       outer switch gates by 0.125 um, against the 0.18 um of lvtn.4b. signoff's KLayout deck
-       runs neither rule, so its DRC passed.
+       outer switch gates by 0.125 um, against the 0.18 um of lvtn.4b (drawings of commit
+       41c393d, `make marker_rules`). signoff's KLayout deck runs neither rule, so its DRC
+       passed.
      - The tap rows start 0.125 um above the row's edge, lvtn reaches 0.2 um past the outer
        gates, and `make marker_rules`, part of `make test`, checks both rules on both cells.
    * - cmp

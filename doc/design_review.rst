@@ -66,8 +66,9 @@ First review
      - T1 is shortest at low supply, about 2.7 us at ff, 1.62 V, 70 C.
      - medium
      - I_int 0.17 uA; R_on of the emitter switches below 5 kohm there.
-     - crossing runs (`make crossings`, PNP core and sampler extracted): shortest T1 3.86 us at
-       ff, 1.62 V, 70 C, with the ratio at 0.013 %; results in the design notes.
+     - crossing runs (`make crossings`, top on commit c8e6657, PNP core and sampler extracted):
+       shortest T1 3.86 us at ff, 1.62 V, 70 C, with the ratio at 0.013 %; results in the design
+       notes.
    * - 7
      - The group table and the budget disagreed on the capacitor units, a factor of 2 in X.
      - medium
@@ -380,3 +381,11 @@ Cases found in later runs
      - medium
      - Four 1.41 um resistor units.
      - phase_period_ff_cold row at ff_cold_rc_high.
+   * - 23
+     - In both drawn cells the bottom tap row lay 0.10 um inside the psdm edge (psd.5a asks
+       0.125 um), and in the PNP core lvtn ended 0.125 um past the two outer switch gates
+       (lvtn.4b asks 0.18 um). signoff's KLayout deck runs neither rule.
+     - high
+     - Tap rows 0.125 um above the row's edge; lvtn 0.2 um past the outer gates.
+     - `make marker_rules` in `make test` (clean in the clean-clone CI of commit c8e6657), and
+       tests/test_marker_rules.py.

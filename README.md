@@ -186,4 +186,6 @@ from run to run: the top bench of signoff/tsense_pnp.toml took 9.9 minutes in th
 minutes), 8.9 minutes in the run of commit 25e79a1 (48.2 minutes and 281 CPU minutes), 5.7
 minutes in that of commit ac99d30 (35.6 minutes and 201 CPU minutes) and 17.4 minutes in that
 of commit 68eac6d (81.3 minutes and 435 CPU minutes). CI's aim of 120 CPU minutes is missed,
-and signoff/pending lists it.
+and signoff/pending lists it: on 2 cores signoff/tsense.toml gets one core and would take about
+3.7 hours, and on a machine 2.5 times slower the model run at ff_cold_rc_high would take about
+44 minutes, which signoff stops at 30.
